@@ -1,0 +1,125 @@
+"""Runs of the whole analog IP for the command benches, in $SIGNOFF_DIR."""
+
+import math
+import os
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from measure.frequency import frequency
+from measure.rawfile import read_raw, vector
+from measure.waveform import MeasureError
+
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+DUT = [
+    "xdut vdd 0 vpd vdr ibias rfin out b5 b4 b3 b2 b1 b0 osc_en inj_en pa_en ps_en psclk antil",
+    "rload out 0 50",
+    "xpsload psclk_in psclk dvdd 0 sg13g2_buf_1",
+    ".ic v(xdut.tp)={vdd+0.01} v(xdut.tn)={vdd-0.01}",
+]
+KICK_SETTLED = 8e-9
+STEP = "5p"
+
+
+def expand(path):
+    """A bench include with the project's own includes inlined and $PDK_ROOT resolved."""
+    lines = []
+    for line in open(path):
+        line = line.replace("$PDK_ROOT", os.path.dirname(KIT))
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith("$ROOT/"):
+            lines.append(expand(os.path.join(ROOT, words[1][len("$ROOT/"):])))
+        else:
+            lines.append(line)
+    return "".join(lines)
+
+
+class Bench:
+    def __init__(self):
+        try:
+            self.folder = os.environ["SIGNOFF_DIR"]
+            self.header = os.environ["SIGNOFF_HEADER"]
+            self.netlist = os.environ["SIGNOFF_NETLIST"]
+        except KeyError as error:
+            raise SystemExit(f"not run by signoff: {error} is unset")
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.pin_dbm = float(os.environ.get("SIGNOFF_PIN_DBM", "nan"))
+        self.fc = float(os.environ.get("SIGNOFF_FC", "nan"))
+        self.runs = 0
+        with open(os.path.join(self.folder, ".spiceinit"), "w") as init:
+            init.write("set num_threads=1\nset ng_nomodcheck\n")
+            for model in OSDI:
+                init.write(f"osdi {KIT}/libs.tech/ngspice/osdi/{model}\n")
+        text = expand(os.path.join(ROOT, "bench", "fixture.sp"))
+        self.fixture = os.path.join(self.folder, "fixture.sp")
+        with open(self.fixture, "w") as copy:
+            copy.write(text)
+
+    def carrier(self, frequency_hz):
+        emf = math.sqrt(0.4 * 10 ** (self.pin_dbm / 10))
+        return [f"vrf srf 0 sin(0 {emf:.6g} {frequency_hz:.9g})", "rrf srf rfin 50"]
+
+    def simulate(self, name, params, body, control):
+        """Write and run one deck; raise if ngspice fails."""
+        deck = os.path.join(self.folder, f"{name}.sp")
+        lines = [f"antil {name}", f".include {self.header}", f".include {self.netlist}",
+                 f".include {self.fixture}", ".options method=gear reltol=1e-4",
+                 ".param " + " ".join(f"{key}={value}" for key, value in params.items())]
+        lines += body + DUT + [".control", "set filetype=binary"] + control + [".endc", ".end"]
+        with open(deck, "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+        self.run_deck(name)
+
+    def run_deck(self, name):
+        deck = os.path.join(self.folder, f"{name}.sp")
+        log = os.path.join(self.folder, f"{name}.log")
+        with open(log, "w") as handle:
+            result = subprocess.run(["ngspice", "-b", deck], cwd=self.folder, stdout=handle,
+                                    stderr=subprocess.STDOUT, timeout=3600)
+        self.runs += 1
+        text = open(log, errors="replace").read()
+        if result.returncode != 0 or "simulation interrupted" in text.lower() or "error:" in text.lower():
+            raise MeasureError(f"ngspice failed in {name}, see {log}")
+
+    def free_run(self, codes, stop=30e-9, tag="free"):
+        """Free-running tank frequency at each code, calibration state, one session."""
+        control = ["save v(xdut.tp) v(xdut.tn)"]
+        for code in codes:
+            control += [f"alterparam code={code}", "reset", f"tran {STEP} {stop:.4g}",
+                        f"write {tag}_{code}.raw"]
+        self.simulate(tag, {"code": codes[0], "osc": 1, "inj": 0, "pa": 0, "ps": 1},
+                      ["vrfoff srf 0 0", "rrf srf rfin 50"], control)
+        result = {}
+        for code in codes:
+            plots = read_raw(os.path.join(self.folder, f"{tag}_{code}.raw"))
+            tank = vector(plots, "xdut.tp") - vector(plots, "xdut.tn")
+            result[code] = frequency(plots["time"], tank, KICK_SETTLED)
+        return result
+
+    def operate(self, name, code, carrier_hz, stop, saves):
+        """Injection and output enabled at one code with the carrier at carrier_hz."""
+        control = ["save " + " ".join(saves), f"tran {STEP} {stop:.4g}", f"write {name}.raw"]
+        self.simulate(name, {"code": code, "osc": 1, "inj": 1, "pa": 1, "ps": 0},
+                      self.carrier(carrier_hz), control)
+        return read_raw(os.path.join(self.folder, f"{name}.raw"))
+
+
+def search_code(bench, target_hz, tries=4):
+    """Code whose free-running frequency is nearest the target: ends first, then neighbours."""
+    measured = bench.free_run([0, 63], tag="search_ends")
+    f_high, f_low = measured[0], measured[63]
+    share = (target_hz**-2 - f_high**-2) / (f_low**-2 - f_high**-2)
+    estimate = min(63, max(0, round(63 * share)))
+    for attempt in range(tries):
+        codes = [code for code in (estimate - 1, estimate, estimate + 1) if 0 <= code <= 63 and code not in measured]
+        if codes:
+            measured.update(bench.free_run(codes, tag=f"search_{attempt}"))
+        best = min(measured, key=lambda code: abs(measured[code] - target_hz))
+        neighbours = [code for code in (best - 1, best + 1) if 0 <= code <= 63]
+        if all(code in measured for code in neighbours):
+            return best, measured[best]
+        estimate = best
+    raise MeasureError("code search did not settle")

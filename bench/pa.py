@@ -1,0 +1,69 @@
+"""Output power, PAE, stress and DC power of the whole IP, locked at the carrier."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+import numpy as np
+
+from bench.antil_runs import DUT, ROOT, Bench, search_code
+from measure.fundamental import dbm, fundamental_power_w
+from measure.lock import is_locked
+from measure.netlist import devices, top_instance
+from measure.rawfile import vector
+from measure.waveform import mean_over
+
+STOP = 40e-9
+MEASURED = 10e-9
+LOCK_FROM = 20e-9
+HV_MODELS = {"sg13_hv_nmos"}
+
+
+def output_devices(bench):
+    text = "\n".join([open(bench.netlist).read(), open(os.path.join(ROOT, "spice", "antil.sp")).read()] + DUT)
+    return devices(text, ["xdut", "xpa"], HV_MODELS, top_instance(text, "antil", "xdut"))
+
+
+def main():
+    bench = Bench()
+    code, f_free = search_code(bench, bench.fc)
+    saves = ["v(xdut.tp)", "v(xdut.tn)", "v(rfin)", "v(out)", "i(vvdd)", "i(vvpd)", "i(vvdr)"]
+    switches = output_devices(bench)
+    nodes = sorted({node for _, terminals in switches for node in terminals if node != "0"})
+    plots = bench.operate("pa", code, bench.fc, STOP, saves + [f"v({node})" for node in nodes])
+
+    time = plots["time"]
+    start, stop = STOP - MEASURED, STOP
+    p_out = fundamental_power_w(time, vector(plots, "out"), bench.fc, 50.0, round(MEASURED * bench.fc), stop)
+    supplies = {name: -mean_over(time, vector(plots, f"i({source})"), start, stop) * volts
+                for name, source, volts in (("vdd", "vvdd", bench.vdd),
+                                            ("vpd", "vvpd", float(os.environ["SIGNOFF_VPD"])),
+                                            ("vdr", "vvdr", float(os.environ["SIGNOFF_VDR"])))}
+    p_dc = sum(supplies.values())
+    p_in = 1e-3 * 10 ** (bench.pin_dbm / 10)
+    tank = vector(plots, "xdut.tp") - vector(plots, "xdut.tn")
+    locked, drift = is_locked(time, tank, vector(plots, "rfin"), bench.fc, LOCK_FROM)
+
+    window = time >= start
+    def level(node):
+        return np.zeros(window.sum()) if node == "0" else vector(plots, node)[window]
+    vds = max(float(np.max(np.abs(level(d) - level(s)))) for _, (d, g, s, b) in switches)
+    vdg = max(float(np.max(np.abs(level(d) - level(g)))) for _, (d, g, s, b) in switches)
+
+    print(f"code = {code}")
+    print(f"f_free_ghz = {f_free / 1e9:.6g}")
+    print(f"locked = {int(locked)}")
+    print(f"phase_drift_rad = {drift:.4g}")
+    print(f"pout_dbm = {dbm(p_out):.4g}")
+    for name, power in supplies.items():
+        print(f"p_{name}_mw = {power * 1e3:.4g}")
+    print(f"pdc_mw = {p_dc * 1e3:.4g}")
+    print(f"pae_pct = {100 * (p_out - p_in) / p_dc:.4g}")
+    print(f"vds_peak_v = {vds:.4g}")
+    print(f"vdg_peak_v = {vdg:.4g}")
+    print(f"ngspice_runs = {bench.runs}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,72 @@
+"""Whole IP with the calibration logic co-simulated: warm start on the short window, then lock."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+import numpy as np
+
+from bench.antil_runs import ROOT, Bench, expand
+from measure.lock import is_locked
+from measure.rawfile import read_raw, vector
+from measure.waveform import MeasureError
+
+STOP = 1.35e-6
+LOCK_FROM = 1.25e-6
+VVP = os.path.join(ROOT, "build", "rtl", "antil_cal.vvp")
+PINS = ["b5", "b4", "b3", "b2", "b1", "b0", "osc_en", "ps_en", "inj_en", "pa_en", "done", "fail"]
+
+
+def bisect_stored(bench):
+    """Bits 5 to 1 by free-running runs, each kept while the frequency stays at or above the carrier."""
+    stored = 0
+    for weight in (32, 16, 8, 4, 2):
+        trial = stored + weight
+        frequency = bench.free_run([trial], tag=f"bisect_{trial}")[trial]
+        print(f"bisection: code {trial} runs at {frequency / 1e9:.6f} GHz")
+        if frequency >= bench.fc:
+            stored = trial
+    return stored
+
+
+def main():
+    bench = Bench()
+    if not os.path.exists(VVP):
+        raise MeasureError(f"{VVP} is missing; run make first")
+    stored = bisect_stored(bench)
+
+    deck = os.path.join(bench.folder, "system.sp")
+    text = expand(os.path.join(ROOT, "bench", "system.sp")).replace("$VVP", VVP)
+    saves = " ".join(f"v({pin})" for pin in PINS + ["xdut.tp", "xdut.tn", "rfin"])
+    with open(deck, "w") as handle:
+        handle.write(text)
+        handle.write(f".include {bench.header}\n.include {bench.netlist}\n")
+        handle.write(".options method=gear reltol=1e-4\n")
+        handle.write(f".param stored={stored}\n")
+        handle.write(f".control\nset filetype=binary\nsave {saves}\ntran 5p {STOP:.4g}\nwrite system.raw\n.endc\n.end\n")
+    bench.run_deck("system")
+
+    plots = read_raw(os.path.join(bench.folder, "system.raw"))
+    time = plots["time"]
+    level = bench.vdd / 2
+    final = {pin: int(vector(plots, pin)[-1] > level) for pin in PINS}
+    code = sum(final[f"b{bit}"] << bit for bit in range(6))
+    done_rise = np.nonzero(vector(plots, "done") > level)[0]
+    tank = vector(plots, "xdut.tp") - vector(plots, "xdut.tn")
+    locked, drift = is_locked(time, tank, vector(plots, "rfin"), bench.fc, LOCK_FROM)
+
+    working = (final["done"] and not final["fail"] and final["inj_en"] and final["pa_en"]
+               and not final["ps_en"] and code >> 1 == stored >> 1 and locked)
+    print(f"stored_code = {stored}")
+    print(f"final_code = {code}")
+    print(f"done = {final['done']}")
+    print(f"fail = {final['fail']}")
+    if done_rise.size:
+        print(f"t_done_ns = {time[done_rise[0]] * 1e9:.5g}")
+    print(f"phase_drift_rad = {drift:.4g}")
+    print(f"locked = {int(working)}")
+
+
+if __name__ == "__main__":
+    main()

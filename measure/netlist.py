@@ -1,0 +1,123 @@
+"""Device terminals of a block, named as the top-level transient sees them."""
+
+import re
+
+from .waveform import MeasureError
+
+
+def subcircuits(text):
+    """{name: (ports, element lines)} of every .subckt in a SPICE text, continuation lines joined."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    blocks = {}
+    current = None
+    for line in lines:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            ports = [word.lower() for word in words[2:] if "=" not in word]
+            current = (words[1].lower(), ports, [])
+        elif head == ".ends" and current:
+            blocks[current[0]] = (current[1], current[2])
+            current = None
+        elif current:
+            current[2].append(line.lower())
+    return blocks
+
+
+def instance_nodes(line):
+    words = [word for word in line.split() if "=" not in word]
+    return words[0], words[1:-1], words[-1]
+
+
+def devices(text, path, models, top_nets=None):
+    """Terminals of kit devices whose model is in `models`, inside the instance path (e.g. ['xdut', 'xcore']).
+
+    path[0] is an instance at the top level whose nets are named by top_nets (its port -> net map);
+    returns [(device name, [terminal node names as saved by ngspice])].
+    """
+    blocks = subcircuits(text)
+    if not path:
+        raise MeasureError("empty instance path")
+    mapping = dict(top_nets or {})
+    prefix = path[0]
+    cell = None
+    for depth, name in enumerate(path):
+        if depth == 0:
+            cell = top_nets.get("__cell__") if top_nets else None
+            if cell not in blocks:
+                raise MeasureError(f"top cell {cell} not found")
+            continue
+        ports, body = blocks[cell]
+        found = [line for line in body if line.split()[0] == name]
+        if not found:
+            raise MeasureError(f"no instance {name} in {cell}")
+        instance, nodes, child = instance_nodes(found[0])
+        if child not in blocks:
+            raise MeasureError(f"cell {child} not found")
+        child_ports = blocks[child][0]
+        if len(child_ports) != len(nodes):
+            raise MeasureError(f"{instance}: {len(nodes)} nodes for {len(child_ports)} ports")
+        resolved = {port: net_name(node, ports, mapping, prefix) for port, node in zip(child_ports, nodes)}
+        mapping, cell, prefix = resolved, child, f"{prefix}.{name}"
+    ports, body = blocks[cell]
+    result = []
+    for line in body:
+        instance, nodes, model = instance_nodes(line)
+        if model in models and instance.startswith("x"):
+            result.append((f"{prefix}.{instance}", [net_name(node, ports, mapping, prefix) for node in nodes]))
+    if not result:
+        raise MeasureError(f"no device of {sorted(models)} in {cell}")
+    return result
+
+
+def net_name(node, ports, mapping, prefix):
+    if node in ("0", "gnd"):
+        return "0"
+    if node in ports:
+        return mapping[node]
+    return f"{prefix}.{node}"
+
+
+def top_instance(text, cell, instance):
+    """Port map of one top-level instance line of `cell`, for devices()."""
+    blocks = subcircuits(text)
+    for raw in text.splitlines():
+        words = raw.split()
+        if words and words[0].lower() == instance and words[-1].lower() == cell:
+            _, nodes, _ = instance_nodes(raw.lower())
+            ports = blocks[cell][0]
+            if len(ports) != len(nodes):
+                raise MeasureError(f"{instance}: port count differs from {cell}")
+            mapping = {port: ("0" if node in ("0", "gnd") else node) for port, node in zip(ports, nodes)}
+            mapping["__cell__"] = cell
+            return mapping
+    raise MeasureError(f"no instance {instance} of {cell}")
+
+
+def peak_terminal_voltage(plots, terminals, start_index=0):
+    """Largest voltage between any two terminals of any listed device, with the device's name."""
+    import numpy as np
+
+    worst = (-1.0, None)
+    for name, nodes in terminals:
+        waves = []
+        for node in nodes:
+            key = "v(0)" if node == "0" else f"v({node})"
+            if node == "0":
+                waves.append(np.zeros_like(plots["time"][start_index:]))
+                continue
+            if key not in plots:
+                raise MeasureError(f"node {node} of {name} was not saved")
+            waves.append(plots[key][start_index:])
+        for first in range(len(waves)):
+            for second in range(first + 1, len(waves)):
+                peak = float(np.max(np.abs(waves[first] - waves[second])))
+                if peak > worst[0]:
+                    worst = (peak, name)
+    return worst

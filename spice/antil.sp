@@ -1,0 +1,20 @@
+* antil top level of the analog blocks, included by the benches
+.subckt antil vdd vss vpd vdr ibias rfin out b5 b4 b3 b2 b1 b0 osc_en inj_en pa_en ps_en psclk
+
+* driver core and tank
+xcore tp tn rfin ibias b5 b4 b3 b2 b1 b0 osc_en inj_en vdd vss antil_core
+xlp tp vdd coil l=1.6n q=12
+xln tn vdd coil l=1.6n q=12
+
+* pre-driver chains
+xpdp tp gp tapp pa_en vdd vpd vss predriver
+xpdn tn gn tapn pa_en vdd vpd vss predriver
+
+* prescaler on one side, its equal load on the other
+xps tapp psclk ps_en vdd vss prescaler
+xpl tapn vdd vss prescaler_load
+
+* output stage and network
+xpa gp gn dp dn pa_en vdd vss pa_stage
+xon dp dn out vdr vss output_network
+.ends antil
