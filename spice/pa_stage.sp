@@ -1,0 +1,30 @@
+.subckt pa_stage gp gn dp dn pa_en vdd vss
+* driven switches
+xm_switch_p dp gp vss vss sg13_hv_nmos w=440u l=0.45u ng=110    ; 3.9 ohm at typical, sets the output power at 0.8 V
+xm_switch_n dn gn vss vss sg13_hv_nmos w=440u l=0.45u ng=110
+
+* assisting pair, gates from the opposite drains
+xm_assist_p dp assist_p vss vss sg13_hv_nmos w=400u l=0.45u ng=100  ; wider lost efficiency in the sweep
+xm_assist_n dn assist_n vss vss sg13_hv_nmos w=400u l=0.45u ng=100
+xc_couple_p dn assist_p cap_cmim w=82u l=82u       ; 10 pF, ten times the assisting gate
+xc_couple_n dp assist_n cap_cmim w=82u l=82u
+xr_bias_p assist_p bias vss rppd w=1u l=4u b=0       ; 1 kohm, 10 ns settling for 0.25 mW a side
+xr_bias_n assist_n bias vss rppd w=1u l=4u b=0
+
+* assisting bias, vss while disabled
+* The bias is VDD, not a divided level, because the drains swing only to about 2 VDR and the assisting gates need all of it.
+xm_bias_n1 enable_b pa_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm_bias_p1 enable_b pa_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xm_bias_n2 bias enable_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xm_bias_p2 bias enable_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+
+* shunt trim
+xc_trim_p dp vss cap_cmim w=20u l=20u     ; 0.6 pF a side
+xc_trim_n dn vss cap_cmim w=20u l=20u
+
+* wire loads
+xw_gp gp vss cparasitic c=60f
+xw_gn gn vss cparasitic c=60f
+xw_dp dp vss cparasitic c=120f
+xw_dn dn vss cparasitic c=120f
+.ends pa_stage
