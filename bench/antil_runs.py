@@ -20,8 +20,8 @@ DUT = [
     "xpsload psclk_in psclk dvdd 0 sg13g2_buf_1",
     ".ic v(xdut.tp)={vdd+0.01} v(xdut.tn)={vdd-0.01}",
 ]
-KICK_SETTLED = 8e-9
-STEP = "5p"
+KICK_SETTLED = 6e-9
+STEP = "10p"
 
 
 def expand(path):
@@ -66,7 +66,7 @@ class Bench:
         """Write and run one deck; raise if ngspice fails."""
         deck = os.path.join(self.folder, f"{name}.sp")
         lines = [f"antil {name}", f".include {self.header}", f".include {self.netlist}",
-                 f".include {self.fixture}", ".options method=gear reltol=1e-4",
+                 f".include {self.fixture}",
                  ".param " + " ".join(f"{key}={value}" for key, value in params.items())]
         lines += body + DUT + [".control", "set filetype=binary"] + control + [".endc", ".end"]
         with open(deck, "w") as handle:
@@ -84,7 +84,7 @@ class Bench:
         if result.returncode != 0 or "simulation interrupted" in text.lower() or "error:" in text.lower():
             raise MeasureError(f"ngspice failed in {name}, see {log}")
 
-    def free_run(self, codes, stop=30e-9, tag="free"):
+    def free_run(self, codes, stop=16e-9, tag="free"):
         """Free-running tank frequency at each code, calibration state, one session."""
         control = ["save v(xdut.tp) v(xdut.tn)"]
         for code in codes:

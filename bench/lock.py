@@ -2,7 +2,9 @@
 
 The range printed is the distance between the two outermost carriers at which
 lock was simulated. Adler's relation, from the phase of two locked runs, only
-chooses where those carriers are placed.
+chooses where those carriers are placed. Its estimate reads low at this
+injection ratio, so the first carrier of each side is placed beyond it and the
+next ones step inwards until one locks.
 """
 
 import math
@@ -19,10 +21,10 @@ from measure.netlist import devices, peak_terminal_voltage, top_instance
 from measure.rawfile import vector
 from measure.waveform import MeasureError
 
-STOP = 160e-9
-LOCK_FROM = 80e-9
+STOP = 120e-9
+LOCK_FROM = 60e-9
 PROBE_DETUNING = 8e6
-EDGE_FRACTIONS = (0.95, 0.85, 0.7, 0.5)
+EDGE_FRACTIONS = (1.3, 1.1, 0.9, 0.7)
 LV_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 
 

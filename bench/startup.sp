@@ -32,7 +32,7 @@ alterparam noise_sigma = $&sigma
 reset
 set filetype=binary
 save v(tp) v(tn)
-tran 5p 120n
+tran 10p 120n
 write startup.raw
 .endc
 .end

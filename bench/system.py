@@ -42,9 +42,8 @@ def main():
     with open(deck, "w") as handle:
         handle.write(text)
         handle.write(f".include {bench.header}\n.include {bench.netlist}\n")
-        handle.write(".options method=gear reltol=1e-4\n")
         handle.write(f".param stored={stored}\n")
-        handle.write(f".control\nset filetype=binary\nsave {saves}\ntran 5p {STOP:.4g}\nwrite system.raw\n.endc\n.end\n")
+        handle.write(f".control\nset filetype=binary\nsave {saves}\ntran 10p {STOP:.4g}\nwrite system.raw\n.endc\n.end\n")
     bench.run_deck("system")
 
     plots = read_raw(os.path.join(bench.folder, "system.raw"))

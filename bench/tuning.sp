@@ -12,11 +12,11 @@ xpsload psclk_in psclk dvdd 0 sg13g2_buf_1
 
 .control
 set filetype=binary
-tran 5p 25n
+tran 10p 20n
 write tuning_code0.raw
 alterparam code=63
 reset
-tran 5p 25n
+tran 10p 20n
 write tuning_code63.raw
 .endc
 .end

@@ -10,7 +10,7 @@ from measure.fundamental import dbm, total_power_w
 from measure.netlist import devices, peak_terminal_voltage, top_instance
 from measure.rawfile import read_raw, vector
 
-SETTLED = 8e-9
+SETTLED = 6e-9
 LV_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 
 

@@ -1,3 +1,45 @@
 # Design failures
 
-Each entry is a failure met while the design was built, with its cause and the fix that was made.
+Each entry is a failure met while the first cut was built, with its cause and the fix that was made. Figures
+come from scratch runs of the schematic.
+
+## Driver core
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The tank slipped at 30 MHz detuning at typical. | A 10 um injection pair did not switch fully on the 0.32 V peak drive. | Injection pair widened to 30 um, which locks at plus and minus 30 MHz at every corner. |
+| The injection device reached 1.54 V drain-source when locked at fast_cold. | Its source dipped to 0.35 V under the 0.56 V tank swing. | Injection gate bias raised from 0.95 V to 1.05 V, which gives 1.45 V. |
+| Branch Q of the bank was 24.8 at slow_cold. | Switch of 5 um for each unit of weight. | 5.5 um for each unit, branch Q 27.5. |
+| The bank step from code 31 to 32 is 1.65 LSB. | Each bit's off state carries about 1 fF of fixed overhead (bias resistors, switch end diffusions). | Wire loads scaled to 0.5 fF a unit. Still open, the step costs about 5 MHz of rounding at that code. |
+| Drain-to-bulk of the pair and the injection devices reaches 1.9 V at fast_cold, above the kit's 1.6 V rating and the 1.5 V project row. | The tank is centred on VDD and swings 0.56 V a side. | Open. Nothing inside the core removes it; the tank's centre voltage is an architecture decision. |
+| A tank offset of 0.1 V given by .ic started the oscillation with a large overshoot. | The coils hold the offset as a DC current at the operating point (0.1 V over 1.57 ohm). | The benches use a 10 mV offset, which starts the tank at about its settled amplitude. |
+
+## Pre-driver and output stage
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The switch gate stuck at VPD and the NAND output did not swing. | First hv sizes too small for the switch load. | Self-biased hv stage 45/120 um, NAND2 60+60/120 um, final inverter 80/224 um. |
+| The drains swung only 0.5 V (9.5 dBm at typical). | The plan's load of about 6.5 ohm a side with 3 nH chokes. | Lattice reactance raised to 42 ohm with a 0.9 skew, chokes cut to 2 nH. |
+| The assisting devices conducted through the whole cycle. | Gates biased at VDD while the drains swung only 0.5 V. | With the drains swinging to about 2 VDR the assisting gates fall to 0.6 V in their off half. |
+| The assisting gate bias drifted for about 40 ns. | 4 kohm with 10 pF. | 1 kohm, 10 ns settling for 0.25 mW a side. |
+| Start-up of the hv stage was 10 to 15 ns late and its duty drifted. | Self-bias resistor of 15.6 kohm with 1 pF. | 2.6 kohm with 2.5 pF. |
+| The hv stage's duty moved between 36 and 62% with size and corner. | A self-biased stage sets its duty from its own trip point. | P/N of 2.7 puts the trip near VPD/2. |
+| The lv stages gave sinusoidal outputs at slow_hot and the switch gate reached only 1.3 V. | Chain of 1/2, 2/4, 8/16 um. | lv stages 3.5/7, 5/10, 18/36 um. |
+| An assisting pair wider than 400 um lowered drain efficiency. | Its capacitance and its conduction at the wrong time. | 400 um. |
+| PAE is 20% at typical and output power 10.5 dBm at slow_hot. | The lattice balun's capacitive arms load the drain harmonics, so the drains peak at 2 to 2.6 VDR and no Class-E waveform forms; the hv pre-driver takes about 52 mW of VPD. | Open, listed in signoff/pending. The network needs a harmonic termination that lets the drains swing toward 3.5 VDR, which is an architecture change. |
+
+## Prescaler and logic
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The prescaler's operating point failed with NaN at slow_cold. | A running TSPC chain has nodes held only by leakage at DC. | PS_EN starts low, which drives every node, and rises at 0.5 ns in every bench. |
+| Through d_cosim the logic ran at twice the clock rate. | An adc_bridge with in_low 0.4 and in_high 0.8 passes an unknown between them, which Icarus counts as a second rising edge. | in_low equals in_high on every bridge into d_cosim. |
+| FAIL came one window late when PSCLK stopped partway through a window. | The frozen partial count was still compared. | A window counts only if the gate's echo has also fallen again before the count is read. |
+| A second transient in one ngspice session saw no logic. | d_cosim does not restart its Icarus process after a reset, and reports zero ports on the second run. | The system bench bisects in its own sessions and runs the co-simulation once in a session of its own. |
+
+## Flow
+
+| Failure | Cause | Fix |
+|---|---|---|
+| A 100 um core would have been 87% full. | Synthesis gives about 8,900 um2 of cells. | 140 by 140 um core on the 0.48 by 0.42 um grid, about 50% full at the end. |
+| The router's DRC report is empty for a clean layout, so nothing could be counted. | The report lists violations only. | The violation count is read from the route step's JSON metrics, and a missing file fails the script. |

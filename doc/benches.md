@@ -1,0 +1,37 @@
+# Benches
+
+Every transistor row has a bench in bench/. Decks are plain ngspice decks; command benches are Python scripts that
+write their own decks into the run folder, call ngspice once or several times and print the figures. Each bench
+includes the blocks through the netlist that signoff supplies and the top level spice/antil.sp.
+
+| Bench | Kind | Rows | What it runs |
+|---|---|---|---|
+| tuning | deck and post script | tuning_low, tuning_high, idle, lv_stress_tuning | whole IP in calibration state, codes 0 and 63, 20 ns each |
+| startup | deck and post script | startup | driver, pre-driver and their loads from rest, a seeded white tank current sized from .noise, 120 ns |
+| pa | command | pout, pae, pae_stretch, stress_vds, stress_vdg, dc_power | code search for fc (codes 0 and 63, then neighbours of the interpolated code), then 40 ns locked with the output enabled |
+| lock | command | lock_range, lock_range_stretch, lv_stress_lock | code search, two locked runs 8 MHz either side for Adler's estimate, then runs stepping in from 1.3 times that estimate on each side, 120 ns each |
+| trim | command | centre_error | all 64 codes in one ngspice session of 16 ns each, then the logic's full-window search over the 301 channels in Icarus |
+| system | command | function_typical, function | bisection of the stored code in free-running runs, then one co-simulation of the logic through d_cosim from a warm start on the short window to lock, 1.35 us |
+| logic | command | logic_reset | the Icarus bench of the logic, reset case |
+| flow | command | logic_setup_slack, logic_hold_slack, logic_violations | ORFS on ihp-sg13g2, then OpenSTA at the slow and fast library corners with 5% derate |
+
+The system bench is a command bench rather than a deck because d_cosim does not start its Icarus process again
+after a reset, so a second transient in the same ngspice session sees no logic.
+
+## Times
+
+CPU time of one run at one point, measured with `/usr/bin/time` around `signoff sim` on this machine, one ngspice
+thread a run. The transient step is at most 10 ps with ngspice's default trapezoidal integration.
+
+| Bench | Point | CPU time |
+|---|---|---|
+| tuning | typical, nominal sample | 29 s |
+| tuning | all four corners, 36 runs | 1151 s in all, 188 s wall |
+| pa | typical, 1.88 GHz, 0.8 V | 107 s |
+| pa | typical, 1.88 GHz, 0.9 V | 118 s |
+| lock | typical, 1.88 GHz, -6 dBm | 448 s |
+| trim | slow_cold, nominal sample | 891 s |
+| system | typical, 1.88 GHz | SYSTEM_TIME |
+| startup | slow_cold | STARTUP_TIME |
+| logic | one run | about 10 s |
+| flow | one run on 4 cores | 4 to 5 minutes |

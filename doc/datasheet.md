@@ -1,0 +1,97 @@
+# ANTIL datasheet
+
+ANTIL is a differential Class-E power amplifier for 1.85 to 1.91 GHz on IHP SG13G2, driven by an injection-locked
+LC oscillator that is locked by the transceiver's carrier. At power-up the calibration logic sets the oscillator's
+6-bit capacitor bank so that its free-running frequency lies close to the carrier given in TARGET. The output is
+single-ended into 50 ohm through an on-chip lumped hybrid balun.
+
+The figures here are from the schematic, simulated in ngspice with the kit's corner models, estimated wire loads and
+junction areas. Coils are lumped models, an inductance in series with its loss at 1.88 GHz (Q 12 in the tank, Q 15
+for chokes and balun), with no self-resonance. No block is drawn yet.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V | driver core, prescaler, lv pre-driver stages, logic |
+| VPD | supply | 2.25 to 2.75 V | hv pre-driver stages |
+| VDR | supply | 0.8 to 0.9 V | Class-E drains through the chokes |
+| IBIAS | in | 100 uA into the diode | bias of both tail mirrors |
+| RFIN | in | -6 dBm from 50 ohm | carrier for injection, AC coupled |
+| OUT | out | 50 ohm | output, DC blocked |
+| B5 to B0 | in | VDD CMOS | bank code, 1 switches a bit in and lowers the frequency |
+| OSC_EN, INJ_EN, PA_EN, PS_EN | in | VDD CMOS | oscillator tail, injection tail, output stage, prescaler |
+| PSCLK | out | VDD CMOS | oscillator divided by 16 |
+
+## Calibration logic
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| CLK_REF | in | 1 | 26 MHz reference |
+| RST_N | in | 1 | asynchronous reset, released synchronously in each clock domain |
+| PSCLK | in | 1 | prescaled oscillator, up to 150 MHz |
+| TARGET | in | 11 | full-window count of the carrier, round(fc x 256 / 416 MHz), 1138 to 1175 in band |
+| SHORT_WIN | in | 1 | 4-cycle window, the count multiplied by 64 before it is compared |
+| WARM | in | 1 | start from STORED and search bit 0 only |
+| STORED | in | 6 | code from an earlier calibration at the same carrier |
+| RECAL | in | 1 | a rising edge after DONE starts a new calibration with the inputs sampled again |
+| B | out | 6 | bank code |
+| OSC_EN, PS_EN, INJ_EN, PA_EN | out | 1 | enables of the analog blocks |
+| DONE | out | 1 | calibration ended |
+| FAIL | out | 1 | a window saw no PSCLK edge, or the final count is more than 7 from TARGET |
+
+After reset the logic waits 16 reference cycles with the oscillator and prescaler enabled and INJ_EN and PA_EN low.
+Each bit from 5 down to 0 is then set, counted over 256 reference cycles after 2 cycles of settling, and kept when
+the count is at least TARGET minus 2; 3 cycles bring the count across from the PSCLK domain. With the full window
+the final code is counted once more. A final count more than 7 from TARGET starts the full search after a WARM
+start and raises FAIL otherwise. At the end PS_EN falls and INJ_EN, PA_EN and DONE rise. With FAIL, INJ_EN and PA_EN
+stay low.
+
+| Sequence | Reference cycles | Time |
+|---|---|---|
+| full search, full window | 1844 | 70.9 us |
+| WARM, full window | 539 | 20.7 us |
+| WARM, short window | 26 | 1.0 us |
+
+A code is valid only for the carrier in TARGET. A channel change needs a new calibration, started by RECAL or by
+reset. The cycle counts are from the logic bench in Icarus (tests/antil_cal_tb.sv).
+
+## Bank
+
+On and off capacitance of each bit, differential, from .ac at 1.88 GHz on the driver core's schematic at typical
+(a scratch run of the core with a stand-in pre-driver load).
+
+| Bit | On (fF) | Off (fF) | On minus off (fF) | Branch Q on |
+|---|---|---|---|---|
+| 0 | 19.90 | 3.57 | 16.32 | 35.9 |
+| 1 | 39.79 | 5.27 | 34.53 | 36.0 |
+| 2 | 79.59 | 8.51 | 71.08 | 36.1 |
+| 3 | 159.19 | 14.91 | 144.28 | 36.1 |
+| 4 | 318.37 | 27.67 | 290.71 | 36.1 |
+| 5 | 636.75 | 53.16 | 583.59 | 36.2 |
+
+## Characteristics
+
+Schematic figures at 0.8 V drain and -6 dBm unless stated, each from `signoff sim signoff/antil.toml BENCH` at the
+corner given. Rows of the specification that are missed are marked.
+
+| Figure | typical | slow_cold | slow_hot | fast_cold | Specification |
+|---|---|---|---|---|---|
+| Output power at 1.85 / 1.91 GHz (dBm) | 14.09 / 14.08 | 13.84 / 13.79 | 10.85 / 10.44 (missed) | 14.85 / 14.89 | at least 13 |
+| PAE at 1.85 / 1.91 GHz (%) | 20.5 / 20.1 (missed) | 23.8 / 23.4 (missed) | 15.2 / 14.2 (missed) | 18.4 / 18.1 (missed) | at least 25 |
+| VDD / VPD / VDR power at 1.85 GHz (mW) | 8.5 / 51.8 / 63.7 | 6.7 / 35.2 / 58.9 | 6.7 / 30.1 / 41.6 | 10.5 / 75.7 / 78.4 | |
+| DC power at 0.9 V drain, 1.85 / 1.91 GHz (mW) | 138.2 / 140.3 | | | | at most 150 at typical |
+| Peak drain-source / drain-gate at 0.9 V drain (V) | | | | 2.17 / 2.63 | at most 3.3 at fast_cold |
+| Free-running, code 0 (GHz), nominal and 8 samples | 2.107 to 2.109 | 2.024 to 2.026 | 2.022 to 2.024 | 2.202 to 2.204 | at least 1.95 |
+| Free-running, code 63 (GHz), nominal and 8 samples | 1.644 to 1.645 | 1.571 to 1.572 | 1.570 to 1.571 | 1.728 to 1.729 | at most 1.81 |
+| Idle output, PA_EN low (dBm) | -53.9 | -57.8 | -55.6 | -52.6 | at most -30 |
+| Lock range at 1.88 GHz (MHz) | LOCK_TT | LOCK_SC | LOCK_SH | LOCK_FC | at least 60 |
+| Centre error, worst of 301 channels (MHz) | | CENTRE_SC | | | at most 12 at slow_cold |
+| Start-up from rest (ns) | | 17.2 | | | at most 200 at slow_cold |
+| Locked after a warm start of the logic | FUNC_TT | FUNC_SC | FUNC_SH | FUNC_FC | locked |
+| Peak lv terminal voltage, calibration state (V) | 1.75 | 1.58 | 1.58 | 1.92 (missed) | at most 1.5 at fast_cold |
+
+The lv stress figure is the largest voltage between any two terminals of a driver-core device, bulk included. At
+fast_cold it is the drain-to-bulk voltage of the cross-coupled pair, whose drains swing 0.56 V above VDD. In a
+scratch run of the core alone at fast_cold, with a stand-in pre-driver load, the largest drain-to-source,
+gate-to-source or gate-to-drain voltage was 1.45 V, on an injection device while locked.
