@@ -42,6 +42,8 @@ def main():
     with open(deck, "w") as handle:
         handle.write(text)
         handle.write(f".include {bench.header}\n.include {bench.netlist}\n")
+        # gear, because trapezoidal steps stalled on a bridge edge at slow_hot
+        handle.write(".options method=gear\n")
         handle.write(f".param stored={stored}\n")
         handle.write(f".control\nset filetype=binary\nsave {saves}\ntran 10p {STOP:.4g}\nwrite system.raw\n.endc\n.end\n")
     bench.run_deck("system")

@@ -27,14 +27,14 @@ with the corner and point given. No block is drawn yet, so no figure comes from 
 |---|---|---|---|
 | Output power | at least 13 dBm | 14.09 dBm | pa, typical, 1.88 GHz |
 | PAE | at least 25% | 20.3% (unmet) | pa, typical, 1.88 GHz |
-| DC power at 0.9 V drain | at most 150 mW | DC_POWER | pa, typical, 0.9 V, 1.88 GHz |
-| Lock range | at least 60 MHz | LOCK_RANGE | lock, typical |
+| DC power at 0.9 V drain | at most 150 mW | 139.1 mW | pa, typical, 0.9 V, 1.88 GHz |
+| Lock range | at least 60 MHz | 77.9 MHz | lock, typical, -6 dBm |
 | Free-running frequency, whole bank in | at most 1.81 GHz | 1.644 GHz | tuning, typical, nominal sample |
 | Free-running frequency, bank out | at least 1.95 GHz | 2.108 GHz | tuning, typical, nominal sample |
-| Centre error | at most 12 MHz | CENTRE_ERROR | trim, slow_cold, nominal sample |
+| Centre error | at most 12 MHz | 8.6 MHz, worst of 8 samples | trim, slow_cold |
 | Start-up | at most 200 ns | 17.2 ns | startup, slow_cold |
 | Idle output | at most -30 dBm | -53.9 dBm | tuning, typical |
-| Whole IP locks after calibration | locked | FUNCTION | system, typical |
+| Whole IP locks after calibration | locked | locked, DONE at 1.08 us | system, typical, 1.88 GHz |
 
 Every row at every corner is run by CI. Rows that are not met yet stand in signoff/pending with their reason, and
 the datasheet lists the figures of the last whole run.

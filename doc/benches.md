@@ -31,7 +31,7 @@ thread a run. The transient step is at most 10 ps with ngspice's default trapezo
 | pa | typical, 1.88 GHz, 0.9 V | 118 s |
 | lock | typical, 1.88 GHz, -6 dBm | 448 s |
 | trim | slow_cold, nominal sample | 891 s |
-| system | typical, 1.88 GHz | SYSTEM_TIME |
-| startup | slow_cold | STARTUP_TIME |
+| system | typical, 1.88 GHz | 1446 s |
+| startup | slow_cold | 208 s |
 | logic | one run | about 10 s |
 | flow | one run on 4 cores | 4 to 5 minutes |

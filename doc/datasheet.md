@@ -85,10 +85,10 @@ corner given. Rows of the specification that are missed are marked.
 | Free-running, code 0 (GHz), nominal and 8 samples | 2.107 to 2.109 | 2.024 to 2.026 | 2.022 to 2.024 | 2.202 to 2.204 | at least 1.95 |
 | Free-running, code 63 (GHz), nominal and 8 samples | 1.644 to 1.645 | 1.571 to 1.572 | 1.570 to 1.571 | 1.728 to 1.729 | at most 1.81 |
 | Idle output, PA_EN low (dBm) | -53.9 | -57.8 | -55.6 | -52.6 | at most -30 |
-| Lock range at 1.88 GHz (MHz) | LOCK_TT | LOCK_SC | LOCK_SH | LOCK_FC | at least 60 |
-| Centre error, worst of 301 channels (MHz) | | CENTRE_SC | | | at most 12 at slow_cold |
+| Lock range at 1.88 GHz (MHz) | 77.9 | 76.1 | 74.4 | 79.8 | at least 60 |
+| Centre error, worst of 301 channels (MHz) | | 7.2 to 8.6 over 8 samples | | | at most 12 at slow_cold |
 | Start-up from rest (ns) | | 17.2 | | | at most 200 at slow_cold |
-| Locked after a warm start of the logic | FUNC_TT | FUNC_SC | FUNC_SH | FUNC_FC | locked |
+| Locked after a warm start of the logic | locked | locked | locked | locked | locked |
 | Peak lv terminal voltage, calibration state (V) | 1.75 | 1.58 | 1.58 | 1.92 (missed) | at most 1.5 at fast_cold |
 
 The lv stress figure is the largest voltage between any two terminals of a driver-core device, bulk included. At
