@@ -37,12 +37,15 @@ with the corner and point given. No block is drawn yet, so no figure comes from 
 | Whole IP locks after calibration | locked | locked, DONE at 1.08 us | system, typical, 1.88 GHz |
 
 Every row at every corner is run by CI. Rows that are not met yet stand in signoff/pending with their reason, and
-the datasheet lists the figures of the last whole run.
+the datasheet lists the figures at every corner.
 
 ## Set-up and tests
 
-    make            # compiles the calibration logic for co-simulation and checks that Yosys maps it
-    make test       # unit tests of the measurements and the logic bench in Icarus
+    python3 -m pip install pytest numpy
+    make test
+
+`make` alone compiles the calibration logic for co-simulation and checks that Yosys maps it. `make test` builds
+the same and runs the unit tests of the measurements and the logic bench in Icarus.
 
 `make signoff` runs every configuration in signoff/ and `make flow` runs the logic through OpenROAD-flow-scripts.
 CI runs `.ci/run`, which installs what it uses, builds, runs `make test`, then `signoff run` on each

@@ -73,7 +73,8 @@ On and off capacitance of each bit, differential, from .ac at 1.88 GHz on the dr
 ## Characteristics
 
 Schematic figures at 0.8 V drain and -6 dBm unless stated, each from `signoff sim signoff/antil.toml BENCH` at the
-corner given. Rows of the specification that are missed are marked.
+corner given; the lock range at -12 dBm is from a whole `signoff run`. Rows of the specification that are missed
+are marked.
 
 | Figure | typical | slow_cold | slow_hot | fast_cold | Specification |
 |---|---|---|---|---|---|
@@ -86,6 +87,7 @@ corner given. Rows of the specification that are missed are marked.
 | Free-running, code 63 (GHz), nominal and 8 samples | 1.644 to 1.645 | 1.571 to 1.572 | 1.570 to 1.571 | 1.728 to 1.729 | at most 1.81 |
 | Idle output, PA_EN low (dBm) | -53.9 | -57.8 | -55.6 | -52.6 | at most -30 |
 | Lock range at 1.88 GHz (MHz) | 77.9 | 76.1 | 74.4 | 79.8 | at least 60 |
+| Lock range at 1.88 GHz, -12 dBm (MHz) | 43.6 | 48.3 | 41.6 | 44.9 | stretch, at least 30 |
 | Centre error, worst of 301 channels (MHz) | | 7.2 to 8.6 over 8 samples | | | at most 12 at slow_cold |
 | Start-up from rest (ns) | | 17.2 | | | at most 200 at slow_cold |
 | Locked after a warm start of the logic | locked | locked | locked | locked | locked |
