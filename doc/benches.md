@@ -35,3 +35,8 @@ thread a run. The transient step is at most 10 ps with ngspice's default trapezo
 | startup | slow_cold | 208 s |
 | logic | one run | about 10 s |
 | flow | one run on 4 cores | 4 to 5 minutes |
+
+A whole `.ci/run` in a fresh clone on this 8-core machine took 4350 s of wall time, of which `signoff run` took
+4336 s. The co-simulations of the system bench, with gear integration, are the longest runs at about 40 minutes
+each, and the 8 mismatch samples of the trim bench come next at about 15 minutes each. This is above the 30-minute
+aim of the specification.
