@@ -9,6 +9,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from measure.frequency import frequency
+from measure.netlist import devices, top_instance
 from measure.rawfile import read_raw, vector
 from measure.waveform import MeasureError
 
@@ -57,6 +58,11 @@ class Bench:
         self.fixture = os.path.join(self.folder, "fixture.sp")
         with open(self.fixture, "w") as copy:
             copy.write(text)
+
+    def devices(self, instance, models):
+        """Kit devices of one block instance of antil, with their terminals as the runs save them."""
+        text = "\n".join([open(self.netlist).read(), open(os.path.join(ROOT, "spice", "antil.sp")).read()] + DUT)
+        return devices(text, ["xdut", instance], models, top_instance(text, "antil", "xdut"))
 
     def carrier(self, frequency_hz):
         emf = math.sqrt(0.4 * 10 ** (self.pin_dbm / 10))

@@ -15,9 +15,9 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 import numpy as np
 
-from bench.antil_runs import DUT, ROOT, Bench, search_code
+from bench.antil_runs import Bench, search_code
 from measure.lock import adler_half_range, is_locked, relative_phase
-from measure.netlist import devices, peak_terminal_voltage, top_instance
+from measure.netlist import peak_terminal_voltage
 from measure.rawfile import vector
 from measure.waveform import MeasureError
 
@@ -26,11 +26,6 @@ LOCK_FROM = 60e-9
 PROBE_DETUNING = 8e6
 EDGE_FRACTIONS = (1.3, 1.1, 0.9, 0.7)
 LV_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
-
-
-def core_devices(bench):
-    text = "\n".join([open(bench.netlist).read(), open(os.path.join(ROOT, "spice", "antil.sp")).read()] + DUT)
-    return devices(text, ["xdut", "xcore"], LV_MODELS, top_instance(text, "antil", "xdut"))
 
 
 class Runs:
@@ -62,7 +57,7 @@ def steady_phase(plots, carrier_hz):
 def main():
     bench = Bench()
     code, f_free = search_code(bench, bench.fc)
-    core = core_devices(bench)
+    core = bench.devices("xcore", LV_MODELS)
     nodes = sorted({node for _, terminals in core for node in terminals if node != "0"})
     saves = ["v(xdut.tp)", "v(xdut.tn)", "v(rfin)"] + [f"v({node})" for node in nodes if node not in ("xdut.tp", "xdut.tn", "rfin")]
     runs = Runs(bench, code, saves, core)

@@ -7,10 +7,9 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 import numpy as np
 
-from bench.antil_runs import DUT, ROOT, Bench, search_code
+from bench.antil_runs import Bench, search_code
 from measure.fundamental import dbm, fundamental_power_w
 from measure.lock import is_locked
-from measure.netlist import devices, top_instance
 from measure.rawfile import vector
 from measure.waveform import mean_over
 
@@ -20,16 +19,11 @@ LOCK_FROM = 20e-9
 HV_MODELS = {"sg13_hv_nmos"}
 
 
-def output_devices(bench):
-    text = "\n".join([open(bench.netlist).read(), open(os.path.join(ROOT, "spice", "antil.sp")).read()] + DUT)
-    return devices(text, ["xdut", "xpa"], HV_MODELS, top_instance(text, "antil", "xdut"))
-
-
 def main():
     bench = Bench()
     code, f_free = search_code(bench, bench.fc)
     saves = ["v(xdut.tp)", "v(xdut.tn)", "v(rfin)", "v(out)", "i(vvdd)", "i(vvpd)", "i(vvdr)"]
-    switches = output_devices(bench)
+    switches = bench.devices("xpa", HV_MODELS)
     nodes = sorted({node for _, terminals in switches for node in terminals if node != "0"})
     plots = bench.operate("pa", code, bench.fc, STOP, saves + [f"v({node})" for node in nodes])
 
