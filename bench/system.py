@@ -7,7 +7,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 import numpy as np
 
-from bench.antil_runs import ROOT, Bench, expand
+from bench.antil_runs import ROOT, STEP, Bench, expand
 from measure.lock import is_locked
 from measure.rawfile import read_raw, vector
 from measure.waveform import MeasureError
@@ -45,7 +45,7 @@ def main():
         # gear, because trapezoidal steps stalled on a bridge edge at slow_hot
         handle.write(".options method=gear\n")
         handle.write(f".param stored={stored}\n")
-        handle.write(f".control\nset filetype=binary\nsave {saves}\ntran 10p {STOP:.4g}\nwrite system.raw\n.endc\n.end\n")
+        handle.write(f".control\nset filetype=binary\nsave {saves}\ntran {STEP} {STOP:.4g}\nwrite system.raw\n.endc\n.end\n")
     bench.run_deck("system")
 
     plots = read_raw(os.path.join(bench.folder, "system.raw"))

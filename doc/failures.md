@@ -28,6 +28,13 @@ come from scratch runs of the schematic.
 | An assisting pair wider than 400 um lowered drain efficiency. | Its capacitance and its conduction at the wrong time. | 400 um. |
 | PAE is 20% at typical and output power 10.5 dBm at slow_hot. | The lattice balun's capacitive arms load the drain harmonics, so the drains peak at 2 to 2.6 VDR and no Class-E waveform forms; the hv pre-driver takes about 52 mW of VPD. | Open, listed in signoff/pending. The network needs a harmonic termination that lets the drains swing toward 3.5 VDR, which is an architecture change. |
 
+## Benches
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The lock bench reported 54 MHz at typical, where later runs locked over 78 MHz. | Adler's estimate from two locked runs reads about 60 MHz at this injection ratio, and the edge carriers were placed inside it. | The first carrier of each side is placed at 1.3 times the estimate, and the next ones step inwards until one locks. |
+| A whole-IP run cost about 2 s of CPU a simulated nanosecond, which put CI well over two hours. | Gear integration with reltol 1e-4 and a 5 ps step limit, with the step set by the limit rather than by the error. | Default trapezoidal integration with a 10 ps limit in every bench but the co-simulation; the three settings gave tank frequencies within 2.5 MHz of each other at 2.2 GHz in a scratch comparison at fast_cold. |
+
 ## Prescaler and logic
 
 | Failure | Cause | Fix |
