@@ -8,12 +8,14 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from measure.frequency import frequency
+from measure.frequency import free_running
 from measure.netlist import devices, top_instance
 from measure.rawfile import read_raw, vector
 from measure.waveform import MeasureError
 
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+if not os.environ.get("PDK_ROOT"):
+    raise SystemExit("PDK_ROOT is not set")
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 DUT = [
     "xdut vdd 0 vpd vdr ibias rfin out b5 b4 b3 b2 b1 b0 osc_en inj_en pa_en ps_en psclk antil",
@@ -22,6 +24,9 @@ DUT = [
     ".ic v(xdut.tp)={vdd+0.01} v(xdut.tn)={vdd-0.01}",
 ]
 KICK_SETTLED = 6e-9
+
+# differential tank peak, about a third of the running amplitude at slow_hot
+TANK_FLOOR_V = 0.3
 STEP = "10p"
 
 
@@ -102,7 +107,7 @@ class Bench:
         for code in codes:
             plots = read_raw(os.path.join(self.folder, f"{tag}_{code}.raw"))
             tank = vector(plots, "xdut.tp") - vector(plots, "xdut.tn")
-            result[code] = frequency(plots["time"], tank, KICK_SETTLED)
+            result[code], _ = free_running(plots["time"], tank, KICK_SETTLED, TANK_FLOOR_V)
         return result
 
     def operate(self, name, code, carrier_hz, stop, saves):
@@ -113,17 +118,30 @@ class Bench:
         return read_raw(os.path.join(self.folder, f"{name}.raw"))
 
 
+def interpolated_code(f_high, f_low, target_hz):
+    """Code at the target if capacitance grows evenly with the code (1/f^2 linear)."""
+    if not f_high > f_low > 0:
+        raise MeasureError("code 0 must run above code 63")
+    share = (target_hz**-2 - f_high**-2) / (f_low**-2 - f_high**-2)
+    return min(63, max(0, round(63 * share)))
+
+
+def nearest_code(measured, target_hz):
+    """The measured code whose frequency is nearest the target; the lower code on a tie."""
+    if not measured:
+        raise MeasureError("no code measured")
+    return min(sorted(measured), key=lambda code: abs(measured[code] - target_hz))
+
+
 def search_code(bench, target_hz, tries=4):
     """Code whose free-running frequency is nearest the target: ends first, then neighbours."""
     measured = bench.free_run([0, 63], tag="search_ends")
-    f_high, f_low = measured[0], measured[63]
-    share = (target_hz**-2 - f_high**-2) / (f_low**-2 - f_high**-2)
-    estimate = min(63, max(0, round(63 * share)))
+    estimate = interpolated_code(measured[0], measured[63], target_hz)
     for attempt in range(tries):
         codes = [code for code in (estimate - 1, estimate, estimate + 1) if 0 <= code <= 63 and code not in measured]
         if codes:
             measured.update(bench.free_run(codes, tag=f"search_{attempt}"))
-        best = min(measured, key=lambda code: abs(measured[code] - target_hz))
+        best = nearest_code(measured, target_hz)
         neighbours = [code for code in (best - 1, best + 1) if 0 <= code <= 63]
         if all(code in measured for code in neighbours):
             return best, measured[best]

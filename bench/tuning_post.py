@@ -5,7 +5,8 @@ import sys
 
 sys.path.insert(0, os.getcwd())
 
-from measure.frequency import frequency
+from bench.antil_runs import TANK_FLOOR_V
+from measure.frequency import free_running
 from measure.fundamental import dbm, total_power_w
 from measure.netlist import devices, peak_terminal_voltage, top_instance
 from measure.rawfile import read_raw, vector
@@ -25,10 +26,9 @@ def main():
         plots = read_raw(os.path.join(folder, f"tuning_code{code}.raw"))
         time = plots["time"]
         tank = vector(plots, "xdut.tp") - vector(plots, "xdut.tn")
-        figures[name] = frequency(time, tank, SETTLED) / 1e9
+        figures[name] = free_running(time, tank, SETTLED, TANK_FLOOR_V)[0] / 1e9
         idle.append(total_power_w(time, vector(plots, "out"), SETTLED, time[-1]))
-        start = int((time < SETTLED).sum())
-        stress.append(peak_terminal_voltage(plots, core, start))
+        stress.append(peak_terminal_voltage(plots, core))
     figures["pout_idle_dbm"] = dbm(max(idle))
     peak, device = max(stress)
     figures["lv_peak_v"] = peak

@@ -8,6 +8,11 @@ reports=$work/reports/ihp-sg13g2/antil_cal/base
 libs=$FLOW_HOME/platforms/ihp-sg13g2/lib
 
 test -f "$root/flow/config.mk" || { echo "run from the project root" >&2; exit 1; }
+
+# the sdc takes the mean clock arrival from the sign-off tool's helper, at the path its timing help gives
+helper=$(sed -n 's/^source \(.*sdc\.tcl\)$/\1/p' "$root/flow/antil_cal.sdc")
+test -n "$helper" && test -f "$helper" || { echo "the sdc helper ${helper:-of flow/antil_cal.sdc} is missing; install signoff" >&2; exit 1; }
+
 rm -rf "$work"
 mkdir -p "$work/hooks"
 

@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from .waveform import MeasureError, check_waveform, resample, whole_cycles
+from .waveform import MeasureError, check_waveform, check_window, resample, whole_cycles
 
 SAMPLES_PER_CYCLE = 64
 
@@ -38,5 +38,6 @@ def fundamental_power_dbm(time, value, frequency, load_ohm=50.0, cycles=None, en
 def total_power_w(time, value, start, stop, load_ohm=50.0):
     """Mean-square power of every frequency into the load, including DC."""
     check_waveform(time, value)
+    check_window(time, start, stop)
     grid, samples = resample(time, value, start, stop, 8192)
     return float(np.mean(samples**2)) / load_ohm

@@ -39,11 +39,22 @@ def check_waveform(time, *values):
             raise MeasureError("waveform holds a non-finite value")
 
 
+def check_window(time, start, stop):
+    """A window must lie inside the data and run forwards."""
+    slack = 1e-6 * (time[-1] - time[0])
+    if not start < stop:
+        raise MeasureError(f"window from {start:g} s to {stop:g} s runs backwards")
+    if start < time[0] - slack or stop > time[-1] + slack:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the data ({time[0]:g} to {time[-1]:g} s)")
+
+
 def whole_cycles(time, frequency, cycles=None, end=None):
     """Start and stop of the last whole number of carrier cycles before `end`."""
     if not frequency > 0:
         raise MeasureError("carrier frequency must be positive")
-    stop = time[-1] if end is None else min(end, time[-1])
+    stop = time[-1] if end is None else end
+    check_window(time, time[0], stop)
+    stop = min(stop, time[-1])
     available = math.floor((stop - time[0]) * frequency * (1 + 1e-9))
     if cycles is None:
         cycles = available
@@ -60,5 +71,6 @@ def resample(time, value, start, stop, points):
 def mean_over(time, value, start, stop, points=4096):
     """Time average of a waveform between start and stop."""
     check_waveform(time, value)
+    check_window(time, start, stop)
     _, samples = resample(time, value, start, stop, points)
     return float(np.mean(samples))

@@ -3,12 +3,12 @@ import math
 import numpy as np
 import pytest
 
-from measure.frequency import amplitude, first_reach, frequency
+from measure.frequency import amplitude, first_reach, free_running, frequency, startup_time
 from measure.fundamental import fundamental_power_dbm, fundamental_power_w, total_power_w
-from measure.lock import adler_half_range, is_locked, phase_drift, worst_drift
+from measure.lock import is_locked, lock_range, phase_drift, proven_edge, relative_phase, worst_drift
 from measure.netlist import devices, peak_terminal_voltage, top_instance
 from measure.rawfile import read_raw, vector
-from measure.waveform import MeasureError, read_wrdata
+from measure.waveform import MeasureError, mean_over, read_wrdata
 
 CARRIER = 1.88e9
 
@@ -89,6 +89,46 @@ def test_frequency_and_amplitude_of_known_sine():
     assert amplitude(time, value, 0.0) == pytest.approx(0.45, rel=1e-3)
 
 
+def test_live_tank_gives_its_frequency():
+    time, value = carrier_wave(0.45, frequency_hz=2.0e9, cycles=40)
+    found, held = free_running(time, value, 2e-9, 0.1)
+    assert found == pytest.approx(2.0e9, rel=1e-4)
+    assert held == pytest.approx(0.45, rel=1e-3)
+
+
+def test_dead_or_decaying_tank_gives_no_frequency():
+    time, value = carrier_wave(1.0, frequency_hz=2.1e9, cycles=40)
+    # 20 mV ringing of a Q 12 tank, time constant 2Q / omega
+    ringing = 0.02 * np.exp(-time * 2 * math.pi * 2.1e9 / 24) * value
+    with pytest.raises(MeasureError):
+        free_running(time, ringing, 2e-9, 0.1)
+    # large but decaying by a fifth over the window
+    fading = np.exp(-time / 60e-9) * 0.45 * value
+    with pytest.raises(MeasureError):
+        free_running(time, fading, 2e-9, 0.1)
+    # growing is a live tank
+    growing = (1 - 0.5 * np.exp(-time / 10e-9)) * 0.45 * value
+    assert free_running(time, growing, 2e-9, 0.1)[0] == pytest.approx(2.1e9, rel=1e-3)
+
+
+def test_window_outside_the_data_fails():
+    time, value = carrier_wave(1.0)
+    end = time[-1]
+    with pytest.raises(MeasureError):
+        fundamental_power_w(time, value, CARRIER, 50.0, 10, end + 5e-9)
+    with pytest.raises(MeasureError):
+        mean_over(time, value, 0.0, end + 5e-9)
+    with pytest.raises(MeasureError):
+        mean_over(time, value, end / 2, end / 4)
+    with pytest.raises(MeasureError):
+        mean_over(time, value, -1e-9, end / 4)
+    with pytest.raises(MeasureError):
+        total_power_w(time, value, 0.0, 2 * end)
+    with pytest.raises(MeasureError):
+        amplitude(time, value, end + 1e-9)
+    assert mean_over(time, value + 0.25, 0.0, end) == pytest.approx(0.25, abs=1e-3)
+
+
 def test_frequency_needs_enough_cycles():
     time, value = carrier_wave(0.45, cycles=3)
     with pytest.raises(MeasureError):
@@ -97,11 +137,15 @@ def test_frequency_needs_enough_cycles():
 
 # lock detection
 
+FLOOR = 0.1
+
+
 def test_locked_pair_is_locked():
     time, injection = carrier_wave(0.3, cycles=200)
     _, output = carrier_wave(0.9, cycles=200, phase=0.7)
-    locked, drift = is_locked(time, output, injection, CARRIER, start=20e-9)
-    assert locked and abs(drift) < 1e-3
+    lock = is_locked(time, output, injection, CARRIER, 20e-9, FLOOR, CARRIER + 5e6)
+    assert lock.locked and abs(lock.drift) < 1e-3
+    assert lock.least_amplitude == pytest.approx(0.9, rel=1e-3)
 
 
 def sine(time, amplitude_v, frequency_hz):
@@ -111,10 +155,10 @@ def sine(time, amplitude_v, frequency_hz):
 def test_slipping_phase_is_flagged():
     time, injection = carrier_wave(0.3, cycles=200)
     output = sine(time, 0.9, CARRIER + 5e6)
-    locked, drift = is_locked(time, output, injection, CARRIER, start=20e-9)
-    assert not locked
+    lock = is_locked(time, output, injection, CARRIER, 20e-9, FLOOR, CARRIER + 5e6)
+    assert not lock.locked
     # 5 MHz of beat over about 80 ns turns the phase by about 2.5 rad, forwards
-    assert drift == pytest.approx(2 * math.pi * 5e6 * 80e-9, rel=0.15)
+    assert lock.drift == pytest.approx(2 * math.pi * 5e6 * 80e-9, rel=0.15)
 
 
 def test_drift_sign_follows_the_detuning():
@@ -137,15 +181,105 @@ def test_worst_drift_in_both_orders():
 def test_missing_injection_fails():
     time, output = carrier_wave(0.9, cycles=200)
     with pytest.raises(MeasureError):
-        is_locked(time, output, np.zeros_like(output), CARRIER, 20e-9)
+        is_locked(time, output, np.zeros_like(output), CARRIER, 20e-9, FLOOR, CARRIER + 5e6)
     with pytest.raises(MeasureError):
-        is_locked(time, output, output[:-5], CARRIER, 20e-9)
+        is_locked(time, output, output[:-5], CARRIER, 20e-9, FLOOR, CARRIER + 5e6)
 
 
-def test_adler_estimate():
-    assert adler_half_range(10e6, math.asin(0.25)) == pytest.approx(40e6)
+def test_negative_carrier_fails():
+    time, output = carrier_wave(0.9, cycles=40)
     with pytest.raises(MeasureError):
-        adler_half_range(10e6, 0.0)
+        relative_phase(time, output, output, -CARRIER, 5e-9)
+    with pytest.raises(MeasureError):
+        relative_phase(time, output, output, 0.0, 5e-9)
+
+
+def test_small_copy_of_the_injection_is_not_locked():
+    time, injection = carrier_wave(0.3, cycles=200)
+    copy = injection / 300
+    lock = is_locked(time, copy, injection, CARRIER, 20e-9, FLOOR, CARRIER + 5e6)
+    assert not lock.locked and abs(lock.drift) < 1e-6
+    assert lock.least_amplitude == pytest.approx(1e-3, rel=1e-2)
+
+
+def test_free_tank_near_the_carrier_is_not_locked():
+    # 4.4 MHz off over 12.8 ns turns 0.35 rad, which the plain limit passed
+    time, injection = carrier_wave(0.3, cycles=80)
+    output = sine(time, 0.9, CARRIER + 4.4e6)
+    start = time[-1] - 12.8e-9 - 8 / CARRIER
+    lock = is_locked(time, output, injection, CARRIER, start, FLOOR, CARRIER + 4.4e6)
+    assert not lock.locked
+    assert lock.bound_hz == pytest.approx(4.4e6 / 3, rel=0.2)
+
+
+def test_span_too_short_for_the_distance_fails():
+    time, injection = carrier_wave(0.3, cycles=80)
+    output = sine(time, 0.9, CARRIER + 0.05e6)
+    with pytest.raises(MeasureError):
+        is_locked(time, output, injection, CARRIER, time[-1] - 12e-9, FLOOR, CARRIER + 0.05e6)
+
+
+def adler_run(detuning_hz, half_range_hz, phase0, stop=120e-9, steps=96):
+    """Injection and output whose phase follows Adler's equation at the given detuning."""
+    count = int(stop * CARRIER * steps)
+    time = np.linspace(0.0, stop, count + 1)
+    step = time[1]
+    phase = np.empty_like(time)
+    phase[0] = phase0
+    slope = lambda value: 2 * math.pi * (detuning_hz - half_range_hz * math.sin(value))
+    for index in range(count):
+        value = phase[index]
+        k1 = slope(value)
+        k2 = slope(value + 0.5 * step * k1)
+        k3 = slope(value + 0.5 * step * k2)
+        k4 = slope(value + step * k3)
+        phase[index + 1] = value + step * (k1 + 2 * k2 + 2 * k3 + k4) / 6
+    injection = 0.3 * np.sin(2 * math.pi * CARRIER * time)
+    output = 0.9 * np.sin(2 * math.pi * CARRIER * time + phase)
+    return time, output, injection
+
+
+def test_adler_lock_inside_the_range_proves_an_edge():
+    half = 40e6
+    time, output, injection = adler_run(0.9 * half, half, 0.0)
+    lock = is_locked(time, output, injection, CARRIER, 60e-9, FLOOR, CARRIER + 0.9 * half)
+    assert lock.locked
+    edge = proven_edge(0.9 * half, lock)
+    assert 0.85 * half < edge < 0.9 * half
+
+
+def test_adler_just_outside_the_range_never_overstates():
+    # outside the edge the phase lingers near pi/2; wherever that falls in the
+    # span, an edge proven by a run that reads locked stays inside the true range
+    half = 40e6
+    passed = 0
+    for detuning in (half + 0.2e6, half + 0.75e6):
+        for phase0 in np.linspace(-3.0, 3.0, 13):
+            time, output, injection = adler_run(detuning, half, phase0)
+            lock = is_locked(time, output, injection, CARRIER, 60e-9, FLOOR, CARRIER + detuning)
+            if lock.locked:
+                passed += 1
+                assert proven_edge(detuning, lock) <= half
+    assert passed > 0
+
+
+def test_lock_range_needs_both_sides():
+    assert lock_range(38e6, 36e6) == pytest.approx(74e6)
+    assert lock_range(36e6, 38e6) == pytest.approx(74e6)
+    with pytest.raises(MeasureError):
+        lock_range(38e6, None)
+    with pytest.raises(MeasureError):
+        lock_range(None, 38e6)
+    with pytest.raises(MeasureError):
+        lock_range(38e6, -1e6)
+
+
+def test_slipped_run_proves_no_edge():
+    time, injection = carrier_wave(0.3, cycles=200)
+    output = sine(time, 0.9, CARRIER + 5e6)
+    lock = is_locked(time, output, injection, CARRIER, 20e-9, FLOOR, CARRIER + 5e6)
+    with pytest.raises(MeasureError):
+        proven_edge(5e6, lock)
 
 
 # start-up
@@ -157,6 +291,32 @@ def test_first_reach_of_growing_wave():
     reach = first_reach(time, wave, 0.9)
     # the envelope reaches 0.9 at 5 ns * ln(9000) = 45.5 ns; a peak follows within a cycle
     assert 45.5e-9 <= reach <= 45.5e-9 + 1 / CARRIER
+
+
+def growing_wave(tau, noise=1e-4, stop=120e-9):
+    time = np.linspace(0, stop, 40001)
+    envelope = np.minimum(0.6, noise * np.exp(time / tau))
+    return time, envelope * np.sin(2 * math.pi * CARRIER * time)
+
+
+def test_startup_time_of_a_slow_oscillator():
+    time, wave = growing_wave(8e-9)
+    # 0.54 V of 0.6 V is reached at 8 ns * ln(5400) = 68.8 ns
+    reach, settled = startup_time(time, wave, 20e-9, 0.1)
+    assert settled == pytest.approx(0.6, rel=1e-3)
+    assert 68.8e-9 <= reach <= 68.8e-9 + 1 / CARRIER
+
+
+def test_dead_oscillator_fails_startup():
+    # seeded noise with no growth, which read 2.5 ns against its own settled level
+    generator = np.random.default_rng(7)
+    time = np.linspace(0, 120e-9, 40001)
+    noise = 2e-6 * generator.standard_normal(time.size)
+    with pytest.raises(MeasureError):
+        startup_time(time, noise, 20e-9, 0.1)
+    decaying = 0.05 * np.exp(-time / 5e-9) * np.sin(2 * math.pi * CARRIER * time)
+    with pytest.raises(MeasureError):
+        startup_time(time, decaying, 20e-9, 0.1)
 
 
 def test_first_reach_never_reached_fails():

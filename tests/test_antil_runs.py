@@ -1,0 +1,62 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from bench.antil_runs import interpolated_code, nearest_code
+from bench.lock import first_detuning
+from bench.pa import run_length
+from measure.waveform import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def test_nearest_code_in_both_orders():
+    measured = {20: 1.8900e9, 21: 1.8830e9, 22: 1.8750e9}
+    assert nearest_code(measured, 1.8840e9) == 21
+    assert nearest_code(dict(reversed(list(measured.items()))), 1.8840e9) == 21
+    assert nearest_code(measured, 1.8760e9) == 22
+    assert nearest_code({22: 1.8750e9, 20: 1.8900e9}, 1.8890e9) == 20
+    with pytest.raises(MeasureError):
+        nearest_code({}, 1.88e9)
+
+
+def test_nearest_code_tie_takes_the_lower_code():
+    assert nearest_code({31: 1.88e9 + 3e6, 30: 1.88e9 - 3e6}, 1.88e9) == 30
+    assert nearest_code({30: 1.88e9 - 3e6, 31: 1.88e9 + 3e6}, 1.88e9) == 30
+
+
+def test_interpolated_code_follows_capacitance():
+    # code 0 at 2.1 GHz and code 63 at 1.65 GHz; 1/f^2 is linear in the code
+    f_high, f_low = 2.1e9, 1.65e9
+    middle = (0.5 * (f_high**-2 + f_low**-2)) ** -0.5
+    assert interpolated_code(f_high, f_low, middle) in (31, 32)
+    assert interpolated_code(f_high, f_low, f_high) == 0
+    assert interpolated_code(f_high, f_low, f_low) == 63
+    assert interpolated_code(f_high, f_low, 1.5e9) == 63
+    with pytest.raises(MeasureError):
+        interpolated_code(f_low, f_high, middle)
+
+
+def test_pa_run_grows_as_the_tank_nears_the_carrier():
+    assert run_length(1.884e9, 1.88e9) == pytest.approx(40e-9)
+    near = run_length(1.8803e9, 1.88e9)
+    assert 40e-9 < near < 120e-9
+    assert run_length(1.8800001e9, 1.88e9) == pytest.approx(120e-9)
+    assert run_length(1.8797e9, 1.88e9) == pytest.approx(near, rel=1e-9)
+
+
+def test_lock_placement_shrinks_below_minus_6_dbm():
+    assert first_detuning(-6) == pytest.approx(36e6)
+    assert first_detuning(0) == pytest.approx(36e6)
+    assert 25e6 < first_detuning(-12) < 30e6
+
+
+def test_unset_kit_root_fails():
+    environment = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    run = subprocess.run([sys.executable, "-c", "import bench.antil_runs"], cwd=ROOT, env=environment,
+                         capture_output=True, text=True, timeout=60)
+    assert run.returncode != 0
+    assert "PDK_ROOT" in run.stderr
