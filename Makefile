@@ -2,7 +2,7 @@ PYTHON ?= python3
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl lint flow test signoff clean
+.PHONY: all rtl lint flow test signoff crossings clean
 
 all: rtl lint
 
@@ -23,6 +23,9 @@ flow:
 
 test: all
 	$(PYTHON) -m pytest -q tests
+
+crossings:
+	$(PYTHON) bench/crossings.py
 
 signoff: all
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -1,7 +1,7 @@
 * supplies, bias and control pins of antil
 .include $ROOT/bench/supplies.sp
 
-* control pins through kit buffers, levels from code and the enable params
+* static control pins from their levels through 1 kohm
 .param bit0={floor(code/1)-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)-2*floor(code/16)}
 .param bit4={floor(code/16)-2*floor(code/32)} bit5={floor(code/32)-2*floor(code/64)}
@@ -14,25 +14,18 @@ vpin5 sb5 0 {vdd*bit5}
 vpin6 sosc 0 {vdd*osc}
 vpin7 sinj 0 {vdd*inj}
 vpin8 spa 0 {vdd*pa}
-* the prescaler rises after the operating point, which a running TSPC chain lacks
+rpin0 sb0 b0 1k
+rpin1 sb1 b1 1k
+rpin2 sb2 b2 1k
+rpin3 sb3 b3 1k
+rpin4 sb4 b4 1k
+rpin5 sb5 b5 1k
+rpin6 sosc osc_en 1k
+rpin7 sinj inj_en 1k
+rpin8 spa pa_en 1k
+
+* the prescaler enable toggles, so it comes through a kit buffer
+* it rises after the operating point, which a running TSPC chain lacks
 vpin9 sps 0 pwl(0 0 0.5n 0 0.55n {vdd*ps})
-rpin0 sb0 ib0 1k
-rpin1 sb1 ib1 1k
-rpin2 sb2 ib2 1k
-rpin3 sb3 ib3 1k
-rpin4 sb4 ib4 1k
-rpin5 sb5 ib5 1k
-rpin6 sosc iosc 1k
-rpin7 sinj iinj 1k
-rpin8 spa ipa 1k
 rpin9 sps ips 1k
-xbuf0 b0 ib0 dvdd 0 sg13g2_buf_2
-xbuf1 b1 ib1 dvdd 0 sg13g2_buf_2
-xbuf2 b2 ib2 dvdd 0 sg13g2_buf_2
-xbuf3 b3 ib3 dvdd 0 sg13g2_buf_2
-xbuf4 b4 ib4 dvdd 0 sg13g2_buf_2
-xbuf5 b5 ib5 dvdd 0 sg13g2_buf_2
-xbuf6 osc_en iosc dvdd 0 sg13g2_buf_2
-xbuf7 inj_en iinj dvdd 0 sg13g2_buf_2
-xbuf8 pa_en ipa dvdd 0 sg13g2_buf_2
 xbuf9 ps_en ips dvdd 0 sg13g2_buf_2
