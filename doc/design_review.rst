@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed by reading and arithmetic, and a second reading of the plan
-against the specification added R1 to R3. Each finding has a failing case, a fix and the test or run that
-covers it. The last column says whether that test or run exists in the project yet.
+against the specification added R1 to R3. The first cut was then reviewed against its own benches and
+measurements (C1 to C11), and the changed plan by reading and arithmetic (A1 to A8). Each finding has a failing
+case, a fix and the test or run that covers it. The last column says whether that test or run exists in the
+project yet.
 
 .. list-table::
    :header-rows: 1
@@ -97,4 +99,107 @@ covers it. The last column says whether that test or run exists in the project y
      - The lock range is the distance between the outermost carriers at which lock was simulated. Adler's
        estimate only places them.
      - the lock bench.
+     - Yes.
+   * - C1
+     - 2 uV of seeded noise with no oscillation gave startup_ns = 2.5, because the settled amplitude was taken
+       from the same waveform.
+     - blocker
+     - The 90% definition stays. The settled amplitude is printed as a figure of its own, and the run fails
+       when it is under an absolute floor of 0.3 V differential.
+     - tests test_dead_oscillator_fails_startup and test_startup_time_of_a_slow_oscillator; the planted tail
+       mirror fault on startup.
+     - Yes.
+   * - C2
+     - The pa bench printed its figures whether or not the driver locked, so an output 10 MHz off the carrier
+       still read 13.95 dBm.
+     - major
+     - The pa bench prints no output, PAE, stress or DC figure for a run that did not lock, and exits with an
+       error.
+     - the pa bench at every corner and point.
+     - Yes.
+   * - C3
+     - A decaying 20 mV ringing returned 2.100 GHz, so tuning, trim and the code searches passed on a dead tank.
+     - major
+     - A free-running frequency needs a tank amplitude of at least 0.3 V differential in both halves of its
+       window, and the second half must hold 90% of the first.
+     - test_dead_or_decaying_tank_gives_no_frequency; every free-running run of the tuning, pa, lock, trim and
+       system benches.
+     - Yes.
+   * - C4, A3
+     - A 1 mV copy of the injection read locked, and over 12.8 ns a free-running tank 4.4 MHz from the carrier
+       read locked.
+     - major
+     - Lock needs the tank's fundamental at 0.3 V or more in every window, and the phase limit is cut until
+       the detector's bound is a third of the distance between the free-running frequency and the carrier.
+       The pa bench lengthens its run when the tank is near the carrier, and a span too short to decide fails.
+     - test_small_copy_of_the_injection_is_not_locked, test_free_tank_near_the_carrier_is_not_locked,
+       test_span_too_short_for_the_distance_fails; the pa, lock and system benches.
+     - Yes.
+   * - C5
+     - Carriers up to about 0.75 MHz outside an edge read locked, so the printed lock range could exceed the
+       true one.
+     - major
+     - Each locked run proves an edge at its detuning less the detector's bound, and the range is the sum of the
+       two proven edges. Lock on one side only fails.
+     - test_adler_just_outside_the_range_never_overstates and test_adler_lock_inside_the_range_proves_an_edge on
+       phase trajectories from Adler's equation; test_lock_range_needs_both_sides.
+     - Yes.
+   * - C6
+     - The start-up of the self-biased pre-driver stages was neither shown nor listed.
+     - minor
+     - The startup bench reads the swing of the first lv stage and of the self-biased hv stage after the tank
+       starts.
+     - startup bench figures lv_stage_swing_pct and hv_stage_swing_pct.
+     - Yes.
+   * - C7
+     - A window past the end of the data was clamped silently (40 ns asked of a 25 ns run gave 9.99 dBm), and
+       mean_over accepted a window past the data or reversed.
+     - minor
+     - Every window is checked to lie inside the data and to run forwards.
+     - test_window_outside_the_data_fails.
+     - Yes.
+   * - C8
+     - Stress peaks skipped the turn-on transient.
+     - minor
+     - The pa, lock and tuning benches read stress over the whole run.
+     - stress_vds, stress_vdg, lv_stress_tuning and lv_stress_lock.
+     - Yes.
+   * - C9
+     - The runs defaulted PDK_ROOT to a path of one machine, which hid an unset variable.
+     - minor
+     - The bench code exits when PDK_ROOT is unset. The flow script stops with a clear message when the sign-off
+       tool's SDC helper is missing.
+     - test_unset_kit_root_fails.
+     - Yes.
+   * - C10, A4
+     - The trim bench ignored channels that raised FAIL, and failing the bench on them would turn the planted
+       bank fault into a crash. The recount tripped at 8 counts, which a good die at 10.6 MHz reaches.
+     - major
+     - The trim bench prints failed_channels with a project row of at most 0 and still prints centre_error. The
+       recount trips at 9 counts. relative_phase raises on a carrier that is not positive, and the bench code's
+       worst-value picks have tests in both orders.
+     - logic bench cases at 8 and 9 counts; the failed_channels row; test_negative_carrier_fails;
+       test_nearest_code_in_both_orders.
+     - Yes.
+   * - C11
+     - .ci/run passed when no configuration matched.
+     - minor
+     - .ci/run fails when signoff/ holds no configuration.
+     - .ci/run.
+     - Yes.
+   * - A1
+     - The CI budget could not hold with the trim bench stepping codes inside one transient and the lock search
+       as planned.
+     - blocker
+     - Trim from code 0 and each bit alone with check codes, one lock run a side with a proven lower bound, a
+       6-cycle start wait, static pins through 1 kohm.
+     - the whole CI's CPU time in the benches document.
+     - Yes.
+
+   * - A5
+     - Timing the start-up to an absolute amplitude would fail a running driver with a low settled amplitude, or
+       report earlier than the row's point.
+     - minor
+     - The 90% figure stays, and the bench fails separately when the settled amplitude is under 0.3 V.
+     - the same tests as C1.
      - Yes.
