@@ -92,7 +92,9 @@ module antil_cal (
   assign found = (seen || echo_rise) && !echo_pipe[1];
   assign scaled = short_window ? {count, 6'd0} : {6'd0, count};
   assign keep = scaled + 17'd2 >= {6'd0, target};
-  assign near = count + 12'd7 >= target && count <= target + 12'd7;
+  // 8 counts is still reachable by a die inside the centre error row, because
+  // the window quantises to 1.5 counts, so the recount trips at 9
+  assign near = count + 12'd8 >= target && count <= target + 12'd8;
 
   // sequencer
   always_ff @(posedge CLK_REF or negedge ref_reset_n)
@@ -121,7 +123,8 @@ module antil_cal (
             failed <= 1'b0;
           end
 
-          if (timer == 8'd15) begin
+          // 6 cycles cover the oscillator's start-up
+          if (timer == 8'd5) begin
             timer <= '0;
             B <= B | trial;
             state <= SETTLE;

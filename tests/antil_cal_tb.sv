@@ -31,6 +31,10 @@ module antil_cal_tb;
 
   localparam real REF_HALF = 1.0e9 / 26.0e6 / 2.0;
   localparam int  LIMIT = 6000;
+  localparam int  START_WAIT = 6;
+  localparam int  FULL_STEP = 2 + 256 + 3;
+  localparam int  SHORT_STEP = 2 + 4 + 3;
+  localparam int  FULL_SEARCH = START_WAIT + 7 * FULL_STEP + 1;
 
   logic        CLK_REF = 1'b0;
   logic        RST_N = 1'b1;
@@ -102,6 +106,11 @@ module antil_cal_tb;
     return oscillator.frequency[code] / 16.0 * (short ? 4.0 : 256.0) * 2.0 * REF_HALF * 1.0e-9;
   endfunction
 
+  // frequency whose full window holds this many prescaled edges
+  function automatic real frequency_for(real count);
+    return count * 16.0 / (256.0 * 2.0 * REF_HALF * 1.0e-9);
+  endfunction
+
   // reference search on ideal counts
   function automatic int reference_code(int target, bit short);
     int code = 0;
@@ -157,7 +166,7 @@ module antil_cal_tb;
       if (count > 2 && DONE !== 1'b1)
         if (OSC_EN !== 1'b1 || PS_EN !== 1'b1 || INJ_EN !== 1'b0 || PA_EN !== 1'b0 || FAIL !== 1'b0)
           errors++;
-      if (first_code >= 0 && count > 2 && count < 18 && B !== first_code)
+      if (first_code >= 0 && count > 2 && count < START_WAIT + 2 && B !== first_code)
         errors++;
     end
     cycles = count - 2;
@@ -219,9 +228,9 @@ module antil_cal_tb;
     for (int bit_index = 5; bit_index >= 0; bit_index--) begin
       code = bit_index == 5 ? 32 : 32 | (1 << bit_index);
       target = $rtoi(ideal_count(code, 1'b0)) + 1;
-      calibrate($sformatf("bit %0d below step", bit_index), target, 1'b0, 1'b0, 0, code, 1'b0, 1844);
+      calibrate($sformatf("bit %0d below step", bit_index), target, 1'b0, 1'b0, 0, code, 1'b0, FULL_SEARCH);
       target = $rtoi(ideal_count(code, 1'b0)) + 4;
-      calibrate($sformatf("bit %0d above step", bit_index), target, 1'b0, 1'b0, 0, code - 1, 1'b0, 1844);
+      calibrate($sformatf("bit %0d above step", bit_index), target, 1'b0, 1'b0, 0, code - 1, 1'b0, FULL_SEARCH);
     end
 
     // offset
@@ -229,7 +238,7 @@ module antil_cal_tb;
     // exactly that many edges. the watched count confirms it
     target = $rtoi(ideal_count(35, 1'b0)) + 2;
     for (int offset = 2; offset <= 3; offset++) begin
-      oscillator.frequency[35] = (target - offset + 0.01) * 16.0 / (256.0 * 2.0 * REF_HALF * 1.0e-9);
+      oscillator.frequency[35] = frequency_for(target - offset + 0.01);
       watch_code = 35;
       watch_count = -1;
       start(target, 1'b0, 1'b0, 0);
@@ -244,48 +253,83 @@ module antil_cal_tb;
     // warm and short window
     target = 1157;
     code = reference_code(target, 1'b0);
-    calibrate("warm full window", target, 1'b0, 1'b1, code, code, 1'b0, 16 + 261 + 261 + 1);
-    calibrate("warm full window, bit 0 stored clear", target, 1'b0, 1'b1, code & 6'b111110, code, 1'b0, 539);
+    calibrate("warm full window", target, 1'b0, 1'b1, code, code, 1'b0, START_WAIT + 2 * FULL_STEP + 1);
+    calibrate("warm full window, bit 0 stored clear", target, 1'b0, 1'b1, code & 6'b111110, code, 1'b0, START_WAIT + 2 * FULL_STEP + 1);
 
     start(target, 1'b1, 1'b1, code);
     wait_done(code & 6'b111110, edges, trouble);
-    ok = ended(1'b0) && trouble == 0 && B[5:1] == code[5:1] && edges == 16 + 9 + 1;
+    ok = ended(1'b0) && trouble == 0 && B[5:1] == code[5:1] && edges == START_WAIT + SHORT_STEP + 1;
     report("warm short window", ok,
            $sformatf("stored %0d code %0d cycles %0d state errors %0d", code, B, edges, trouble));
 
     start(target, 1'b1, 1'b0, 0);
     wait_done(0, edges, trouble);
-    ok = ended(1'b0) && trouble == 0 && consistent(B, target, 1'b1) && edges == 16 + 6 * 9 + 1;
+    ok = ended(1'b0) && trouble == 0 && consistent(B, target, 1'b1) && edges == START_WAIT + 6 * SHORT_STEP + 1;
     report("short window search", ok,
            $sformatf("code %0d consistent %b cycles %0d state errors %0d", B, consistent(B, target, 1'b1),
                      edges, trouble));
 
     // unsuitable stored codes
     calibrate("warm stored 23 at 1.85 GHz", 1138, 1'b0, 1'b1, 23, reference_code(1138, 1'b0), 1'b0,
-              16 + 9 * 261 + 1);
+              START_WAIT + 9 * FULL_STEP + 1);
     calibrate("warm stored 29 at 1.85 GHz", 1138, 1'b0, 1'b1, 29, reference_code(1138, 1'b0), 1'b0, -1);
     calibrate("warm stored 23, target out of reach", 1400, 1'b0, 1'b1, 23, 0, 1'b1, -1);
 
     // targets outside the tuning range
-    calibrate("target above code 0", 1400, 1'b0, 1'b0, 0, 0, 1'b1, 1844);
-    calibrate("target below code 63", 900, 1'b0, 1'b0, 0, 63, 1'b1, 1844);
+    calibrate("target above code 0", 1400, 1'b0, 1'b0, 0, 0, 1'b1, FULL_SEARCH);
+    calibrate("target below code 63", 900, 1'b0, 1'b0, 0, 63, 1'b1, FULL_SEARCH);
+
+    // recount of the final code
+    // with every bit rejected, code 0 is counted only in the recount, and it
+    // sits the given number of counts below TARGET
+    for (int offset = 8; offset <= 9; offset++) begin
+      target = $rtoi(ideal_count(0, 1'b0)) + offset;
+      oscillator.frequency[0] = frequency_for(target - offset + 0.01);
+      watch_code = 0;
+      watch_count = -1;
+      start(target, 1'b0, 1'b0, 0);
+      wait_done(0, edges, trouble);
+      ok = ended(offset > 8) && trouble == 0 && watch_count == target - offset && B == 0 && edges == FULL_SEARCH;
+      report($sformatf("recount %0d below target %s", offset, offset > 8 ? "fails" : "passes"), ok,
+             $sformatf("target %0d recount %0d code %0d fail %b", target, watch_count, B, FAIL));
+      watch_code = -1;
+      restore_table;
+    end
+
+    // a gap in the bank below code 35 leaves code 35 the given number of
+    // counts above TARGET, and every code from 36 up far below it
+    for (int offset = 8; offset <= 9; offset++) begin
+      target = $rtoi(ideal_count(35, 1'b0)) - offset;
+      oscillator.frequency[35] = frequency_for(target + offset + 0.01);
+      for (code = 36; code < 64; code++) oscillator.frequency[code] = saved[code] - frequency_for(12.0);
+      watch_code = 35;
+      watch_count = -1;
+      start(target, 1'b0, 1'b0, 0);
+      wait_done(0, edges, trouble);
+      ok = ended(offset > 8) && trouble == 0 && watch_count == target + offset && B == 35 && edges == FULL_SEARCH;
+      report($sformatf("recount %0d above target %s", offset, offset > 8 ? "fails" : "passes"), ok,
+             $sformatf("target %0d recount %0d code %0d fail %b", target, watch_count, B, FAIL));
+      watch_code = -1;
+      restore_table;
+    end
 
     // stopped psclk
     oscillator.stuck = 1;
-    calibrate("psclk stuck low", 1157, 1'b0, 1'b0, 0, 0, 1'b1, 16 + 261 + 1);
+    calibrate("psclk stuck low", 1157, 1'b0, 1'b0, 0, 0, 1'b1, START_WAIT + FULL_STEP + 1);
     oscillator.stuck = 2;
-    calibrate("psclk stuck high", 1157, 1'b0, 1'b0, 0, 0, 1'b1, 16 + 261 + 1);
+    calibrate("psclk stuck high", 1157, 1'b0, 1'b0, 0, 0, 1'b1, START_WAIT + FULL_STEP + 1);
     oscillator.stuck = 1;
-    calibrate("psclk stuck low, short window", 1157, 1'b1, 1'b1, 33, 0, 1'b1, 16 + 9 + 1);
+    calibrate("psclk stuck low, short window", 1157, 1'b1, 1'b1, 33, 0, 1'b1, START_WAIT + SHORT_STEP + 1);
     restore_table;
 
     start(1157, 1'b0, 1'b0, 0);
-    repeat (2 + 16 + 261 + 100) @(posedge CLK_REF);
+    cycles = 2 + START_WAIT + FULL_STEP + 100;
+    repeat (cycles) @(posedge CLK_REF);
     @(posedge PSCLK);
     #1 oscillator.stuck = 2;
     wait_done(0, edges, trouble);
-    ok = ended(1'b1) && edges + 379 == 16 + 2 * 261 + 1;
-    report("psclk stops high in the second window", ok, $sformatf("fail %b cycles %0d", FAIL, edges + 379));
+    ok = ended(1'b1) && edges + cycles == START_WAIT + 2 * FULL_STEP + 1;
+    report("psclk stops high in the second window", ok, $sformatf("fail %b cycles %0d", FAIL, edges + cycles));
     restore_table;
 
     // inputs sampled at the start
@@ -295,11 +339,11 @@ module antil_cal_tb;
     SHORT_WIN = 1'b1;
     WARM = 1'b1;
     wait_done(0, edges, trouble);
-    ok = ended(1'b0) && B == reference_code(1157, 1'b0) && edges + 100 == 1844;
+    ok = ended(1'b0) && B == reference_code(1157, 1'b0) && edges + 100 == FULL_SEARCH;
     report("inputs changed during calibration", ok, $sformatf("code %0d cycles %0d", B, edges + 100));
 
     // channel change
-    calibrate("recal, first band edge", 1138, 1'b0, 1'b0, 0, reference_code(1138, 1'b0), 1'b0, 1844);
+    calibrate("recal, first band edge", 1138, 1'b0, 1'b0, 0, reference_code(1138, 1'b0), 1'b0, FULL_SEARCH);
     TARGET = 11'd1175;
     @(negedge CLK_REF) RECAL = 1'b1;
     cycles = 0;
@@ -310,7 +354,7 @@ module antil_cal_tb;
     end
     ok = DONE === 1'b0 && PA_EN === 1'b0 && INJ_EN === 1'b0 && PS_EN === 1'b1;
     wait_done(-1, edges, trouble);
-    ok = ok && ended(1'b0) && B == reference_code(1175, 1'b0) && edges + 2 + cycles == 1844 + 3;
+    ok = ok && ended(1'b0) && B == reference_code(1175, 1'b0) && edges + 2 + cycles == FULL_SEARCH + 3;
     repeat (100) @(posedge CLK_REF);
     ok = ok && DONE === 1'b1 && PA_EN === 1'b1;
     report("recal to the other band edge", ok,
@@ -334,7 +378,7 @@ module antil_cal_tb;
     for (target = 1138; target <= 1175; target++) begin
       start(target, 1'b0, 1'b0, 0);
       wait_done(0, edges, trouble);
-      if (!ended(1'b0) || trouble != 0 || !consistent(B, target, 1'b0) || edges != 1844) misses++;
+      if (!ended(1'b0) || trouble != 0 || !consistent(B, target, 1'b0) || edges != FULL_SEARCH) misses++;
     end
     report("band 1138 to 1175", misses == 0, $sformatf("%0d of 38 targets wrong", misses));
 
