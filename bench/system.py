@@ -8,22 +8,28 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import numpy as np
 
 from bench.antil_runs import ROOT, STEP, Bench, expand
+from measure.fundamental import fundamental_power_dbm
 from measure.lock import is_locked
 from measure.rawfile import read_raw, vector
 from measure.waveform import MeasureError
 
-STOP = 1.35e-6
-LOCK_FROM = 1.25e-6
+# INJ_EN rises near 0.70 us, 18 reference cycles after the reset edge at 20 ns
+STOP = 0.78e-6
+LOCK_FROM = 0.725e-6
 VVP = os.path.join(ROOT, "build", "rtl", "antil_cal.vvp")
 PINS = ["b5", "b4", "b3", "b2", "b1", "b0", "osc_en", "ps_en", "inj_en", "pa_en", "done", "fail"]
 
 
 def bisect_stored(bench):
     """Bits 5 to 1 by free-running runs, each kept while the frequency stays at or above the carrier."""
+    if not bench.fc > 0:
+        raise MeasureError("no carrier frequency given")
     stored = 0
     for weight in (32, 16, 8, 4, 2):
         trial = stored + weight
         frequency = bench.free_run([trial], tag=f"bisect_{trial}")[trial]
+        if not frequency > 0:
+            raise MeasureError(f"code {trial} gave no frequency")
         print(f"bisection: code {trial} runs at {frequency / 1e9:.6f} GHz")
         if frequency >= bench.fc:
             stored = trial
@@ -38,12 +44,10 @@ def main():
 
     deck = os.path.join(bench.folder, "system.sp")
     text = expand(os.path.join(ROOT, "bench", "system.sp")).replace("$VVP", VVP)
-    saves = " ".join(f"v({pin})" for pin in PINS + ["xdut.tp", "xdut.tn", "rfin"])
+    saves = " ".join(f"v({pin})" for pin in PINS + ["xdut.tp", "xdut.tn", "rfin", "out"])
     with open(deck, "w") as handle:
         handle.write(text)
         handle.write(f".include {bench.header}\n.include {bench.netlist}\n")
-        # gear, because trapezoidal steps stalled on a bridge edge at slow_hot
-        handle.write(".options method=gear\n")
         handle.write(f".param stored={stored}\n")
         handle.write(f".control\nset filetype=binary\nsave {saves}\ntran {STEP} {STOP:.4g}\nwrite system.raw\n.endc\n.end\n")
     bench.run_deck("system")
@@ -54,17 +58,24 @@ def main():
     final = {pin: int(vector(plots, pin)[-1] > level) for pin in PINS}
     code = sum(final[f"b{bit}"] << bit for bit in range(6))
     done_rise = np.nonzero(vector(plots, "done") > level)[0]
+    injection_rise = np.nonzero(vector(plots, "inj_en") > level)[0]
     tank = vector(plots, "xdut.tp") - vector(plots, "xdut.tn")
     locked, drift = is_locked(time, tank, vector(plots, "rfin"), bench.fc, LOCK_FROM)
 
+    injection_on = injection_rise.size and time[injection_rise[0]] < LOCK_FROM
     working = (final["done"] and not final["fail"] and final["inj_en"] and final["pa_en"]
-               and not final["ps_en"] and code >> 1 == stored >> 1 and locked)
+               and not final["ps_en"] and code >> 1 == stored >> 1 and injection_on and locked)
+    cycles = int((time[-1] - LOCK_FROM) * bench.fc)
+    pout = fundamental_power_dbm(time, vector(plots, "out"), bench.fc, 50.0, cycles, time[-1])
     print(f"stored_code = {stored}")
     print(f"final_code = {code}")
     print(f"done = {final['done']}")
     print(f"fail = {final['fail']}")
     if done_rise.size:
         print(f"t_done_ns = {time[done_rise[0]] * 1e9:.5g}")
+    if injection_rise.size:
+        print(f"t_inj_en_ns = {time[injection_rise[0]] * 1e9:.5g}")
+    print(f"pout_dbm = {pout:.4g}")
     print(f"phase_drift_rad = {drift:.4g}")
     print(f"locked = {int(working)}")
 
