@@ -39,8 +39,8 @@ def summed_table(measured, curvature=0.0):
     """Every code's frequency from code 0 and each bit alone.
 
     The bits add as capacitance, so their steps are summed in 1/f^2 relative to
-    code 0. The tank loads itself a little more as the frequency falls, which
-    curvature adds as the square of the summed share.
+    code 0. On the transistors the whole bank reads about 1% more than that sum,
+    which curvature adds as the square of the summed share.
     """
     base, steps = bit_capacitances(measured)
     shares = {}

@@ -48,8 +48,9 @@ covers it. The last column says whether that test or run exists in the project y
      - A bank fault of bit 4 drawn with 8 units is invisible at slow_cold, where the search still lands.
      - major
      - Plant bit 4 copied from bit 5 (32 units), which opens a gap of unreachable codes across the band.
-     - the planted fault on centre_error.
-     - No. The fault is not planted yet.
+     - the planted fault on centre_error and on failed_channels.
+     - Yes. On the nominal sample at slow_cold the patched copy gives 28.9 MHz and 74 failed channels against
+       8.8 MHz and none for the design (trim bench, schematic).
    * - D6
      - An off bank switch with its terminals at VDD and an injection device with its source near 0.15 V exceed
        1.5 V at 1.32 V.
@@ -60,7 +61,8 @@ covers it. The last column says whether that test or run exists in the project y
    * - D7
      - Stepping the trim bench code by code and bisecting the lock edges needs about an hour of CI.
      - major
-     - All 64 codes in one ngspice session a sample; lock edges placed by Adler's estimate.
+     - Code 0, each bit alone and five full codes in one ngspice session a sample, the other codes summed from
+       the bit steps; lock edges placed by Adler's estimate.
      - the CPU time of each bench in the benches document.
      - Yes, in the benches document.
    * - D8
@@ -87,9 +89,10 @@ covers it. The last column says whether that test or run exists in the project y
      - A WARM start from a code stored at 1.91 GHz keeps its upper bits, reports DONE and transmits 60 MHz from a
        1.85 GHz carrier.
      - major
-     - With the full window the final code is counted again. More than 7 counts from TARGET starts the full
+     - With the full window the final code is counted again. A count 9 or more from TARGET starts the full
        search after a WARM start, and raises FAIL otherwise.
-     - logic bench case with stored code 23 and TARGET 1138.
+     - logic bench case with stored code 23 and TARGET 1138; cases with the recount 8 and 9 counts either side
+       of TARGET.
      - Yes.
    * - R3
      - Accepting Adler edges confirmed 2 MHz inside and outside can report 62 MHz for a true range of 58.4 MHz.

@@ -10,13 +10,25 @@ includes the blocks through the netlist that signoff supplies and the top level 
 | startup | deck and post script | startup | driver, pre-driver and their loads from rest, a seeded white tank current sized from .noise, 120 ns |
 | pa | command | pout, pae, pae_stretch, stress_vds, stress_vdg, dc_power | code search for fc (codes 0 and 63, then neighbours of the interpolated code), then 40 ns locked with the output enabled |
 | lock | command | lock_range, lock_range_stretch, lv_stress_lock | code search, two locked runs 8 MHz either side for Adler's estimate, then runs stepping in from 1.3 times that estimate on each side, 120 ns each |
-| trim | command | centre_error | all 64 codes in one ngspice session of 16 ns each, then the logic's full-window search over the 301 channels in Icarus |
-| system | command | function_typical, function | bisection of the stored code in free-running runs, then one co-simulation of the logic through d_cosim from a warm start on the short window to lock, 1.35 us |
+| trim | command | centre_error, failed_channels | code 0, each bit alone and codes 63, 15, 21, 31 and 42 in one ngspice session of 16 ns each, every code after its own operating point, then the logic's full-window search over the 301 channels in Icarus on the summed table |
+| system | command | function_typical, function | bisection of the stored code in free-running runs, then one co-simulation of the logic through d_cosim from a warm start on the short window to lock, 0.78 us |
 | logic | command | logic_reset | the Icarus bench of the logic, reset case |
 | flow | command | logic_setup_slack, logic_hold_slack, logic_violations | ORFS on ihp-sg13g2, then OpenSTA at the slow and fast library corners with 5% derate |
 
 The system bench is a command bench rather than a deck because d_cosim does not start its Icarus process again
 after a reset, so a second transient in the same ngspice session sees no logic.
+
+The trim bench does not simulate every code. The bits add as capacitance, so each code's 1/f^2 is that of code 0
+plus the steps of its bits, each taken from a run with that bit alone. The whole bank reads about 1% more than
+this sum on the transistors, so the sum carries a curvature term that makes it meet the run at code 63. Codes 15,
+21, 31 and 42 are simulated as checks, and their largest deviation from the summed table is printed
+(sum_deviation_mhz) and added to the worst channel's error to give centre_error_mhz. Code stepping inside one
+transient does not serve, because each bit's bias node settles through 50 kohm into its units (about 68 ns for
+bit 5). Channels on which the logic raised FAIL are counted in failed_channels, and their error is still
+included in the centre error.
+
+The co-simulation of the system bench ends 80 ns after INJ_EN rises (about 0.70 us), and lock is judged from
+0.725 us. It prints the output power at OUT over that span as pout_dbm, which no row judges.
 
 ## Times
 

@@ -38,20 +38,21 @@ for chokes and balun), with no self-resonance. No block is drawn yet.
 | B | out | 6 | bank code |
 | OSC_EN, PS_EN, INJ_EN, PA_EN | out | 1 | enables of the analog blocks |
 | DONE | out | 1 | calibration ended |
-| FAIL | out | 1 | a window saw no PSCLK edge, or the final count is more than 7 from TARGET |
+| FAIL | out | 1 | a window saw no PSCLK edge, or the final count is 9 or more from TARGET |
 
-After reset the logic waits 16 reference cycles with the oscillator and prescaler enabled and INJ_EN and PA_EN low.
+After reset the logic waits 6 reference cycles with the oscillator and prescaler enabled and INJ_EN and PA_EN low.
 Each bit from 5 down to 0 is then set, counted over 256 reference cycles after 2 cycles of settling, and kept when
 the count is at least TARGET minus 2; 3 cycles bring the count across from the PSCLK domain. With the full window
-the final code is counted once more. A final count more than 7 from TARGET starts the full search after a WARM
-start and raises FAIL otherwise. At the end PS_EN falls and INJ_EN, PA_EN and DONE rise. With FAIL, INJ_EN and PA_EN
+the final code is counted once more. A final count 9 or more from TARGET starts the full search after a WARM
+start and raises FAIL otherwise. A die inside the centre error limit of 12 MHz (7.4 counts) can read 8 counts from
+TARGET because of the window's quantisation, so 8 counts still pass. At the end PS_EN falls and INJ_EN, PA_EN and DONE rise. With FAIL, INJ_EN and PA_EN
 stay low.
 
 | Sequence | Reference cycles | Time |
 |---|---|---|
-| full search, full window | 1844 | 70.9 us |
-| WARM, full window | 539 | 20.7 us |
-| WARM, short window | 26 | 1.0 us |
+| full search, full window | 1834 | 70.5 us |
+| WARM, full window | 529 | 20.3 us |
+| WARM, short window | 16 | 0.62 us |
 
 A code is valid only for the carrier in TARGET. A channel change needs a new calibration, started by RECAL or by
 reset. The cycle counts are from the logic bench in Icarus (tests/antil_cal_tb.sv).

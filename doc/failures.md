@@ -34,6 +34,7 @@ come from scratch runs of the schematic.
 |---|---|---|
 | The lock bench reported 54 MHz at typical, where later runs locked over 78 MHz. | Adler's estimate from two locked runs reads about 60 MHz at this injection ratio, and the edge carriers were placed inside it. | The first carrier of each side is placed at 1.3 times the estimate, and the next ones step inwards until one locks. |
 | A whole-IP run cost about 2 s of CPU a simulated nanosecond, which put CI well over two hours. | Gear integration with reltol 1e-4 and a 5 ps step limit, with the step set by the limit rather than by the error. | Default trapezoidal integration with a 10 ps limit in every bench but the co-simulation; the three settings gave tank frequencies within 2.5 MHz of each other at 2.2 GHz in a scratch comparison at fast_cold. |
+| The trim bench's sum of each bit's own step read 4.5 MHz above the full run at code 63 (slow_cold, nominal sample, schematic), which took the centre error to 13.0 MHz. | On the transistors the whole bank adds about 1% more capacitance than the sum of its bits alone. | The sum carries a curvature fitted at code 63, and the largest deviation at the check codes fell to 0.91 MHz (code 31). |
 
 ## Prescaler and logic
 
