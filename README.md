@@ -34,7 +34,7 @@ with the corner and point given. No block is drawn yet, so no figure comes from 
 | Centre error | at most 12 MHz | 8.6 MHz, worst of 8 samples | trim, slow_cold |
 | Start-up | at most 200 ns | 17.2 ns | startup, slow_cold |
 | Idle output | at most -30 dBm | -53.9 dBm | tuning, typical |
-| Whole IP locks after calibration | locked | locked, DONE at 1.08 us | system, typical, 1.88 GHz |
+| Whole IP locks after calibration | locked | locked, DONE at 0.70 us | system, typical, 1.88 GHz |
 
 Every row at every corner is run by CI. Rows that are not met yet stand in signoff/pending with their reason, and
 the datasheet lists the figures at every corner.

@@ -42,8 +42,12 @@ thread a run. The transient step is at most 10 ps with ngspice's default trapezo
 | pa | typical, 1.88 GHz, 0.8 V | 107 s |
 | pa | typical, 1.88 GHz, 0.9 V | 118 s |
 | lock | typical, 1.88 GHz, -6 dBm | 448 s |
-| trim | slow_cold, nominal sample | 891 s |
-| system | typical, 1.88 GHz | 1446 s |
+| trim | slow_cold, nominal sample | 141 s |
+| trim, bank bit 4 fault | slow_cold, nominal sample | 142 s |
+| system | typical, 1.88 GHz | 569 s |
+| system | slow_cold, 1.88 GHz | 510 s |
+| system | slow_hot, 1.88 GHz | 486 s |
+| system | fast_cold, 1.88 GHz | 714 s |
 | startup | slow_cold | 208 s |
 | logic | one run | about 10 s |
 | flow | one run on 4 cores | 4 to 5 minutes |
@@ -51,4 +55,5 @@ thread a run. The transient step is at most 10 ps with ngspice's default trapezo
 A whole `.ci/run` in a fresh clone on this 8-core machine took 4350 s of wall time, of which `signoff run` took
 4336 s. The co-simulations of the system bench, with gear integration, are the longest runs at about 40 minutes
 each, and the 8 mismatch samples of the trim bench come next at about 15 minutes each. This is above the 30-minute
-aim of the specification.
+aim of the specification. That run predates the trim bench's summed table and the 0.78 us co-simulation with
+trapezoidal integration, whose times are in the table above.

@@ -43,10 +43,10 @@ for chokes and balun), with no self-resonance. No block is drawn yet.
 After reset the logic waits 6 reference cycles with the oscillator and prescaler enabled and INJ_EN and PA_EN low.
 Each bit from 5 down to 0 is then set, counted over 256 reference cycles after 2 cycles of settling, and kept when
 the count is at least TARGET minus 2; 3 cycles bring the count across from the PSCLK domain. With the full window
-the final code is counted once more. A final count 9 or more from TARGET starts the full search after a WARM
-start and raises FAIL otherwise. A die inside the centre error limit of 12 MHz (7.4 counts) can read 8 counts from
-TARGET because of the window's quantisation, so 8 counts still pass. At the end PS_EN falls and INJ_EN, PA_EN and DONE rise. With FAIL, INJ_EN and PA_EN
-stay low.
+the final code is counted once more. A final count 9 or more from TARGET starts the full search after a WARM start
+and raises FAIL otherwise. A die inside the centre error limit of 12 MHz (7.4 counts) can read 8 counts from TARGET
+because of the window's quantisation, so 8 counts still pass. At the end PS_EN falls and INJ_EN, PA_EN and DONE
+rise. With FAIL, INJ_EN and PA_EN stay low.
 
 | Sequence | Reference cycles | Time |
 |---|---|---|

@@ -43,7 +43,7 @@ come from scratch runs of the schematic.
 | The prescaler's operating point failed with NaN at slow_cold. | A running TSPC chain has nodes held only by leakage at DC. | PS_EN starts low, which drives every node, and rises at 0.5 ns in every bench. |
 | Through d_cosim the logic ran at twice the clock rate. | An adc_bridge with in_low 0.4 and in_high 0.8 passes an unknown between them, which Icarus counts as a second rising edge. | in_low equals in_high on every bridge into d_cosim. |
 | FAIL came one window late when PSCLK stopped partway through a window. | The frozen partial count was still compared. | A window counts only if the gate's echo has also fallen again before the count is read. |
-| The co-simulation stopped with "timestep too small" at 0.7 us at slow_hot, on the supply of the bench's kit buffers. | Trapezoidal integration at a dac_bridge edge into a kit buffer. | The co-simulation deck runs with gear integration. |
+| The co-simulation stopped with "timestep too small" at 0.7 us at slow_hot, on the supply of the bench's kit buffers. | Trapezoidal integration at a dac_bridge edge into a kit buffer. | The co-simulation deck ran with gear integration. With the 6-cycle start wait and a 0.78 us run, trapezoidal integration ran through at all four corners (system bench, 1.88 GHz, schematic), so gear was dropped. |
 | A second transient in one ngspice session saw no logic. | d_cosim does not restart its Icarus process after a reset, and reports zero ports on the second run. | The system bench bisects in its own sessions and runs the co-simulation once in a session of its own. |
 
 ## Flow
