@@ -13,7 +13,7 @@ from measure.lock import is_locked
 from measure.rawfile import read_raw, vector
 from measure.waveform import MeasureError
 
-# INJ_EN rises near 0.70 us, 18 reference cycles after the reset edge at 20 ns
+# INJ_EN rises near 0.70 us after the 6-cycle start wait and one short-window step
 STOP = 0.78e-6
 LOCK_FROM = 0.725e-6
 VVP = os.path.join(ROOT, "build", "rtl", "antil_cal.vvp")

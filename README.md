@@ -31,7 +31,7 @@ with the corner and point given. No block is drawn yet, so no figure comes from 
 | Lock range | at least 60 MHz | 77.9 MHz | lock, typical, -6 dBm |
 | Free-running frequency, whole bank in | at most 1.81 GHz | 1.644 GHz | tuning, typical, nominal sample |
 | Free-running frequency, bank out | at least 1.95 GHz | 2.108 GHz | tuning, typical, nominal sample |
-| Centre error | at most 12 MHz | 8.6 MHz, worst of 8 samples | trim, slow_cold |
+| Centre error | at most 12 MHz | 9.5 MHz, worst of 8 samples | trim, slow_cold |
 | Start-up | at most 200 ns | 17.2 ns | startup, slow_cold |
 | Idle output | at most -30 dBm | -53.9 dBm | tuning, typical |
 | Whole IP locks after calibration | locked | locked, DONE at 0.70 us | system, typical, 1.88 GHz |

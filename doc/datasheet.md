@@ -89,7 +89,8 @@ are marked.
 | Idle output, PA_EN low (dBm) | -53.9 | -57.8 | -55.6 | -52.6 | at most -30 |
 | Lock range at 1.88 GHz (MHz) | 77.9 | 76.1 | 74.4 | 79.8 | at least 60 |
 | Lock range at 1.88 GHz, -12 dBm (MHz) | 43.6 | 48.3 | 41.6 | 44.9 | stretch, at least 30 |
-| Centre error, worst of 301 channels (MHz) | | 7.2 to 8.6 over 8 samples | | | at most 12 at slow_cold |
+| Centre error, worst of 301 channels (MHz) | | 7.5 to 9.5 over 8 samples | | | at most 12 at slow_cold |
+| Channels that raised FAIL, of 301 | | 0 in each of 8 samples | | | none (project row) |
 | Start-up from rest (ns) | | 17.2 | | | at most 200 at slow_cold |
 | Locked after a warm start of the logic | locked | locked | locked | locked | locked |
 | Peak lv terminal voltage, calibration state (V) | 1.75 | 1.58 | 1.58 | 1.92 (missed) | at most 1.5 at fast_cold |
