@@ -10,13 +10,25 @@ includes the blocks through the netlist that signoff supplies and the top level 
 | startup | deck and post script | startup | driver, pre-driver and their loads from rest, a seeded white tank current sized from .noise, 120 ns |
 | pa | command | pout, pae, pae_stretch, stress_vds, stress_vdg, dc_power | code search for fc (codes 0 and 63, then neighbours of the interpolated code), then 40 ns locked with the output enabled |
 | lock | command | lock_range, lock_range_stretch, lv_stress_lock | code search, two locked runs 8 MHz either side for Adler's estimate, then runs stepping in from 1.3 times that estimate on each side, 120 ns each |
-| trim | command | centre_error | all 64 codes in one ngspice session of 16 ns each, then the logic's full-window search over the 301 channels in Icarus |
-| system | command | function_typical, function | bisection of the stored code in free-running runs, then one co-simulation of the logic through d_cosim from a warm start on the short window to lock, 1.35 us |
+| trim | command | centre_error, failed_channels | code 0, each bit alone and codes 63, 15, 21, 31 and 42 in one ngspice session of 16 ns each, every code after its own operating point, then the logic's full-window search over the 301 channels in Icarus on the summed table |
+| system | command | function_typical, function | bisection of the stored code in free-running runs, then one co-simulation of the logic through d_cosim from a warm start on the short window to lock, 0.78 us |
 | logic | command | logic_reset | the Icarus bench of the logic, reset case |
 | flow | command | logic_setup_slack, logic_hold_slack, logic_violations | ORFS on ihp-sg13g2, then OpenSTA at the slow and fast library corners with 5% derate |
 
 The system bench is a command bench rather than a deck because d_cosim does not start its Icarus process again
 after a reset, so a second transient in the same ngspice session sees no logic.
+
+The trim bench does not simulate every code. The bits add as capacitance, so each code's 1/f^2 is that of code 0
+plus the steps of its bits, each taken from a run with that bit alone. The whole bank reads about 1% more than
+this sum on the transistors, so the sum carries a curvature term that makes it meet the run at code 63. Codes 15,
+21, 31 and 42 are simulated as checks, and their largest deviation from the summed table is printed
+(sum_deviation_mhz) and added to the worst channel's error to give centre_error_mhz. Code stepping inside one
+transient does not serve, because each bit's bias node settles through 50 kohm into its units (about 68 ns for
+bit 5). Channels on which the logic raised FAIL are counted in failed_channels, and their error is still
+included in the centre error.
+
+The co-simulation of the system bench ends 80 ns after INJ_EN rises (about 0.70 us), and lock is judged from
+0.725 us. It prints the output power at OUT over that span as pout_dbm, which no row judges.
 
 ## Times
 
@@ -30,8 +42,12 @@ thread a run. The transient step is at most 10 ps with ngspice's default trapezo
 | pa | typical, 1.88 GHz, 0.8 V | 107 s |
 | pa | typical, 1.88 GHz, 0.9 V | 118 s |
 | lock | typical, 1.88 GHz, -6 dBm | 448 s |
-| trim | slow_cold, nominal sample | 891 s |
-| system | typical, 1.88 GHz | 1446 s |
+| trim | slow_cold, nominal sample | 141 s |
+| trim, bank bit 4 fault | slow_cold, nominal sample | 142 s |
+| system | typical, 1.88 GHz | 569 s |
+| system | slow_cold, 1.88 GHz | 510 s |
+| system | slow_hot, 1.88 GHz | 486 s |
+| system | fast_cold, 1.88 GHz | 714 s |
 | startup | slow_cold | 208 s |
 | logic | one run | about 10 s |
 | flow | one run on 4 cores | 4 to 5 minutes |
@@ -39,4 +55,5 @@ thread a run. The transient step is at most 10 ps with ngspice's default trapezo
 A whole `.ci/run` in a fresh clone on this 8-core machine took 4350 s of wall time, of which `signoff run` took
 4336 s. The co-simulations of the system bench, with gear integration, are the longest runs at about 40 minutes
 each, and the 8 mismatch samples of the trim bench come next at about 15 minutes each. This is above the 30-minute
-aim of the specification.
+aim of the specification. That run predates the trim bench's summed table and the 0.78 us co-simulation with
+trapezoidal integration, whose times are in the table above.

@@ -34,6 +34,7 @@ come from scratch runs of the schematic.
 |---|---|---|
 | The lock bench reported 54 MHz at typical, where later runs locked over 78 MHz. | Adler's estimate from two locked runs reads about 60 MHz at this injection ratio, and the edge carriers were placed inside it. | The first carrier of each side is placed at 1.3 times the estimate, and the next ones step inwards until one locks. |
 | A whole-IP run cost about 2 s of CPU a simulated nanosecond, which put CI well over two hours. | Gear integration with reltol 1e-4 and a 5 ps step limit, with the step set by the limit rather than by the error. | Default trapezoidal integration with a 10 ps limit in every bench but the co-simulation; the three settings gave tank frequencies within 2.5 MHz of each other at 2.2 GHz in a scratch comparison at fast_cold. |
+| The trim bench's sum of each bit's own step read 4.5 MHz above the full run at code 63 (slow_cold, nominal sample, schematic), which took the centre error to 13.0 MHz. | On the transistors the whole bank adds about 1% more capacitance than the sum of its bits alone. | The sum carries a curvature fitted at code 63, and the largest deviation at the check codes fell to 0.91 MHz (code 31). |
 
 ## Prescaler and logic
 
@@ -42,7 +43,7 @@ come from scratch runs of the schematic.
 | The prescaler's operating point failed with NaN at slow_cold. | A running TSPC chain has nodes held only by leakage at DC. | PS_EN starts low, which drives every node, and rises at 0.5 ns in every bench. |
 | Through d_cosim the logic ran at twice the clock rate. | An adc_bridge with in_low 0.4 and in_high 0.8 passes an unknown between them, which Icarus counts as a second rising edge. | in_low equals in_high on every bridge into d_cosim. |
 | FAIL came one window late when PSCLK stopped partway through a window. | The frozen partial count was still compared. | A window counts only if the gate's echo has also fallen again before the count is read. |
-| The co-simulation stopped with "timestep too small" at 0.7 us at slow_hot, on the supply of the bench's kit buffers. | Trapezoidal integration at a dac_bridge edge into a kit buffer. | The co-simulation deck runs with gear integration. |
+| The co-simulation stopped with "timestep too small" at 0.7 us at slow_hot, on the supply of the bench's kit buffers. | Trapezoidal integration at a dac_bridge edge into a kit buffer. | The co-simulation deck ran with gear integration. With the 6-cycle start wait and a 0.78 us run, trapezoidal integration ran through at all four corners (system bench, 1.88 GHz, schematic), so gear was dropped. |
 | A second transient in one ngspice session saw no logic. | d_cosim does not restart its Icarus process after a reset, and reports zero ports on the second run. | The system bench bisects in its own sessions and runs the co-simulation once in a session of its own. |
 
 ## Flow
