@@ -7,7 +7,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 import numpy as np
 
-from bench.antil_runs import ROOT, STEP, Bench, expand
+from bench.antil_runs import ROOT, STEP, TANK_FLOOR_V, Bench, expand
 from measure.fundamental import fundamental_power_dbm
 from measure.lock import is_locked
 from measure.rawfile import read_raw, vector
@@ -17,6 +17,8 @@ from measure.waveform import MeasureError
 STOP = 0.78e-6
 LOCK_FROM = 0.725e-6
 VVP = os.path.join(ROOT, "build", "rtl", "antil_cal.vvp")
+# a transmitting output stage, far above the idle row's -30 dBm
+OUT_FLOOR_DBM = 0.0
 PINS = ["b5", "b4", "b3", "b2", "b1", "b0", "osc_en", "ps_en", "inj_en", "pa_en", "done", "fail"]
 
 
@@ -60,13 +62,17 @@ def main():
     done_rise = np.nonzero(vector(plots, "done") > level)[0]
     injection_rise = np.nonzero(vector(plots, "inj_en") > level)[0]
     tank = vector(plots, "xdut.tp") - vector(plots, "xdut.tn")
-    locked, drift = is_locked(time, tank, vector(plots, "rfin"), bench.fc, LOCK_FROM)
+
+    # the final code's own free-running frequency sets how long a span proves lock
+    f_free = bench.free_run([code], tag="final")[code]
+    lock = is_locked(time, tank, vector(plots, "rfin"), bench.fc, LOCK_FROM, TANK_FLOOR_V, f_free)
 
     injection_on = injection_rise.size and time[injection_rise[0]] < LOCK_FROM
     working = (final["done"] and not final["fail"] and final["inj_en"] and final["pa_en"]
-               and not final["ps_en"] and code >> 1 == stored >> 1 and injection_on and locked)
+               and not final["ps_en"] and code >> 1 == stored >> 1 and injection_on and lock.locked)
     cycles = int((time[-1] - LOCK_FROM) * bench.fc)
     pout = fundamental_power_dbm(time, vector(plots, "out"), bench.fc, 50.0, cycles, time[-1])
+    working = working and pout >= OUT_FLOOR_DBM
     print(f"stored_code = {stored}")
     print(f"final_code = {code}")
     print(f"done = {final['done']}")
@@ -75,8 +81,10 @@ def main():
         print(f"t_done_ns = {time[done_rise[0]] * 1e9:.5g}")
     if injection_rise.size:
         print(f"t_inj_en_ns = {time[injection_rise[0]] * 1e9:.5g}")
+    print(f"f_free_ghz = {f_free / 1e9:.6g}")
     print(f"pout_dbm = {pout:.4g}")
-    print(f"phase_drift_rad = {drift:.4g}")
+    print(f"phase_drift_rad = {lock.drift:.4g}")
+    print(f"phase_limit_rad = {lock.limit:.4g}")
     print(f"locked = {int(working)}")
 
 
