@@ -7,14 +7,16 @@ xrf ibias nbias vss rppd w=0.5u l=19.2u b=0
 xcf nbias vss cap_cmim w=25.8u l=25.8u
 
 * cross-coupled pair
-xm1 tp tn tail vss sg13_lv_nmos w=60u l=0.13u ng=24        ; gm well above 2/Rp at slow_cold
-xm2 tn tp tail vss sg13_lv_nmos w=60u l=0.13u ng=24
+* the pair sits in its own p-well over deep n-well, so its drains never see VSS across a junction
+xm1 tp tn tail pwell sg13_lv_nmos w=60u l=0.13u ng=24        ; gm well above 2/Rp at slow_cold
+xm2 tn tp tail pwell sg13_lv_nmos w=60u l=0.13u ng=24
 xmt tail nbias tail_src vss sg13_lv_nmos w=120u l=0.5u ng=30   ; 30 units, 3 mA
 xmte tail_src osc_en vss vss sg13_lv_nmos w=60u l=0.13u ng=24  ; about 30 mV at 3 mA
 
 * injection pair
-xmi1 tp inj_p inj_tail vss sg13_lv_nmos w=30u l=0.13u ng=12   ; steers the whole tail at 0.32 V peak
-xmi2 tn inj_n inj_tail vss sg13_lv_nmos w=30u l=0.13u ng=12
+* a well of its own, because a locked injection source falls 0.3 V below the pair's well at slow_cold
+xmi1 tp inj_p inj_tail pwell_inj sg13_lv_nmos w=30u l=0.13u ng=12   ; steers the whole tail at 0.32 V peak
+xmi2 tn inj_n inj_tail pwell_inj sg13_lv_nmos w=30u l=0.13u ng=12
 xmit inj_tail nbias inj_src vss sg13_lv_nmos w=60u l=0.5u ng=15  ; 15 units, 1.5 mA
 xmie inj_src inj_en vss vss sg13_lv_nmos w=30u l=0.13u ng=12
 xcin rfin inj_p cap_cmim w=25.8u l=25.8u                     ; 1 pF
@@ -22,14 +24,18 @@ xrinp inj_p vinj vss rppd w=0.5u l=19.2u b=0                  ; 10 kohm
 xrinn inj_n vinj vss rppd w=0.5u l=19.2u b=0
 xcig inj_n vss cap_cmim w=25.8u l=25.8u
 
-* bias string, 1.05 V for the injection gates, 0.7 V for the bank
+* bias string, 1.05 V for the injection gates, 0.7 V for the bank, 0.49 and 0.4 VDD for the wells
 * the injection gates sit at 1.05 V rather than 0.95 V: a locked tank swings 0.56 V a side
 * at fast_cold, and the higher source keeps the injection drain-source under 1.5 V
 xrs1 vdd vinj vss rppd w=0.5u l=14.4u b=0
 xrs2 vinj vbank vss rppd w=0.5u l=16.6u b=1
-xrs3 vbank vss vss rppd w=0.5u l=33.5u b=1
+xrs3 vbank pwell vss rppd w=0.5u l=10.9u b=0
+xrs4 pwell pwell_inj vss rppd w=0.5u l=10.6u b=0
+xrs5 pwell_inj vss vss rppd w=0.5u l=23.1u b=1
 xcvi vinj vss cap_cmim w=20u l=20u
 xcvb vbank vss cap_cmim w=20u l=20u
+xcvw pwell vss cap_cmim w=25.8u l=25.8u                  ; holds the well against the tail's 2f swing
+xcvwi pwell_inj vss cap_cmim w=25.8u l=25.8u
 
 * fixed tank capacitance
 xcfix tp tn cap_cmim w=32u l=32u                          ; code 0 at 2.11 GHz at typical
