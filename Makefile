@@ -1,10 +1,11 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl lint flow test signoff clean
+.PHONY: all rtl lint layout flow test signoff clean
 
-all: rtl lint
+all: rtl lint layout
 
 rtl: $(BUILD)/rtl/antil_cal.vvp
 
@@ -17,6 +18,13 @@ lint: $(BUILD)/rtl/antil_cal.json
 $(BUILD)/rtl/antil_cal.json: rtl/antil_cal.sv
 	mkdir -p $(@D)
 	yosys -q -p "read_slang rtl/antil_cal.sv; synth -top antil_cal; check -assert; write_json $@"
+
+layout: $(BUILD)/layout/antil_core.gds
+
+$(BUILD)/layout/antil_core.gds: layout/antil_core.tcl layout/extblock.py
+	rm -rf $(@D)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/antil_core.tcl > /dev/null
+	$(KLAYOUT_PYTHON) layout/extblock.py $@
 
 flow:
 	bash flow/run_flow.sh

@@ -38,7 +38,9 @@ xcvw pwell vss cap_cmim w=25.8u l=25.8u                  ; holds the well agains
 xcvwi pwell_inj vss cap_cmim w=25.8u l=25.8u
 
 * fixed tank capacitance
-xcfix tp tn cap_cmim w=32u l=32u                          ; code 0 at 2.11 GHz at typical
+* two halves, because the kit's generator stops at 30 um a side
+xcfix_0 tp tn cap_cmim w=22.63u l=22.63u                  ; code 0 at 2.1 GHz at typical
+xcfix_1 tp tn cap_cmim w=22.63u l=22.63u
 
 * an off bit holds its switch terminals at 0.7 V rather than VDD, so the swing coupled
 * through its units leaves every terminal under 1.5 V at 1.32 V
@@ -112,8 +114,6 @@ xcn5_28 tn bank5n cap_cmim w=5.1u l=5.1u
 xcn5_29 tn bank5n cap_cmim w=5.1u l=5.1u
 xcn5_30 tn bank5n cap_cmim w=5.1u l=5.1u
 xcn5_31 tn bank5n cap_cmim w=5.1u l=5.1u
-xwp5 bank5p vss cparasitic c=16.0f
-xwn5 bank5n vss cparasitic c=16.0f
 
 * bank bit 4
 xms4 bank4p b4 bank4n vss sg13_lv_nmos w=88u l=0.13u ng=32
@@ -153,8 +153,6 @@ xcn4_12 tn bank4n cap_cmim w=5.1u l=5.1u
 xcn4_13 tn bank4n cap_cmim w=5.1u l=5.1u
 xcn4_14 tn bank4n cap_cmim w=5.1u l=5.1u
 xcn4_15 tn bank4n cap_cmim w=5.1u l=5.1u
-xwp4 bank4p vss cparasitic c=8.0f
-xwn4 bank4n vss cparasitic c=8.0f
 
 * bank bit 3
 xms3 bank3p b3 bank3n vss sg13_lv_nmos w=44u l=0.13u ng=16
@@ -178,8 +176,6 @@ xcn3_4 tn bank3n cap_cmim w=5.1u l=5.1u
 xcn3_5 tn bank3n cap_cmim w=5.1u l=5.1u
 xcn3_6 tn bank3n cap_cmim w=5.1u l=5.1u
 xcn3_7 tn bank3n cap_cmim w=5.1u l=5.1u
-xwp3 bank3p vss cparasitic c=4.0f
-xwn3 bank3n vss cparasitic c=4.0f
 
 * bank bit 2
 xms2 bank2p b2 bank2n vss sg13_lv_nmos w=22u l=0.13u ng=8
@@ -195,8 +191,6 @@ xcn2_0 tn bank2n cap_cmim w=5.1u l=5.1u
 xcn2_1 tn bank2n cap_cmim w=5.1u l=5.1u
 xcn2_2 tn bank2n cap_cmim w=5.1u l=5.1u
 xcn2_3 tn bank2n cap_cmim w=5.1u l=5.1u
-xwp2 bank2p vss cparasitic c=2.0f
-xwn2 bank2n vss cparasitic c=2.0f
 
 * bank bit 1
 xms1 bank1p b1 bank1n vss sg13_lv_nmos w=11u l=0.13u ng=4
@@ -208,8 +202,6 @@ xcp1_0 tp bank1p cap_cmim w=5.1u l=5.1u
 xcp1_1 tp bank1p cap_cmim w=5.1u l=5.1u
 xcn1_0 tn bank1n cap_cmim w=5.1u l=5.1u
 xcn1_1 tn bank1n cap_cmim w=5.1u l=5.1u
-xwp1 bank1p vss cparasitic c=1.0f
-xwn1 bank1n vss cparasitic c=1.0f
 
 * bank bit 0
 xms0 bank0p b0 bank0n vss sg13_lv_nmos w=5.5u l=0.13u ng=2      ; 120 ohm on, branch Q 27 at slow_cold
@@ -219,12 +211,5 @@ xrbp0 bank0p bias0 vss rppd w=0.5u l=48u b=1    ; 50 kohm
 xrbn0 bank0n bias0 vss rppd w=0.5u l=48u b=1
 xcp0_0 tp bank0p cap_cmim w=5.1u l=5.1u     ; 40 fF, 16.3 fF on minus off at typical
 xcn0_0 tn bank0n cap_cmim w=5.1u l=5.1u
-xwp0 bank0p vss cparasitic c=0.5f
-xwn0 bank0n vss cparasitic c=0.5f
 
-* wire loads
-xwtp tp vss cparasitic c=30f
-xwtn tn vss cparasitic c=30f
-xwtail tail vss cparasitic c=5f
-xwinj inj_p vss cparasitic c=3f
 .ends antil_core
