@@ -41,9 +41,10 @@ xpa gp gn vdr vdr pa_en vdd 0 pa_stage
 .control
 save tp tn
 tran 10p 20n
-meas tran swing pp v(tp,tn) from=14n to=20n
-meas tran first when v(tp,tn)=0 rise=1 td=8n
-meas tran last when v(tp,tn)=0 rise=21 td=8n
+let tank = v(tp) - v(tn)
+meas tran swing pp tank from=14n to=20n
+meas tran first when tank=0 rise=1 td=8n
+meas tran last when tank=0 rise=21 td=8n
 if swing > 0.2
   let f_high_ghz = 20 / (last - first) / 1e9
   echo "f_high_ghz = $&f_high_ghz"

@@ -102,15 +102,13 @@ proc mos_row {type x0 y0 entries below above {extend 0.8}} {
         set dummy [expr {$gate eq $even && $gate eq $odd}]
 
         # strips down to the straps
-        set nb [llength $below]
-        set ybottom [expr {$ylo_row - 0.5 - 0.7 * $nb}]
         for {set k 0} {$k <= $nf} {incr k} {
             set sx [snap5 [expr {$cx + ($k - $nf / 2.0) * $pitch}]]
             set net [expr {$k % 2 ? $odd : $even}]
             set i [lsearch $below $net]
-            rect m1 [expr {$sx-0.13}] $ybottom [expr {$sx+0.13}] [expr {$ylo+0.1}]
             if {$i >= 0} {
                 set ys [expr {$ylo_row - 0.7 - 0.7 * $i}]
+                rect m1 [expr {$sx-0.13}] [expr {$ys-0.2}] [expr {$sx+0.13}] [expr {$ylo+0.1}]
                 rect via1 [expr {$sx-0.1}] [expr {$ys-0.1}] [expr {$sx+0.1}] [expr {$ys+0.1}]
             }
         }
@@ -182,21 +180,25 @@ set rail_nets {vdd vss ibias nbias diode_src tail tail_src osc_en inj_tail inj_s
                inj_p inj_n rfin vinj vbank pwell pwell_inj tp tn}
 set rail_y0 66.0
 set rail_pitch 1.2
-set rail_x1 -165.0
-set rail_x2 150.0
 set i 0
 foreach net $rail_nets {
     set rail($net) [expr {$rail_y0 + $i * $rail_pitch}]
-    rect m4 $rail_x1 [expr {$rail($net)-0.25}] $rail_x2 [expr {$rail($net)+0.25}]
+    set rail_x($net) {}
     incr i
 }
 
 # a pin on metal2 rises on metal3 to its rail
+proc tie {net x level} {
+    global rail rail_x
+    via $level $x $rail($net)
+    lappend rail_x($net) $x
+}
+
 proc riser {net x y} {
     global rail
     via 2 $x $y
     rect m3 [expr {$x-0.15}] $y [expr {$x+0.15}] $rail($net)
-    via 3 $x $rail($net)
+    tie $net $x 3
 }
 
 proc strap_riser {straps net} {
@@ -214,12 +216,12 @@ label_port tp m6 -60.0 2.0
 label_port tn m6 60.0 2.0
 
 # tank buses up to their rails
-foreach {net x} {tp -60.0 tn 60.0} {
+foreach {net x} {tp -50.0 tn 22.0} {
     via 5 $x 2.0
     rect m5 [expr {$x-0.6}] 2.0 [expr {$x+0.6}] 6.0
     stack $x 6.0 3 5
     rect m3 [expr {$x-0.5}] 6.0 [expr {$x+0.5}] $rail($net)
-    via 3 $x $rail($net)
+    tie $net $x 3
 }
 
 # cross-coupled pair, ABBA with dummies in its own well
@@ -320,11 +322,11 @@ set capacitors {
     cin   25.8  rfin inj_p
     cig   25.8  inj_n vss
     cvi   20.0  vinj vss
+    cfix0 20.8  tp tn
+    cfix1 20.8  tp tn
     cvb   20.0  vbank vss
     cvw   25.8  pwell vss
     cvwi  25.8  pwell_inj vss
-    cfix0 22.63 tp tn
-    cfix1 22.63 tp tn
 }
 set yc [expr {$rail_y0 + ([llength $rail_nets] - 1) * $rail_pitch / 2.0}]
 set x -160.0
@@ -332,14 +334,14 @@ foreach {name size top bottom} $capacitors {
     set cell [device cap_cmim w $size l $size]
     set half [expr {$size / 2.0 + 0.6}]
     set cx [snap5 [expr {$x + $half}]]
-    place $cell $cx $yc
-    rect m6 [expr {$cx - $size/2.0}] [expr {$yc - $size/2.0}] [expr {$cx + $size/2.0}] [expr {$yc + $size/2.0}]
-    via 4 [expr {$cx - $half + 1.0}] $rail($bottom)
-    via 4 [expr {$cx + $half - 1.0}] $rail($bottom)
+    set cy [snap5 [expr {max($yc, $rail($bottom) + 1.0 - $half)}]]
+    place $cell $cx $cy
+    rect m6 [expr {$cx - $size/2.0}] [expr {$cy - $size/2.0}] [expr {$cx + $size/2.0}] [expr {$cy + $size/2.0}]
+    tie $bottom [expr {$cx - $half + 1.0}] 4
     set island [expr {$cx + $half + 2.5}]
     rect m6 $cx [expr {$rail($top)-0.95}] $island [expr {$rail($top)+0.95}]
     via 5 $island $rail($top)
-    via 4 $island $rail($top)
+    tie $top $island 4
     set x [expr {$island + 2.5}]
 }
 
@@ -376,8 +378,10 @@ foreach bit {0 1 2 3 4 5} fingers $bank_fingers {
     # column bottom plates down to their straps
     set field_p [expr {-62.0 - 3.0 * $bit}]
     set field_n [expr {62.0 + 3.0 * $bit}]
-    rect m5 [expr {$xp-3.15}] -5.35 [expr {$xp+3.15}] $yp
-    rect m5 [expr {$xn-3.15}] -5.35 [expr {$xn+3.15}] $yn
+    rect m5 [expr {$xp-3.15}] -5.35 [expr {$xp+3.15}] [expr {$ybottom-3.15}]
+    rect m5 [expr {$xn-3.15}] -5.35 [expr {$xn+3.15}] [expr {$ybottom-3.15}]
+    rect m5 [expr {$xp-0.6}] [expr {$ybottom-3.15}] [expr {$xp+0.6}] $yp
+    rect m5 [expr {$xn-0.6}] [expr {$ybottom-3.15}] [expr {$xn+0.6}] $yn
     rect m2 $field_p [expr {$yp-0.2}] $x0 [expr {$yp+0.2}]
     rect m2 $x0 [expr {$yn-0.2}] $field_n [expr {$yn+0.2}]
     stack $xp $yp 2 5
@@ -455,13 +459,22 @@ foreach bit {0 1 2 3 4 5} fingers $bank_fingers {
 
 # supplies of the lower region, down from the rails on metal5
 foreach {net x} {vss 140.0 vbank 143.0 vdd 146.0} {
-    via 4 $x $rail($net)
+    tie $net $x 4
     rect m5 [expr {$x-0.6}] [expr {$row_top - 5 * $row_pitch - 6.0}] [expr {$x+0.6}] $rail($net)
 }
 
-# ports of the upper region on their rails
-foreach net {vdd vss ibias osc_en inj_en rfin} {
-    label_port $net m4 [expr {$rail_x1 + 1.0}] $rail($net)
+# rails only as long as their ties
+foreach net $rail_nets {
+    set xs [lsort -real $rail_x($net)]
+    set x1 [expr {[lindex $xs 0] - 0.5}]
+    set x2 [expr {[lindex $xs end] + 0.5}]
+    if {$net in {vdd vss ibias osc_en inj_en rfin}} {
+        set x1 [expr {$x1 - 2.0}]
+    }
+    rect m4 $x1 [expr {$rail($net)-0.25}] $x2 [expr {$rail($net)+0.25}]
+    if {$net in {vdd vss ibias osc_en inj_en rfin}} {
+        label_port $net m4 [expr {$x1 + 0.5}] $rail($net)
+    }
 }
 
 select top cell

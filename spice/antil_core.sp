@@ -39,8 +39,8 @@ xcvwi pwell_inj vss cap_cmim w=25.8u l=25.8u
 
 * fixed tank capacitance
 * two halves, because the kit's generator stops at 30 um a side
-xcfix_0 tp tn cap_cmim w=22.63u l=22.63u                  ; code 0 at 2.1 GHz at typical
-xcfix_1 tp tn cap_cmim w=22.63u l=22.63u
+xcfix_0 tp tn cap_cmim w=20.8u l=20.8u                  ; code 0 at 2.1 GHz at typical, extracted
+xcfix_1 tp tn cap_cmim w=20.8u l=20.8u
 
 * an off bit holds its switch terminals at 0.7 V rather than VDD, so the swing coupled
 * through its units leaves every terminal under 1.5 V at 1.32 V
