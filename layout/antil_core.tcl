@@ -1,13 +1,14 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/antil_core.tcl
 # writes build/layout/antil_core.gds; layout/extblock.py then adds the rppd EXTBlock that Magic leaves out
 
-# bank, bit 0 first: units of 5.1 um a side and switch fingers of 2.75 um
-set bank_units   {1 2 4 8 16 32}
-set bank_fingers {2 4 8 16 32 64}
+# bank, bit 0 first: units of 5.1 um a side, switch fingers and their width in um
+set bank_units        {1 2 4 8 16 32}
+set bank_fingers      {1 1 2 4 8 16}
+set bank_finger_width {5.5 11 11 11 11 11}
 
-# tail mirror, fingers of 4 um at L 0.5 um against the 4 um diode
-set tail_fingers 30
-set injection_tail_fingers 15
+# tail mirrors, fingers of 12 um at L 0.5 um against the 4 um diode
+set tail_fingers 10
+set injection_tail_fingers 5
 
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 file mkdir $out
@@ -226,9 +227,9 @@ foreach {net x} {tp -50.0 tn 22.0} {
 
 # cross-coupled pair, ABBA with dummies in its own well
 set pair_y 16.0
-set pair [list {2 2.5 0.13 tail tail tail} {12 2.5 0.13 tn tail tp} {12 2.5 0.13 tp tail tn} \
-              {12 2.5 0.13 tp tail tn} {12 2.5 0.13 tn tail tp} {2 2.5 0.13 tail tail tail}]
-set straps [mos_row sg13_lv_nmos -23.0 $pair_y $pair {tail tp tn} {tn tp}]
+set pair [list {2 5 0.13 tail tail tail} {6 5 0.13 tn tail tp} {6 5 0.13 tp tail tn} \
+              {6 5 0.13 tp tail tn} {6 5 0.13 tn tail tp} {2 5 0.13 tail tail tail}]
+set straps [mos_row sg13_lv_nmos -10.6 $pair_y $pair {tail tp tn} {tn tp}]
 foreach net {tail tp tn tn.gate tp.gate} {strap_riser $straps $net}
 lassign [dict get $straps extent] ex1 ey1 ex2 ey2
 isolated_well [expr {$ex1-4.0}] [expr {$ey1-3.0}] [expr {$ex2+6.5}] [expr {$ey2+2.5}]
@@ -240,10 +241,10 @@ riser pwell [expr {$ex2+4.8}] [expr {$ey1-0.8}]
 set pair_well [list [expr {$ex1-4.0}] [expr {$ey1-3.0}] [expr {$ex2+6.5}] [expr {$ey2+2.5}]]
 
 # injection pair, ABBA with dummies in its own well
-set injection_y 36.0
-set injection [list {2 2.5 0.13 inj_tail inj_tail inj_tail} {6 2.5 0.13 inj_p inj_tail tp} \
-                   {6 2.5 0.13 inj_n inj_tail tn} {6 2.5 0.13 inj_n inj_tail tn} \
-                   {6 2.5 0.13 inj_p inj_tail tp} {2 2.5 0.13 inj_tail inj_tail inj_tail}]
+set injection_y 38.0
+set injection [list {2 5 0.13 inj_tail inj_tail inj_tail} {3 5 0.13 inj_p inj_tail tp} \
+                   {3 5 0.13 inj_n inj_tail tn} {3 5 0.13 inj_n inj_tail tn} \
+                   {3 5 0.13 inj_p inj_tail tp} {2 5 0.13 inj_tail inj_tail inj_tail}]
 set straps [mos_row sg13_lv_nmos -40.0 $injection_y $injection {inj_tail tp tn} {inj_p inj_n}]
 foreach net {inj_tail tp tn inj_p inj_n} {strap_riser $straps $net}
 lassign [dict get $straps extent] ex1 ey1 ex2 ey2
@@ -266,24 +267,24 @@ foreach well [list $pair_well $injection_well] {
 
 # tail, mirror diode and enables, in the substrate
 set mirror [list {1 4 0.5 ibias diode_src ibias} {1 2 0.13 vdd vss diode_src}]
-set straps [mos_row sg13_lv_nmos -150.0 16.0 $mirror {diode_src ibias vss} {ibias vdd}]
+set straps [mos_row sg13_lv_nmos -160.0 16.0 $mirror {diode_src ibias vss} {ibias vdd}]
 foreach net {diode_src ibias vss ibias.gate vdd} {strap_riser $straps $net}
-set tail [list [list $tail_fingers 4 0.5 nbias tail_src tail]]
-set straps [mos_row sg13_lv_nmos -138.0 16.0 $tail {tail_src tail} {nbias}]
+set tail [list [list $tail_fingers 12 0.5 nbias tail_src tail]]
+set straps [mos_row sg13_lv_nmos -150.0 20.0 $tail {tail_src tail} {nbias}]
 foreach net {tail_src tail nbias} {strap_riser $straps $net}
-set enable [list {24 2.5 0.13 osc_en vss tail_src}]
-set straps [mos_row sg13_lv_nmos -150.0 36.0 $enable {vss tail_src} {osc_en}]
+set enable [list {6 10 0.13 osc_en vss tail_src}]
+set straps [mos_row sg13_lv_nmos -134.0 40.0 $enable {vss tail_src} {osc_en}]
 foreach net {vss tail_src osc_en} {strap_riser $straps $net}
-set injection_tail [list [list $injection_tail_fingers 4 0.5 nbias inj_src inj_tail]]
-set straps [mos_row sg13_lv_nmos -132.0 52.0 $injection_tail {inj_src inj_tail} {nbias}]
+set injection_tail [list [list $injection_tail_fingers 12 0.5 nbias inj_src inj_tail]]
+set straps [mos_row sg13_lv_nmos -124.0 56.0 $injection_tail {inj_src inj_tail} {nbias}]
 foreach net {inj_src inj_tail nbias} {strap_riser $straps $net}
-set injection_enable [list {12 2.5 0.13 inj_en vss inj_src}]
-set straps [mos_row sg13_lv_nmos -110.0 52.0 $injection_enable {vss inj_src} {inj_en}]
+set injection_enable [list {3 10 0.13 inj_en vss inj_src}]
+set straps [mos_row sg13_lv_nmos -112.0 56.0 $injection_enable {vss inj_src} {inj_en}]
 foreach net {vss inj_src inj_en} {strap_riser $straps $net}
 
 # substrate taps of the left group
-foreach y {9.0 29.0 45.0} {
-    tap -151.0 $y -92.0 [expr {$y+0.4}]
+foreach y {9.0 29.0 46.8} {
+    tap -161.0 $y -92.0 [expr {$y+0.4}]
     via 1 -92.3 [expr {$y+0.2}]
     riser vss -92.3 [expr {$y+0.2}]
 }
@@ -348,7 +349,7 @@ foreach {name size top bottom} $capacitors {
 # bank columns, p half left of the axis and n half mirrored, each bit in one column
 set unit [device cap_cmim w 5.1 l 5.1]
 set row_top -240.0
-set row_pitch 10.0
+set row_pitch 16.0
 foreach bit {0 1 2 3 4 5} units [lrange $bank_units 0 end] {
     set xc [expr {6.0 + (5 - $bit) * 9.5}]
     set ybottom [expr {-8.5 - 7.0 * ($units - 1)}]
@@ -364,12 +365,12 @@ foreach bit {0 1 2 3 4 5} units [lrange $bank_units 0 end] {
 }
 
 # switches, one row a bit, with their bias inverters to the right
-foreach bit {0 1 2 3 4 5} fingers $bank_fingers {
+foreach bit {0 1 2 3 4 5} fingers $bank_fingers finger_width $bank_finger_width {
     lassign $column_y($bit,-1) xp ybottom yrow
     lassign $column_y($bit,1) xn
     set width [expr {$fingers * 0.51 + 0.6}]
     set x0 [snap5 [expr {-$width / 2.0}]]
-    set straps [mos_row sg13_lv_nmos $x0 $yrow [list [list $fingers 2.75 0.13 b$bit bank${bit}p bank${bit}n]] \
+    set straps [mos_row sg13_lv_nmos $x0 $yrow [list [list $fingers $finger_width 0.13 b$bit bank${bit}p bank${bit}n]] \
                     [list bank${bit}p bank${bit}n] [list b$bit]]
     lassign [dict get $straps bank${bit}p] yp
     lassign [dict get $straps bank${bit}n] yn
@@ -389,11 +390,11 @@ foreach bit {0 1 2 3 4 5} fingers $bank_fingers {
 
     # bias resistors hang below the switch rows
     set cell [device rppd w 0.5 l 96.73 bar 0 guard 0]
-    set rtop [expr {-350.0 + 96.73 / 2.0 + 0.28}]
-    set rbottom [expr {-350.0 - 96.73 / 2.0 - 0.28}]
-    set ybias [expr {-401.0 - 1.0 * $bit}]
+    set rtop [expr {-400.0 + 96.73 / 2.0 + 0.28}]
+    set rbottom [expr {-400.0 - 96.73 / 2.0 - 0.28}]
+    set ybias [expr {-451.0 - 1.0 * $bit}]
     foreach field [list $field_p $field_n] ys [list $yp $yn] {
-        place $cell $field -350.0
+        place $cell $field -400.0
         via 2 $field $ys
         rect m3 [expr {$field-0.15}] $rtop [expr {$field+0.15}] $ys
         via 2 $field $rtop
@@ -447,10 +448,10 @@ foreach bit {0 1 2 3 4 5} fingers $bank_fingers {
     stack 146.0 [expr {$yrow + 7.35}] 2 5
 
     # substrate taps beside the switch and the inverter
-    tap [expr {$x0 - 1.0}] [expr {$yrow - 4.4}] [expr {-$x0 + 1.0}] [expr {$yrow - 4.0}]
-    stack [expr {-$x0 + 0.7}] [expr {$yrow - 4.2}] 1 4
-    rect m4 [expr {-$x0 + 0.5}] [expr {$yrow - 4.4}] 140.0 [expr {$yrow - 4.0}]
-    via 4 140.0 [expr {$yrow - 4.2}]
+    tap [expr {$x0 - 1.0}] [expr {$yrow - 8.5}] [expr {-$x0 + 1.0}] [expr {$yrow - 8.1}]
+    stack [expr {-$x0 + 0.7}] [expr {$yrow - 8.3}] 1 4
+    rect m4 [expr {-$x0 + 0.5}] [expr {$yrow - 8.5}] 140.0 [expr {$yrow - 8.1}]
+    via 4 140.0 [expr {$yrow - 8.3}]
     tap 102.9 [expr {$yrow - 0.6}] 103.3 [expr {$yrow + 0.6}]
     rect m1 102.9 [expr {$yrow - 1.245}] 103.3 [expr {$yrow - 0.6}]
     via 1 103.1 [expr {$yrow - 1.045}]
@@ -460,7 +461,7 @@ foreach bit {0 1 2 3 4 5} fingers $bank_fingers {
 # supplies of the lower region, down from the rails on metal5
 foreach {net x} {vss 140.0 vbank 143.0 vdd 146.0} {
     tie $net $x 4
-    rect m5 [expr {$x-0.6}] [expr {$row_top - 5 * $row_pitch - 6.0}] [expr {$x+0.6}] $rail($net)
+    rect m5 [expr {$x-0.6}] [expr {$row_top - 5 * $row_pitch - 10.0}] [expr {$x+0.6}] $rail($net)
 }
 
 # rails only as long as their ties

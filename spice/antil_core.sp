@@ -8,17 +8,17 @@ xcf nbias vss cap_cmim w=25.8u l=25.8u
 
 * cross-coupled pair
 * the pair sits in its own p-well over deep n-well, so its drains never see VSS across a junction
-xm1 tp tn tail pwell sg13_lv_nmos w=60u l=0.13u ng=24        ; gm well above 2/Rp at slow_cold
-xm2 tn tp tail pwell sg13_lv_nmos w=60u l=0.13u ng=24
-xmt tail nbias tail_src vss sg13_lv_nmos w=120u l=0.5u ng=30   ; 30 units, 3 mA
-xmte tail_src osc_en vss vss sg13_lv_nmos w=60u l=0.13u ng=24  ; about 30 mV at 3 mA
+xm1 tp tn tail pwell sg13_lv_nmos w=60u l=0.13u ng=12        ; gm well above 2/Rp at slow_cold
+xm2 tn tp tail pwell sg13_lv_nmos w=60u l=0.13u ng=12
+xmt tail nbias tail_src vss sg13_lv_nmos w=120u l=0.5u ng=10   ; 30 diode widths, 3 mA
+xmte tail_src osc_en vss vss sg13_lv_nmos w=60u l=0.13u ng=6  ; about 30 mV at 3 mA
 
 * injection pair
 * a well of its own, because a locked injection source falls 0.3 V below the pair's well at slow_cold
-xmi1 tp inj_p inj_tail pwell_inj sg13_lv_nmos w=30u l=0.13u ng=12   ; steers the whole tail at 0.32 V peak
-xmi2 tn inj_n inj_tail pwell_inj sg13_lv_nmos w=30u l=0.13u ng=12
-xmit inj_tail nbias inj_src vss sg13_lv_nmos w=60u l=0.5u ng=15  ; 15 units, 1.5 mA
-xmie inj_src inj_en vss vss sg13_lv_nmos w=30u l=0.13u ng=12
+xmi1 tp inj_p inj_tail pwell_inj sg13_lv_nmos w=30u l=0.13u ng=6   ; steers the whole tail at 0.32 V peak
+xmi2 tn inj_n inj_tail pwell_inj sg13_lv_nmos w=30u l=0.13u ng=6
+xmit inj_tail nbias inj_src vss sg13_lv_nmos w=60u l=0.5u ng=5  ; 15 diode widths, 1.5 mA
+xmie inj_src inj_en vss vss sg13_lv_nmos w=30u l=0.13u ng=3
 xcin rfin inj_p cap_cmim w=25.8u l=25.8u                     ; 1 pF
 xrinp inj_p vinj vss rppd w=0.5u l=19.2u b=0                  ; 10 kohm
 xrinn inj_n vinj vss rppd w=0.5u l=19.2u b=0
@@ -45,7 +45,7 @@ xcfix_1 tp tn cap_cmim w=20.8u l=20.8u
 * an off bit holds its switch terminals at 0.7 V rather than VDD, so the swing coupled
 * through its units leaves every terminal under 1.5 V at 1.32 V
 * bank bit 5
-xms5 bank5p b5 bank5n vss sg13_lv_nmos w=176u l=0.13u ng=64
+xms5 bank5p b5 bank5n vss sg13_lv_nmos w=176u l=0.13u ng=16
 xmbp5 bias5 b5 vbank vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xmbn5 bias5 b5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xrbp5 bank5p bias5 vss rppd w=0.5u l=48u b=1
@@ -116,7 +116,7 @@ xcn5_30 tn bank5n cap_cmim w=5.1u l=5.1u
 xcn5_31 tn bank5n cap_cmim w=5.1u l=5.1u
 
 * bank bit 4
-xms4 bank4p b4 bank4n vss sg13_lv_nmos w=88u l=0.13u ng=32
+xms4 bank4p b4 bank4n vss sg13_lv_nmos w=88u l=0.13u ng=8
 xmbp4 bias4 b4 vbank vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xmbn4 bias4 b4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xrbp4 bank4p bias4 vss rppd w=0.5u l=48u b=1
@@ -155,7 +155,7 @@ xcn4_14 tn bank4n cap_cmim w=5.1u l=5.1u
 xcn4_15 tn bank4n cap_cmim w=5.1u l=5.1u
 
 * bank bit 3
-xms3 bank3p b3 bank3n vss sg13_lv_nmos w=44u l=0.13u ng=16
+xms3 bank3p b3 bank3n vss sg13_lv_nmos w=44u l=0.13u ng=4
 xmbp3 bias3 b3 vbank vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xmbn3 bias3 b3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xrbp3 bank3p bias3 vss rppd w=0.5u l=48u b=1
@@ -178,7 +178,7 @@ xcn3_6 tn bank3n cap_cmim w=5.1u l=5.1u
 xcn3_7 tn bank3n cap_cmim w=5.1u l=5.1u
 
 * bank bit 2
-xms2 bank2p b2 bank2n vss sg13_lv_nmos w=22u l=0.13u ng=8
+xms2 bank2p b2 bank2n vss sg13_lv_nmos w=22u l=0.13u ng=2
 xmbp2 bias2 b2 vbank vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xmbn2 bias2 b2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xrbp2 bank2p bias2 vss rppd w=0.5u l=48u b=1
@@ -193,7 +193,7 @@ xcn2_2 tn bank2n cap_cmim w=5.1u l=5.1u
 xcn2_3 tn bank2n cap_cmim w=5.1u l=5.1u
 
 * bank bit 1
-xms1 bank1p b1 bank1n vss sg13_lv_nmos w=11u l=0.13u ng=4
+xms1 bank1p b1 bank1n vss sg13_lv_nmos w=11u l=0.13u ng=1
 xmbp1 bias1 b1 vbank vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xmbn1 bias1 b1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xrbp1 bank1p bias1 vss rppd w=0.5u l=48u b=1
@@ -204,7 +204,7 @@ xcn1_0 tn bank1n cap_cmim w=5.1u l=5.1u
 xcn1_1 tn bank1n cap_cmim w=5.1u l=5.1u
 
 * bank bit 0
-xms0 bank0p b0 bank0n vss sg13_lv_nmos w=5.5u l=0.13u ng=2      ; 120 ohm on, branch Q 27 at slow_cold
+xms0 bank0p b0 bank0n vss sg13_lv_nmos w=5.5u l=0.13u ng=1      ; 120 ohm on, branch Q 27 at slow_cold
 xmbp0 bias0 b0 vbank vdd sg13_lv_pmos w=0.5u l=0.13u ng=1     ; no dc load, so 0.7 V is enough supply
 xmbn0 bias0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xrbp0 bank0p bias0 vss rppd w=0.5u l=48u b=1    ; 50 kohm

@@ -14,6 +14,20 @@ come from scratch runs of the schematic.
 | Drain-to-bulk of the pair and the injection devices reaches 1.9 V at fast_cold, above the kit's 1.6 V rating and the 1.5 V project row. | The tank is centred on VDD and swings 0.56 V a side. | Both pairs moved into isolated p-wells over deep n-well, biased from the bias string at 0.49 VDD (pair) and 0.4 VDD (injection pair). The peak is 1.38 V in calibration (tuning bench) and 1.40 V locked (lock bench, 1.88 GHz, -6 dBm), both at fast_cold on the schematic. |
 | A tank offset of 0.1 V given by .ic started the oscillation with a large overshoot. | The coils hold the offset as a DC current at the operating point (0.1 V over 1.57 ohm). | The benches use a 10 mV offset, which starts the tank at about its settled amplitude. |
 
+## Driver core layout
+
+These were met while the core was drawn, and their figures come from its extraction.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The first drawn core ran 150 MHz lower at code 0 than its schematic (core_tank bench, typical, extracted). | The extraction holds about 200 fF on each tank node and up to 110 fF on each bit node, against the schematic's 30 fF and 16 fF estimates. | Rails cut to the span of their ties, source and drain strips ended at their own strap, and the fixed tank MIM cut from 32 to two 20.8 um squares, which brings code 0 back to 2.13 GHz extracted. |
+| LVS found 57 bank units a side with bottom plates of their own. | The Metal5 of each column was painted only below its last unit. | Each column's Metal5 runs from its first unit to its strap. |
+| The b5 to b0 ports were shorted to the substrate. | The Metal2 line from each switch row's substrate tap to VSS crossed the gate strap of the pmos of the row below. | The tap line runs on Metal4. |
+| Six ports were shorted after the rails were cut to length. | Their labels were placed before the rail under them was painted. | Each rail is painted before its label. |
+| No rppd was extracted. | Magic leaves EXTBlock (111/0) out of its GDS, and LVS needs it over the whole body. | layout/extblock.py adds it over each rppd's pSD after Magic writes the GDS. |
+| The fixed tank MIM could not be drawn at 32 um. | The kit's cap_cmim generator stops at 30 um a side. | Two equal MIMs in parallel, in the schematic and in the layout. |
+| LU.b flagged the bias inverters' nmos. | No substrate tie within 20 um. | A tap beside each inverter nmos, tied to its VSS strap. |
+
 ## Pre-driver and output stage
 
 | Failure | Cause | Fix |
