@@ -6,9 +6,9 @@ set bank_units        {1 2 4 8 16 32}
 set bank_fingers      {1 1 2 4 8 16}
 set bank_finger_width {5.5 11 11 11 11 11}
 
-# tail mirrors, fingers of 12 um at L 0.5 um against the 4 um diode
-set tail_fingers 10
-set injection_tail_fingers 5
+# tail mirrors, units of the 4 um diode at L 0.5 um
+set tail_fingers 30
+set injection_tail_fingers 15
 
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 file mkdir $out
@@ -267,24 +267,24 @@ foreach well [list $pair_well $injection_well] {
 
 # tail, mirror diode and enables, in the substrate
 set mirror [list {1 4 0.5 ibias diode_src ibias} {1 2 0.13 vdd vss diode_src}]
-set straps [mos_row sg13_lv_nmos -160.0 16.0 $mirror {diode_src ibias vss} {ibias vdd}]
+set straps [mos_row sg13_lv_nmos -170.0 16.0 $mirror {diode_src ibias vss} {ibias vdd}]
 foreach net {diode_src ibias vss ibias.gate vdd} {strap_riser $straps $net}
-set tail [list [list $tail_fingers 12 0.5 nbias tail_src tail]]
-set straps [mos_row sg13_lv_nmos -150.0 20.0 $tail {tail_src tail} {nbias}]
+set tail [list [list $tail_fingers 4 0.5 nbias tail_src tail]]
+set straps [mos_row sg13_lv_nmos -160.0 20.0 $tail {tail_src tail} {nbias}]
 foreach net {tail_src tail nbias} {strap_riser $straps $net}
 set enable [list {6 10 0.13 osc_en vss tail_src}]
-set straps [mos_row sg13_lv_nmos -134.0 40.0 $enable {vss tail_src} {osc_en}]
+set straps [mos_row sg13_lv_nmos -128.0 40.0 $enable {vss tail_src} {osc_en}]
 foreach net {vss tail_src osc_en} {strap_riser $straps $net}
-set injection_tail [list [list $injection_tail_fingers 12 0.5 nbias inj_src inj_tail]]
-set straps [mos_row sg13_lv_nmos -124.0 56.0 $injection_tail {inj_src inj_tail} {nbias}]
+set injection_tail [list [list $injection_tail_fingers 4 0.5 nbias inj_src inj_tail]]
+set straps [mos_row sg13_lv_nmos -120.0 56.0 $injection_tail {inj_src inj_tail} {nbias}]
 foreach net {inj_src inj_tail nbias} {strap_riser $straps $net}
 set injection_enable [list {3 10 0.13 inj_en vss inj_src}]
-set straps [mos_row sg13_lv_nmos -112.0 56.0 $injection_enable {vss inj_src} {inj_en}]
+set straps [mos_row sg13_lv_nmos -100.0 56.0 $injection_enable {vss inj_src} {inj_en}]
 foreach net {vss inj_src inj_en} {strap_riser $straps $net}
 
 # substrate taps of the left group
 foreach y {9.0 29.0 46.8} {
-    tap -161.0 $y -92.0 [expr {$y+0.4}]
+    tap -171.0 $y -92.0 [expr {$y+0.4}]
     via 1 -92.3 [expr {$y+0.2}]
     riser vss -92.3 [expr {$y+0.2}]
 }

@@ -10,14 +10,14 @@ xcf nbias vss cap_cmim w=25.8u l=25.8u
 * the pair sits in its own p-well over deep n-well, so its drains never see VSS across a junction
 xm1 tp tn tail pwell sg13_lv_nmos w=60u l=0.13u ng=12        ; gm well above 2/Rp at slow_cold
 xm2 tn tp tail pwell sg13_lv_nmos w=60u l=0.13u ng=12
-xmt tail nbias tail_src vss sg13_lv_nmos w=120u l=0.5u ng=10   ; 30 diode widths, 3 mA
+xmt tail nbias tail_src vss sg13_lv_nmos w=120u l=0.5u ng=30   ; 30 units of the diode, 3 mA
 xmte tail_src osc_en vss vss sg13_lv_nmos w=60u l=0.13u ng=6  ; about 30 mV at 3 mA
 
 * injection pair
 * a well of its own, because a locked injection source falls 0.3 V below the pair's well at slow_cold
 xmi1 tp inj_p inj_tail pwell_inj sg13_lv_nmos w=30u l=0.13u ng=6   ; steers the whole tail at 0.32 V peak
 xmi2 tn inj_n inj_tail pwell_inj sg13_lv_nmos w=30u l=0.13u ng=6
-xmit inj_tail nbias inj_src vss sg13_lv_nmos w=60u l=0.5u ng=5  ; 15 diode widths, 1.5 mA
+xmit inj_tail nbias inj_src vss sg13_lv_nmos w=60u l=0.5u ng=15  ; 15 units, 1.5 mA
 xmie inj_src inj_en vss vss sg13_lv_nmos w=30u l=0.13u ng=3
 xcin rfin inj_p cap_cmim w=25.8u l=25.8u                     ; 1 pF
 xrinp inj_p vinj vss rppd w=0.5u l=19.2u b=0                  ; 10 kohm
