@@ -1,5 +1,4 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/antil_core.tcl
-# writes build/layout/antil_core.gds; layout/extblock.py then adds the rppd EXTBlock that Magic leaves out
 
 # bank, bit 0 first: units of 5.1 um a side, switch fingers and their width in um
 set bank_units        {1 2 4 8 16 32}
@@ -73,7 +72,6 @@ proc snap5 {v} {return [expr {round($v * 200.0) / 200.0}]}
 # each entry is {fingers width length gate even odd}, a dummy has all three nets equal.
 # returns a dict from net to {y xleft xright} of its strap
 proc mos_row {type x0 y0 entries below above {extend 0.8}} {
-    set ystrap(below) {}
     set gap 1.0
     set x $x0
     set centres {}
@@ -128,8 +126,8 @@ proc mos_row {type x0 y0 entries below above {extend 0.8}} {
     }
 
     # straps, each one reaching further right so that its riser stands alone
-    set ylo [expr {$y0 - $wmax / 2.0 - 0.095}]
-    set yhi [expr {$y0 + $wmax / 2.0 - 0.095}]
+    set ylo $ylo_row
+    set yhi $yhi_row
     set i 0
     foreach net $below {
         set ys [expr {$ylo - 0.7 - 0.7 * $i}]
@@ -259,7 +257,6 @@ set injection_well [list [expr {$ex1-4.0}] [expr {$ey1-3.0}] [expr {$ex2+6.5}] [
 # deep n-well rings to vdd
 foreach well [list $pair_well $injection_well] {
     lassign $well wx1 wy1 wx2 wy2
-    set x [expr {$wx2 - 0.0}]
     rect m1 [expr {$wx2-0.2}] [expr {$wy2-3.0}] [expr {$wx2+1.0}] [expr {$wy2-2.0}]
     via 1 [expr {$wx2+0.6}] [expr {$wy2-2.5}]
     riser vdd [expr {$wx2+0.6}] [expr {$wy2-2.5}]

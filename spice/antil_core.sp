@@ -204,7 +204,7 @@ xcn1_0 tn bank1n cap_cmim w=5.1u l=5.1u
 xcn1_1 tn bank1n cap_cmim w=5.1u l=5.1u
 
 * bank bit 0
-xms0 bank0p b0 bank0n vss sg13_lv_nmos w=5.5u l=0.13u ng=1      ; 120 ohm on, branch Q 27 at slow_cold
+xms0 bank0p b0 bank0n vss sg13_lv_nmos w=5.5u l=0.13u ng=1      ; 132 ohm on, branch Q 30 at slow_cold
 xmbp0 bias0 b0 vbank vdd sg13_lv_pmos w=0.5u l=0.13u ng=1     ; no dc load, so 0.7 V is enough supply
 xmbn0 bias0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xrbp0 bank0p bias0 vss rppd w=0.5u l=48u b=1    ; 50 kohm
