@@ -27,6 +27,8 @@ These were met while the core was drawn, and their figures come from its extract
 | No rppd was extracted. | Magic leaves EXTBlock (111/0) out of its GDS, and LVS needs it over the whole body. | layout/extblock.py adds it over each rppd's pSD after Magic writes the GDS. |
 | The fixed tank MIM could not be drawn at 32 um. | The kit's cap_cmim generator stops at 30 um a side. | Two equal MIMs in parallel, in the schematic and in the layout. |
 | LU.b flagged the bias inverters' nmos. | No substrate tie within 20 um. | A tap beside each inverter nmos, tied to its VSS strap. |
+| A tuning run of the whole IP on the first extraction took 81.7 s of CPU against 24.2 s on the schematic (typical). | Magic extracts every finger as a device of its own, 295 MOS in all. | Fewer, wider fingers where no ratio depends on the finger (pair, injection pair, enables, bank switches), 144 MOS and 37.2 s. |
+| The tail current rose from 3.04 to 3.66 mA at typical when the tail was drawn in 12 um fingers (scratch operating point). | The model's narrow-width dependence, against the 4 um diode. | Both tails stay units of the diode, 30 and 15 fingers of 4 um. |
 
 ## Pre-driver and output stage
 
