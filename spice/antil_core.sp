@@ -7,37 +7,45 @@ xrf ibias nbias vss rppd w=0.5u l=19.2u b=0
 xcf nbias vss cap_cmim w=25.8u l=25.8u
 
 * cross-coupled pair
-xm1 tp tn tail vss sg13_lv_nmos w=60u l=0.13u ng=24        ; gm well above 2/Rp at slow_cold
-xm2 tn tp tail vss sg13_lv_nmos w=60u l=0.13u ng=24
-xmt tail nbias tail_src vss sg13_lv_nmos w=120u l=0.5u ng=30   ; 30 units, 3 mA
-xmte tail_src osc_en vss vss sg13_lv_nmos w=60u l=0.13u ng=24  ; about 30 mV at 3 mA
+* the pair sits in its own p-well over deep n-well, so its drains never see VSS across a junction
+xm1 tp tn tail pwell sg13_lv_nmos w=60u l=0.13u ng=12        ; gm well above 2/Rp at slow_cold
+xm2 tn tp tail pwell sg13_lv_nmos w=60u l=0.13u ng=12
+xmt tail nbias tail_src vss sg13_lv_nmos w=120u l=0.5u ng=30   ; 30 units of the diode, 3 mA
+xmte tail_src osc_en vss vss sg13_lv_nmos w=60u l=0.13u ng=6  ; about 30 mV at 3 mA
 
 * injection pair
-xmi1 tp inj_p inj_tail vss sg13_lv_nmos w=30u l=0.13u ng=12   ; steers the whole tail at 0.32 V peak
-xmi2 tn inj_n inj_tail vss sg13_lv_nmos w=30u l=0.13u ng=12
+* a well of its own, because a locked injection source falls 0.3 V below the pair's well at slow_cold
+xmi1 tp inj_p inj_tail pwell_inj sg13_lv_nmos w=30u l=0.13u ng=6   ; steers the whole tail at 0.32 V peak
+xmi2 tn inj_n inj_tail pwell_inj sg13_lv_nmos w=30u l=0.13u ng=6
 xmit inj_tail nbias inj_src vss sg13_lv_nmos w=60u l=0.5u ng=15  ; 15 units, 1.5 mA
-xmie inj_src inj_en vss vss sg13_lv_nmos w=30u l=0.13u ng=12
+xmie inj_src inj_en vss vss sg13_lv_nmos w=30u l=0.13u ng=3
 xcin rfin inj_p cap_cmim w=25.8u l=25.8u                     ; 1 pF
 xrinp inj_p vinj vss rppd w=0.5u l=19.2u b=0                  ; 10 kohm
 xrinn inj_n vinj vss rppd w=0.5u l=19.2u b=0
 xcig inj_n vss cap_cmim w=25.8u l=25.8u
 
-* bias string, 1.05 V for the injection gates, 0.7 V for the bank
+* bias string, 1.05 V for the injection gates, 0.7 V for the bank, 0.49 and 0.4 VDD for the wells
 * the injection gates sit at 1.05 V rather than 0.95 V: a locked tank swings 0.56 V a side
 * at fast_cold, and the higher source keeps the injection drain-source under 1.5 V
 xrs1 vdd vinj vss rppd w=0.5u l=14.4u b=0
 xrs2 vinj vbank vss rppd w=0.5u l=16.6u b=1
-xrs3 vbank vss vss rppd w=0.5u l=33.5u b=1
+xrs3 vbank pwell vss rppd w=0.5u l=10.9u b=0
+xrs4 pwell pwell_inj vss rppd w=0.5u l=10.6u b=0
+xrs5 pwell_inj vss vss rppd w=0.5u l=23.1u b=1
 xcvi vinj vss cap_cmim w=20u l=20u
 xcvb vbank vss cap_cmim w=20u l=20u
+xcvw pwell vss cap_cmim w=25.8u l=25.8u                  ; holds the well against the tail's 2f swing
+xcvwi pwell_inj vss cap_cmim w=25.8u l=25.8u
 
 * fixed tank capacitance
-xcfix tp tn cap_cmim w=32u l=32u                          ; code 0 at 2.11 GHz at typical
+* two halves, because the kit's generator stops at 30 um a side
+xcfix_0 tp tn cap_cmim w=20.8u l=20.8u                  ; code 0 at 2.1 GHz at typical, extracted
+xcfix_1 tp tn cap_cmim w=20.8u l=20.8u
 
 * an off bit holds its switch terminals at 0.7 V rather than VDD, so the swing coupled
 * through its units leaves every terminal under 1.5 V at 1.32 V
 * bank bit 5
-xms5 bank5p b5 bank5n vss sg13_lv_nmos w=176u l=0.13u ng=64
+xms5 bank5p b5 bank5n vss sg13_lv_nmos w=176u l=0.13u ng=16
 xmbp5 bias5 b5 vbank vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xmbn5 bias5 b5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xrbp5 bank5p bias5 vss rppd w=0.5u l=48u b=1
@@ -106,11 +114,9 @@ xcn5_28 tn bank5n cap_cmim w=5.1u l=5.1u
 xcn5_29 tn bank5n cap_cmim w=5.1u l=5.1u
 xcn5_30 tn bank5n cap_cmim w=5.1u l=5.1u
 xcn5_31 tn bank5n cap_cmim w=5.1u l=5.1u
-xwp5 bank5p vss cparasitic c=16.0f
-xwn5 bank5n vss cparasitic c=16.0f
 
 * bank bit 4
-xms4 bank4p b4 bank4n vss sg13_lv_nmos w=88u l=0.13u ng=32
+xms4 bank4p b4 bank4n vss sg13_lv_nmos w=88u l=0.13u ng=8
 xmbp4 bias4 b4 vbank vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xmbn4 bias4 b4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xrbp4 bank4p bias4 vss rppd w=0.5u l=48u b=1
@@ -147,11 +153,9 @@ xcn4_12 tn bank4n cap_cmim w=5.1u l=5.1u
 xcn4_13 tn bank4n cap_cmim w=5.1u l=5.1u
 xcn4_14 tn bank4n cap_cmim w=5.1u l=5.1u
 xcn4_15 tn bank4n cap_cmim w=5.1u l=5.1u
-xwp4 bank4p vss cparasitic c=8.0f
-xwn4 bank4n vss cparasitic c=8.0f
 
 * bank bit 3
-xms3 bank3p b3 bank3n vss sg13_lv_nmos w=44u l=0.13u ng=16
+xms3 bank3p b3 bank3n vss sg13_lv_nmos w=44u l=0.13u ng=4
 xmbp3 bias3 b3 vbank vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xmbn3 bias3 b3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xrbp3 bank3p bias3 vss rppd w=0.5u l=48u b=1
@@ -172,11 +176,9 @@ xcn3_4 tn bank3n cap_cmim w=5.1u l=5.1u
 xcn3_5 tn bank3n cap_cmim w=5.1u l=5.1u
 xcn3_6 tn bank3n cap_cmim w=5.1u l=5.1u
 xcn3_7 tn bank3n cap_cmim w=5.1u l=5.1u
-xwp3 bank3p vss cparasitic c=4.0f
-xwn3 bank3n vss cparasitic c=4.0f
 
 * bank bit 2
-xms2 bank2p b2 bank2n vss sg13_lv_nmos w=22u l=0.13u ng=8
+xms2 bank2p b2 bank2n vss sg13_lv_nmos w=22u l=0.13u ng=2
 xmbp2 bias2 b2 vbank vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xmbn2 bias2 b2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xrbp2 bank2p bias2 vss rppd w=0.5u l=48u b=1
@@ -189,11 +191,9 @@ xcn2_0 tn bank2n cap_cmim w=5.1u l=5.1u
 xcn2_1 tn bank2n cap_cmim w=5.1u l=5.1u
 xcn2_2 tn bank2n cap_cmim w=5.1u l=5.1u
 xcn2_3 tn bank2n cap_cmim w=5.1u l=5.1u
-xwp2 bank2p vss cparasitic c=2.0f
-xwn2 bank2n vss cparasitic c=2.0f
 
 * bank bit 1
-xms1 bank1p b1 bank1n vss sg13_lv_nmos w=11u l=0.13u ng=4
+xms1 bank1p b1 bank1n vss sg13_lv_nmos w=11u l=0.13u ng=1
 xmbp1 bias1 b1 vbank vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xmbn1 bias1 b1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xrbp1 bank1p bias1 vss rppd w=0.5u l=48u b=1
@@ -202,23 +202,14 @@ xcp1_0 tp bank1p cap_cmim w=5.1u l=5.1u
 xcp1_1 tp bank1p cap_cmim w=5.1u l=5.1u
 xcn1_0 tn bank1n cap_cmim w=5.1u l=5.1u
 xcn1_1 tn bank1n cap_cmim w=5.1u l=5.1u
-xwp1 bank1p vss cparasitic c=1.0f
-xwn1 bank1n vss cparasitic c=1.0f
 
 * bank bit 0
-xms0 bank0p b0 bank0n vss sg13_lv_nmos w=5.5u l=0.13u ng=2      ; 120 ohm on, branch Q 27 at slow_cold
+xms0 bank0p b0 bank0n vss sg13_lv_nmos w=5.5u l=0.13u ng=1      ; 132 ohm on, branch Q 30 at slow_cold
 xmbp0 bias0 b0 vbank vdd sg13_lv_pmos w=0.5u l=0.13u ng=1     ; no dc load, so 0.7 V is enough supply
 xmbn0 bias0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xrbp0 bank0p bias0 vss rppd w=0.5u l=48u b=1    ; 50 kohm
 xrbn0 bank0n bias0 vss rppd w=0.5u l=48u b=1
 xcp0_0 tp bank0p cap_cmim w=5.1u l=5.1u     ; 40 fF, 16.3 fF on minus off at typical
 xcn0_0 tn bank0n cap_cmim w=5.1u l=5.1u
-xwp0 bank0p vss cparasitic c=0.5f
-xwn0 bank0n vss cparasitic c=0.5f
 
-* wire loads
-xwtp tp vss cparasitic c=30f
-xwtn tn vss cparasitic c=30f
-xwtail tail vss cparasitic c=5f
-xwinj inj_p vss cparasitic c=3f
 .ends antil_core
