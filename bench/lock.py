@@ -15,8 +15,8 @@ from measure.lock import is_locked, lock_range, proven_edge
 from measure.netlist import peak_terminal_voltage
 from measure.rawfile import vector
 
-STOP = 120e-9
-LOCK_FROM = 60e-9
+STOP = 90e-9
+LOCK_FROM = 50e-9
 LV_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 
 # placement only: 0.77 of Adler's half range f0 / 2Q x Iinj / Iosc at a loaded Q of 10,
