@@ -1,7 +1,7 @@
 .subckt output_network dp dn out vdr vss
 * drain feeds
 xl_choke_p vdr dp coil l=2.6n q=15     ; finite feed, resonates part of the shunt capacitance
-xl_choke_n vdr dn coil l=2.17n q=15
+xl_choke_n vdr dn coil l=2.6n q=15
 
 * lumped lattice balun, 50 ohm reactances for 25 ohm a drain
 xl_balun_p dp port coil l=4.23n q=15
@@ -9,6 +9,10 @@ xc_balun_n dn port cap_cmim w=33.5u l=33.5u     ; 1.69 pF
 xc_balun_p dp vss cap_cmim w=33.5u l=33.5u
 * Return this arm to vdr, not vss, so that the drain dc does not flow to ground through it.
 xl_balun_n dn vdr coil l=4.23n q=15
+
+* port tuning capacitor
+* It brings the drain nearest to zero volts at turn-on (0.85 V at slow_hot in a scratch run), at a cost in power.
+xc_tune_port port vss cap_cmim w=30u l=30u      ; 1.35 pF
 
 * output dc block
 xc_block port out cap_cmim w=120u l=120u        ; 21.6 pF

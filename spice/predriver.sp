@@ -26,19 +26,19 @@ xw_stage5 stage5 vss cparasitic c=20f
 * hv level shift, each gate coupled and biased near its threshold
 xc_shift_n stage5 shift_gn cap_cmim w=40u l=40u       ; 2.4 pF, four times the gate, so 0.8 of the lv swing arrives
 xc_shift_p stage5 shift_gp cap_cmim w=40u l=40u
-xr_shift_n shift_gn bias_n vss rppd w=0.5u l=10u b=0  ; 5.2 kohm, 12 ns with the coupling
-xr_shift_p shift_gp bias_p vss rppd w=0.5u l=10u b=0
+xr_shift_n shift_gn bias_n vss rppd w=0.5u l=4u b=0   ; 2.1 kohm, so the gate mean settles in about 6 ns
+xr_shift_p shift_gp bias_p vss rppd w=0.5u l=4u b=0
 xm_shift_n shift shift_gn vss vss sg13_hv_nmos w=250u l=0.45u ng=50
-xm_shift_p shift shift_gp vpd vpd sg13_hv_pmos w=250u l=0.40u ng=50
+xm_shift_p shift shift_gp vpd vpd sg13_hv_pmos w=400u l=0.40u ng=80   ; the hv pmos has a third of the nmos current
 xw_shift shift vss cparasitic c=40f
 
 * threshold references
-* The nmos reference runs at about 0.3 uA/um and the pmos one at about 25 uA/um, so with its input
-* stopped the shift rests at vpd and the final inverter holds the switch off.
+* The duty of the shift follows the balance of these two references exponentially. The pmos side is set
+* slightly stronger, so with its input stopped the shift rests at vpd and the final inverter holds the switch off.
 xr_ref_n vpd bias_n vss rppd w=0.5u l=95u b=0         ; 48 kohm
-xm_ref_n bias_n bias_n vss vss sg13_hv_nmos w=120u l=0.45u ng=24
+xm_ref_n bias_n bias_n vss vss sg13_hv_nmos w=90u l=0.45u ng=18    ; about 0.35 uA/um
 xr_ref_p bias_p vss vss rppd w=0.5u l=95u b=0
-xm_ref_p bias_p bias_p vpd vpd sg13_hv_pmos w=1u l=0.40u ng=1
+xm_ref_p bias_p bias_p vpd vpd sg13_hv_pmos w=8u l=0.40u ng=2      ; about 4 uA/um
 xc_ref_n bias_n vss cap_cmim w=20u l=20u
 xc_ref_p bias_p vpd cap_cmim w=20u l=20u
 
