@@ -10,10 +10,6 @@ xc_balun_p dp vss cap_cmim w=33.5u l=33.5u
 * Return this arm to vdr, not vss, so that the drain dc does not flow to ground through it.
 xl_balun_n dn vdr coil l=4.23n q=15
 
-* port tuning capacitor
-* It brings the drain nearest to zero volts at turn-on (0.85 V at slow_hot in a scratch run), at a cost in power.
-xc_tune_port port vss cap_cmim w=30u l=30u      ; 1.35 pF
-
 * output dc block
 xc_block port out cap_cmim w=120u l=120u        ; 21.6 pF
 xw_port port vss cparasitic c=40f

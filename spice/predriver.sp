@@ -36,7 +36,7 @@ xw_shift shift vss cparasitic c=40f
 * The duty of the shift follows the balance of these two references exponentially. The pmos side is set
 * slightly stronger, so with its input stopped the shift rests at vpd and the final inverter holds the switch off.
 xr_ref_n vpd bias_n vss rppd w=0.5u l=95u b=0         ; 48 kohm
-xm_ref_n bias_n bias_n vss vss sg13_hv_nmos w=90u l=0.45u ng=18    ; about 0.35 uA/um
+xm_ref_n bias_n bias_n vss vss sg13_hv_nmos w=60u l=0.45u ng=12    ; about 0.5 uA/um
 xr_ref_p bias_p vss vss rppd w=0.5u l=95u b=0
 xm_ref_p bias_p bias_p vpd vpd sg13_hv_pmos w=8u l=0.40u ng=2      ; about 4 uA/um
 xc_ref_n bias_n vss cap_cmim w=20u l=20u
