@@ -2,7 +2,7 @@ PYTHON ?= python3
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl lint flow test signoff clean
+.PHONY: all rtl lint flow test signoff pa-sweep clean
 
 all: rtl lint
 
@@ -26,6 +26,11 @@ test: all
 
 signoff: all
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+pa-sweep:
+	mkdir -p $(BUILD)
+	$(PYTHON) bench/pa_sweep.py > $(BUILD)/pa_sweep.md
+	cat $(BUILD)/pa_sweep.md
 
 clean:
 	rm -rf $(BUILD)
