@@ -1,8 +1,4 @@
-"""Width and load sweep of the output stage through the pa bench, and the drain impedances of the network alone.
-
-Writes variant netlists of pa_stage and output_network into build/pa_sweep/ and runs the pa bench on each
-through `signoff sim` with the [vars] that pick those netlists. Not part of CI.
-"""
+"""Width and load sweep of the output stage through the pa bench, and the drain impedance of the network alone."""
 
 import argparse
 import math
@@ -10,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "pa_sweep")
@@ -94,6 +91,7 @@ def main():
     parser.add_argument("--corner", default="slow_hot")
     parser.add_argument("--vdr", default="0.8")
     parser.add_argument("--fc", default="1.88e9")
+    parser.add_argument("--jobs", type=int, default=3, help="pa runs at once, one core each")
     parser.add_argument("--impedance-only", action="store_true")
     arguments = parser.parse_args()
     os.makedirs(OUT, exist_ok=True)
@@ -107,9 +105,7 @@ def main():
 
     base_stage = open(os.path.join(ROOT, "spice", "pa_stage.sp")).read()
     base_network = open(os.path.join(ROOT, "spice", "output_network.sp")).read()
-    print()
-    print(f"| Driven um | Load ohm | " + " | ".join(FIGURES) + " |")
-    print("|---" * (len(FIGURES) + 2) + "|")
+    points = []
     for load in LOAD_OHM:
         network = os.path.join(OUT, f"output_network_{load}ohm.sp")
         with open(network, "w") as handle:
@@ -118,10 +114,22 @@ def main():
             stage = os.path.join(OUT, f"pa_stage_{width}um.sp")
             with open(stage, "w") as handle:
                 handle.write(driven_variant(base_stage, width))
-            tag = f"{arguments.corner}_{width}um_{load}ohm"
-            figures = run_pa(tag, stage, network, arguments.corner, arguments.vdr, arguments.fc)
-            print(f"| {width} | {load} | " + " | ".join(figures[name] for name in FIGURES) + " |")
-            sys.stdout.flush()
+            points.append((width, load, stage, network))
+
+    def run(point):
+        width, load, stage, network = point
+        tag = f"{arguments.corner}_{width}um_{load}ohm"
+        return run_pa(tag, stage, network, arguments.corner, arguments.vdr, arguments.fc)
+
+    with ThreadPoolExecutor(arguments.jobs) as pool:
+        results = list(pool.map(run, points))
+    print()
+    print(f"pa bench, schematic, {arguments.corner}, {arguments.vdr} V drain, {float(arguments.fc) / 1e9:g} GHz")
+    print()
+    print("| Driven um | Load ohm | " + " | ".join(FIGURES) + " |")
+    print("|---" * (len(FIGURES) + 2) + "|")
+    for (width, load, _, _), figures in zip(points, results):
+        print(f"| {width} | {load} | " + " | ".join(figures[name] for name in FIGURES) + " |")
 
 
 if __name__ == "__main__":

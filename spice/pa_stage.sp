@@ -1,6 +1,6 @@
 .subckt pa_stage gp gn dp dn vss
 * driven switches
-xm_switch_p dp gp vss vss sg13_hv_nmos w=600u l=0.45u ng=120   ; largest width that the 90/180 um inverter turns on
+xm_switch_p dp gp vss vss sg13_hv_nmos w=600u l=0.45u ng=120   ; best driven width of the scratch studies
 xm_switch_n dn gn vss vss sg13_hv_nmos w=600u l=0.45u ng=120
 
 * assisting pair, gates from the opposite drains
@@ -16,7 +16,7 @@ xr_bias_n assist_n bias vss rppd w=1u l=4u b=0
 * loop gain and cannot oscillate on its own.
 xr_mean_p gp bias vss rppd w=1u l=8u b=0           ; 2.1 kohm, 0.5 mW from each gate
 xr_mean_n gn bias vss rppd w=1u l=8u b=0
-xr_mean_bottom bias vss vss rppd w=1u l=16u b=0     ; 0.8 of the mean, about VDR + 0.2 V
+xr_mean_bottom bias vss vss rppd w=1u l=16u b=0     ; 0.8 of the mean, 1.2 V at typical
 xc_bias bias vss cap_cmim w=10u l=10u
 
 * wire loads

@@ -26,7 +26,7 @@ xw_stage5 stage5 vss cparasitic c=20f
 * hv level shift, each gate coupled and biased near its threshold
 xc_shift_n stage5 shift_gn cap_cmim w=40u l=40u       ; 2.4 pF, four times the gate, so 0.8 of the lv swing arrives
 xc_shift_p stage5 shift_gp cap_cmim w=40u l=40u
-xr_shift_n shift_gn bias_n vss rppd w=0.5u l=4u b=0   ; 2.1 kohm, so the gate mean settles in about 6 ns
+xr_shift_n shift_gn bias_n vss rppd w=0.5u l=4u b=0   ; 2.1 kohm
 xr_shift_p shift_gp bias_p vss rppd w=0.5u l=4u b=0
 xm_shift_n shift shift_gn vss vss sg13_hv_nmos w=250u l=0.45u ng=50
 xm_shift_p shift shift_gp vpd vpd sg13_hv_pmos w=400u l=0.40u ng=80   ; the hv pmos has a third of the nmos current

@@ -22,7 +22,7 @@ TRACES = (("xdut.dp", "drain dp"), ("xdut.gp", "switch gate gp"), ("xdut.xpa.ass
 def main():
     if len(sys.argv) != 3:
         sys.exit("usage: plot_pa_waveforms.py SLOW_HOT_RAW FAST_COLD_RAW")
-    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100, sharey=True)
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.4), dpi=80, sharey=True)
     for axis, path, corner in zip(axes, sys.argv[1:], ("slow_hot, 0.8 V", "fast_cold, 0.8 V")):
         plots = read_raw(path)
         time = plots["time"]
@@ -33,6 +33,7 @@ def main():
         axis.set_xlabel("time (ps)")
         axis.grid(True, linewidth=0.3)
     axes[0].set_ylabel("voltage (V)")
+    figure.suptitle("pa bench, schematic, 1.88 GHz, end of the run", fontsize=9)
     axes[0].legend(loc="upper right", fontsize=7)
     figure.tight_layout()
     figure.savefig("doc/plots/pa_waveforms.png")

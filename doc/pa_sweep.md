@@ -1,0 +1,119 @@
+# Output path
+
+The output path is two pre-driver chains, the differential Class-E stage and the lattice balun. Each chain squares
+one tank node in three lv stages, gates it with PA_EN in an lv NAND, shifts it to VPD in an hv inverter whose NMOS
+and PMOS gates are AC coupled and biased near their thresholds, and drives one switch gate from a 90/180 um hv
+inverter. The switches (600 um) and the cross-coupled assisting pair (450 um) are sg13_hv at L 0.45 um. A lattice
+balun with 50 ohm arms carries the drains into 50 ohm, and a 2.6 nH choke feeds each drain from VDR. The figures
+below come from the schematic. Unless a row says otherwise they are from the pa bench (`signoff sim
+signoff/antil.toml pa --corner CORNER --at vdr=V --at fc=F --samples 0 -j 1`) on the whole IP, locked at -6 dBm.
+
+| Device | Size | Net |
+|---|---|---|
+| lv NAND | 16 + 16 um, both types | tap, PA_EN |
+| lv drivers | 24/48 um, 72/144 um | into both coupling capacitors |
+| level-shift coupling | 2.4 pF a gate, 2.1 kohm to its reference | |
+| level shift | 250 um NMOS, 400 um PMOS (L 0.40 um) | shift |
+| references | 60 um NMOS and 8 um PMOS diodes, 48 kohm each | bias_n, bias_p |
+| final inverter | 90/180 um (PMOS L 0.40 um) | gp, gn |
+| driven switches | 600 um | dp, dn |
+| assisting pair | 450 um, 3.8 pF from the opposite drain, 1 kohm to the bias | dp, dn |
+| assisting bias | 2.1 kohm from each switch gate, 4.2 kohm to VSS | bias |
+| chokes | 2.6 nH, Q 15 | VDR to dp, dn |
+| lattice | 4.23 nH (Q 15) and 1.69 pF arms | dp, dn to port |
+
+## Load and balun
+
+The lattice arms have 50 ohm reactance at 1.88 GHz, so the two drains together see 50 ohm. With the chokes in
+parallel, each drain sees about 15 + j12 ohm at the carrier. The harmonics see unequal loads, one drain capacitive
+and the other inductive, as the plain lattice does. The impedances below are from an .ac run of output_network alone
+with 50 ohm at the port, driven by equal and opposite currents at the two drains (typical capacitor corner,
+`python3 bench/pa_sweep.py --impedance-only`).
+
+| Drain | f0 | 2 f0 | 3 f0 |
+|---|---|---|---|
+| dp | 15.3 + j12.4 ohm | 8.7 - j45.5 ohm | 3.8 - j17.9 ohm |
+| dn | 14.0 + j11.6 ohm | 23.1 + j36.2 ohm | 33.1 + j26.6 ohm |
+
+## Zero-voltage switching
+
+The balun's two tuning capacitors were swept in scratch runs of the output path alone at slow_hot and 0.8 V. The
+project's predriver, pa_stage and output_network were driven from a 0.45 V sine a side around VDD through 20 ohm,
+and figures were taken over 40 to 50 ns. The turn-on voltage is the drain voltage when the switch gate crosses
+VPD/2. In these runs the chokes were still unequal (2.6 and 2.17 nH), except in the last row.
+
+| Across the drains | At the port | Pout | Drain efficiency | Turn-on voltage |
+|---|---|---|---|---|
+| none | none | 12.04 dBm | 27.4% | 1.22 V |
+| none | 0.6 pF | 11.53 dBm | 25.1% | 1.02 V |
+| none | 1.35 pF | 10.54 dBm | 21.2% | 0.85 V |
+| none | 2.4 pF | 8.86 dBm | 16.2% | 0.78 V |
+| 0.6 pF | none | 12.03 dBm | 27.0% | 1.38 V |
+| 1.35 pF | none | 11.50 dBm | 22.1% | 1.43 V |
+| none | 1.35 pF, equal 2.6 nH chokes | 9.18 dBm | 21.4% | 0.35 V |
+
+No setting brought the drain within 0.1 V of VSS at turn-on. A capacitor at the port lowers the turn-on voltage
+only by detuning the lattice, and costs output power faster than it saves switching loss. The final design has no
+tuning capacitor.
+
+## Assisting pair
+
+The assisting bias is 0.8 of the mean of the two switch gates. Over the last 10 ns of the 1.88 GHz runs it was
+1.17 V at fast_cold with 0.8 V drain and 1.25 V at typical with 0.9 V, VDR + 0.37 V at most. At slow_hot it reached
+1.47 V while the switch gates were held high. It follows the drive, so the pair has no bias and no loop gain when the switches are not driven. With a fixed bias from
+VDD and the tank stopped, the stage oscillated on its own at fast_cold in a scratch run (7.3 dBm out, 34 mW from
+VDR). The peak drain-gate voltage over the four output devices is 2.54 V at fast_cold with 0.9 V drain and 2.75 V
+VPD, against 3.3 V.
+
+## Pre-driver
+
+The coupled level shift has no DC path from its input, so its duty is set only by the balance of its two threshold
+references. That balance acts exponentially. In scratch runs, 7 mV on the NMOS reference moved the output power by
+about 4 dB, and the mean of each coupled gate settles through the 48 kohm references over tens of nanoseconds. With
+PA_EN low, a DC level shift of PA_EN pulls both coupled gates to VSS, so the shift sits at VPD and the final
+inverter holds the switch gate at VSS. With the tank stopped, the PMOS reference is the stronger one, and the shift
+rests at VPD.
+
+## Rest
+
+The rest bench (`signoff sim signoff/antil.toml rest --corner fast_cold,slow_hot --samples 0`) reads the mean VDR
+current over 15 to 30 ns of a transient, once in calibration state with PA_EN low and once with PA_EN high and
+OSC_EN low. The limit of 1 mA is under 2% of the drain current while transmitting, and more than 200 times below the
+short that the rest state prevents.
+
+| Corner, 0.9 V drain | PA_EN low | Tank stopped | Switch gate peak, tank stopped |
+|---|---|---|---|
+| fast_cold | under 1 nA | 0.095 mA | 1.1 mV |
+| slow_hot | under 1 nA | 0.037 mA | 0.7 mV |
+
+The idle row of the tuning bench gives -124.1 dBm at typical, -128.1 dBm at slow_cold, -124.1 dBm at slow_hot and
+-126.0 dBm at fast_cold.
+
+## Final design at the band edges
+
+| Corner, drain supply | fc (GHz) | Pout (dBm) | PAE (%) | DC power (mW) | VDD, VPD, VDR (mW) | VDS, VDG peak (V) |
+|---|---|---|---|---|---|---|
+| typical, 0.8 V | 1.85 | 14.06 | 19.41 | 129.8 | 15.63, 48.48, 65.69 | 1.90, 2.17 |
+| typical, 0.8 V | 1.91 | 13.97 | 18.60 | 132.9 | 15.85, 49.17, 67.87 | 1.89, 2.16 |
+| slow_cold, 0.8 V | 1.85 | 13.59 | 15.41 | 146.8 | 12.18, 30.59, 104.1 | 1.98, 2.29 |
+| slow_cold, 0.8 V | 1.91 | 12.76 | 11.39 | 163.6 | 12.33, 29.49, 121.7 | 1.95, 2.29 |
+| slow_hot, 0.8 V | 1.85 | 9.28 | 5.09 | 161.4 | 11.92, 24.06, 125.4 | 1.65, 1.97 |
+| slow_hot, 0.8 V | 1.91 | 7.84 | 3.37 | 173.0 | 12.07, 23.18, 137.8 | 1.58, 1.93 |
+| fast_cold, 0.8 V | 1.85 | 14.57 | 18.08 | 157.1 | 19.70, 69.05, 68.31 | 2.04, 2.55 |
+| fast_cold, 0.8 V | 1.91 | 14.54 | 17.64 | 159.9 | 20.13, 70.47, 69.32 | 2.01, 2.54 |
+| typical, 0.9 V | 1.85 | 15.12 | 22.54 | 143.1 | 15.63, 48.61, 78.90 | 2.15, 2.25 |
+| typical, 0.9 V | 1.91 | 15.06 | 21.77 | 146.1 | 15.85, 49.31, 80.96 | 2.14, 2.27 |
+| fast_cold, 0.9 V | 1.85 | 15.65 | 21.34 | 171.0 | 19.70, 69.26, 82.07 | 2.31, 2.54 |
+| fast_cold, 0.9 V | 1.91 | 15.63 | 20.89 | 173.8 | 20.13, 70.67, 82.99 | 2.28, 2.53 |
+
+dc_power (typical, 0.9 V), stress_vds and stress_vdg (fast_cold, 0.9 V) are met. pout is met except at slow_hot and
+at slow_cold with 1.91 GHz, and pae is met nowhere. At the slow corners the level shift holds the switch gates near
+VPD for the first 30 ns after the operating point, so the 40 ns run measures drains still shorted through the
+chokes (104 to 138 mW of VDR). The same slow_hot deck at 1.88 GHz run to 80 ns peaked at 12.2 dBm and 15.5% PAE over
+40 to 48 ns and then fell to 2.2 dBm by 80 ns as the duty of the shift kept moving.
+
+![Drain, switch gate and assisting gate at slow_hot and fast_cold](plots/pa_waveforms.png)
+
+The plot shows the last 1.2 ns of the pa runs at 1.88 GHz and 0.8 V drain at slow_hot and fast_cold, made by
+`python3 doc/plots/plot_pa_waveforms.py` from their pa.raw files. At slow_hot the switch gate has not yet settled
+to a full swing at 40 ns.
