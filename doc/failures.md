@@ -66,7 +66,7 @@ about 3 dB of output, and zero-voltage switching was not reached. At slow_hot th
 Point 3 keeps the level-shift references of point 2 with the nmos reference trimmed, and drops the port capacitor.
 Scratch runs of the output path alone gave 12.1 dBm and an estimated 16% PAE at slow_hot at 40 to 50 ns. In the
 whole IP the level shift held the switch gates near VPD for the first 30 ns at slow_hot, so the run measured the
-drains while shorted through the chokes. A run of the same deck to 80 ns peaked at 12.2 dBm and 15.5% PAE over 40 to
+drains while shorted through the chokes. The same deck, rerun by hand with its transient extended to 80 ns, peaked at 12.2 dBm and 15.5% PAE over 40 to
 48 ns and fell to 2.2 dBm by 80 ns. pae at fast_cold is limited by VPD (70 mW at 2.75 V) in all three points.
 
 ## Benches

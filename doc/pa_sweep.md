@@ -22,6 +22,35 @@ signoff/antil.toml pa --corner CORNER --at vdr=V --at fc=F --samples 0 -j 1`) on
 | chokes | 2.6 nH, Q 15 | VDR to dp, dn |
 | lattice | 4.23 nH (Q 15) and 1.69 pF arms | dp, dn to port |
 
+## Performance
+
+| Corner, drain supply | fc (GHz) | Pout (dBm) | PAE (%) | DC power (mW) | VDD, VPD, VDR (mW) | VDS, VDG peak (V) |
+|---|---|---|---|---|---|---|
+| typical, 0.8 V | 1.85 | 14.06 | 19.41 | 129.8 | 15.63, 48.48, 65.69 | 1.90, 2.17 |
+| typical, 0.8 V | 1.91 | 13.97 | 18.60 | 132.9 | 15.85, 49.17, 67.87 | 1.89, 2.16 |
+| slow_cold, 0.8 V | 1.85 | 13.59 | 15.41 | 146.8 | 12.18, 30.59, 104.1 | 1.98, 2.29 |
+| slow_cold, 0.8 V | 1.91 | 12.76 | 11.39 | 163.6 | 12.33, 29.49, 121.7 | 1.95, 2.29 |
+| slow_hot, 0.8 V | 1.85 | 9.28 | 5.09 | 161.4 | 11.92, 24.06, 125.4 | 1.65, 1.97 |
+| slow_hot, 0.8 V | 1.91 | 7.84 | 3.37 | 173.0 | 12.07, 23.18, 137.8 | 1.58, 1.93 |
+| fast_cold, 0.8 V | 1.85 | 14.57 | 18.08 | 157.1 | 19.70, 69.05, 68.31 | 2.04, 2.55 |
+| fast_cold, 0.8 V | 1.91 | 14.54 | 17.64 | 159.9 | 20.13, 70.47, 69.32 | 2.01, 2.54 |
+| typical, 0.9 V | 1.85 | 15.12 | 22.54 | 143.1 | 15.63, 48.61, 78.90 | 2.15, 2.25 |
+| typical, 0.9 V | 1.91 | 15.06 | 21.77 | 146.1 | 15.85, 49.31, 80.96 | 2.14, 2.27 |
+| fast_cold, 0.9 V | 1.85 | 15.65 | 21.34 | 171.0 | 19.70, 69.26, 82.07 | 2.31, 2.54 |
+| fast_cold, 0.9 V | 1.91 | 15.63 | 20.89 | 173.8 | 20.13, 70.67, 82.99 | 2.28, 2.53 |
+
+dc_power (typical, 0.9 V), stress_vds and stress_vdg (fast_cold, 0.9 V) are met. pout is met except at slow_hot and
+at slow_cold with 1.91 GHz, and pae is met nowhere. At the slow corners the level shift holds the switch gates near
+VPD for the first 30 ns after the operating point, so the 40 ns run measures drains still shorted through the
+chokes (104 to 138 mW of VDR). The pa bench's slow_hot deck at 1.88 GHz, rerun by hand in ngspice with its transient extended to 80 ns, peaked at 12.2 dBm and 15.5% PAE over
+40 to 48 ns and then fell to 2.2 dBm by 80 ns as the duty of the shift kept moving.
+
+![Drain, switch gate and assisting gate at slow_hot and fast_cold](plots/pa_waveforms.png)
+
+The plot shows the last 1.2 ns of the pa runs at 1.88 GHz and 0.8 V drain at slow_hot and fast_cold, made by
+`python3 doc/plots/plot_pa_waveforms.py` from their pa.raw files. At slow_hot the switch gate has not yet settled
+to a full swing at 40 ns.
+
 ## Load and balun
 
 The lattice arms have 50 ohm reactance at 1.88 GHz, so the two drains together see 50 ohm. With the chokes in
@@ -89,31 +118,34 @@ short that the rest state prevents.
 The idle row of the tuning bench gives -124.1 dBm at typical, -128.1 dBm at slow_cold, -124.1 dBm at slow_hot and
 -126.0 dBm at fast_cold.
 
-## Final design at the band edges
+## Width and load sweep
 
-| Corner, drain supply | fc (GHz) | Pout (dBm) | PAE (%) | DC power (mW) | VDD, VPD, VDR (mW) | VDS, VDG peak (V) |
-|---|---|---|---|---|---|---|
-| typical, 0.8 V | 1.85 | 14.06 | 19.41 | 129.8 | 15.63, 48.48, 65.69 | 1.90, 2.17 |
-| typical, 0.8 V | 1.91 | 13.97 | 18.60 | 132.9 | 15.85, 49.17, 67.87 | 1.89, 2.16 |
-| slow_cold, 0.8 V | 1.85 | 13.59 | 15.41 | 146.8 | 12.18, 30.59, 104.1 | 1.98, 2.29 |
-| slow_cold, 0.8 V | 1.91 | 12.76 | 11.39 | 163.6 | 12.33, 29.49, 121.7 | 1.95, 2.29 |
-| slow_hot, 0.8 V | 1.85 | 9.28 | 5.09 | 161.4 | 11.92, 24.06, 125.4 | 1.65, 1.97 |
-| slow_hot, 0.8 V | 1.91 | 7.84 | 3.37 | 173.0 | 12.07, 23.18, 137.8 | 1.58, 1.93 |
-| fast_cold, 0.8 V | 1.85 | 14.57 | 18.08 | 157.1 | 19.70, 69.05, 68.31 | 2.04, 2.55 |
-| fast_cold, 0.8 V | 1.91 | 14.54 | 17.64 | 159.9 | 20.13, 70.47, 69.32 | 2.01, 2.54 |
-| typical, 0.9 V | 1.85 | 15.12 | 22.54 | 143.1 | 15.63, 48.61, 78.90 | 2.15, 2.25 |
-| typical, 0.9 V | 1.91 | 15.06 | 21.77 | 146.1 | 15.85, 49.31, 80.96 | 2.14, 2.27 |
-| fast_cold, 0.9 V | 1.85 | 15.65 | 21.34 | 171.0 | 19.70, 69.26, 82.07 | 2.31, 2.54 |
-| fast_cold, 0.9 V | 1.91 | 15.63 | 20.89 | 173.8 | 20.13, 70.67, 82.99 | 2.28, 2.53 |
+`make pa-sweep` writes variants of pa_stage (driven width) and output_network (lattice arms of sqrt(2R x 50) for R
+a drain) into build/pa_sweep/ and runs the pa bench on each, picking the netlists through the pa_stage_netlist and
+output_network_netlist entries of [vars]. It ran at slow_hot with 0.8 V drain and 1.88 GHz on the final design.
 
-dc_power (typical, 0.9 V), stress_vds and stress_vdg (fast_cold, 0.9 V) are met. pout is met except at slow_hot and
-at slow_cold with 1.91 GHz, and pae is met nowhere. At the slow corners the level shift holds the switch gates near
-VPD for the first 30 ns after the operating point, so the 40 ns run measures drains still shorted through the
-chokes (104 to 138 mW of VDR). The same slow_hot deck at 1.88 GHz run to 80 ns peaked at 12.2 dBm and 15.5% PAE over
-40 to 48 ns and then fell to 2.2 dBm by 80 ns as the duty of the shift kept moving.
+| Driven width | Load a drain | Pout (dBm) | PAE (%) | DC power (mW) | VPD (mW) | VDR (mW) | VDS, VDG peak (V) |
+|---|---|---|---|---|---|---|---|
+| 450 um | 25 ohm | 9.76 | 6.64 | 138.7 | 23.55 | 103.1 | 1.64, 1.96 |
+| 600 um | 25 ohm | 8.49 | 4.07 | 167.4 | 23.65 | 131.7 | 1.60, 1.94 |
+| 750 um | 25 ohm | 7.06 | 2.47 | 195.5 | 23.65 | 159.8 | 1.52, 1.88 |
+| 450 um | 19 ohm | 9.74 | 6.46 | 142.0 | 23.53 | 106.5 | 1.52, 1.85 |
+| 600 um | 19 ohm | 8.64 | 4.15 | 170.1 | 23.64 | 134.5 | 1.52, 1.84 |
+| 750 um | 19 ohm | 7.34 | 2.62 | 197.8 | 23.65 | 162.1 | 1.45, 1.80 |
 
-![Drain, switch gate and assisting gate at slow_hot and fast_cold](plots/pa_waveforms.png)
+At slow_hot every point is dominated by the switch gates held near VPD early in the run. The VDR power grows with
+the driven width because a wider switch shorts the drains harder, and the load barely matters. The same sweep at
+typical (`python3 bench/pa_sweep.py --corner typical`), where the level shift settles within the run, shows the
+trend of the stage itself.
 
-The plot shows the last 1.2 ns of the pa runs at 1.88 GHz and 0.8 V drain at slow_hot and fast_cold, made by
-`python3 doc/plots/plot_pa_waveforms.py` from their pa.raw files. At slow_hot the switch gate has not yet settled
-to a full swing at 40 ns.
+| Driven width | Load a drain | Pout (dBm) | PAE (%) | DC power (mW) | VPD (mW) | VDR (mW) | VDS, VDG peak (V) |
+|---|---|---|---|---|---|---|---|
+| 450 um | 25 ohm | 13.74 | 18.87 | 124.0 | 45.30 | 62.93 | 1.85, 2.25 |
+| 600 um | 25 ohm | 14.02 | 19.00 | 131.6 | 48.74 | 67.05 | 1.89, 2.16 |
+| 750 um | 25 ohm | 14.17 | 18.78 | 137.9 | 50.91 | 71.16 | 1.93, 2.18 |
+| 450 um | 19 ohm | 14.04 | 19.03 | 131.7 | 45.08 | 70.91 | 1.76, 2.22 |
+| 600 um | 19 ohm | 14.39 | 19.48 | 139.9 | 48.53 | 75.60 | 1.80, 2.14 |
+| 750 um | 19 ohm | 14.59 | 19.47 | 146.5 | 50.74 | 79.98 | 1.83, 2.09 |
+
+At typical the PAE stays within 18.8 to 19.5% over the whole grid. A wider switch or a lower load adds output
+power only in step with VDR and VPD power, as the scratch studies found.
