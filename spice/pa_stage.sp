@@ -17,7 +17,7 @@ xr_bias_n assist_n bias vss rppd w=1u l=4u b=0
 xr_mean_p gp bias vss rppd w=1u l=8u b=0           ; 2.1 kohm, 0.5 mW from each gate
 xr_mean_n gn bias vss rppd w=1u l=8u b=0
 xr_mean_bottom bias vss vss rppd w=1u l=16u b=0     ; 0.8 of the mean, 1.2 V at typical
-xc_bias bias vss cap_cmim w=10u l=10u
+xc_bias bias vss cap_cmim w=10u l=10u               ; 150 fF, the two gates' ripple cancels here
 
 * wire loads
 xw_gp gp vss cparasitic c=60f

@@ -13,9 +13,9 @@ xw_tap tap vss cparasitic c=5f
 
 * enable nand
 * The enable sits after the tap, so the tank and the prescaler see the same load while disabled.
-xm_n3a stage3 tap nand_mid vss sg13_lv_nmos w=16u l=0.13u ng=8
+xm_n3a stage3 tap nand_mid vss sg13_lv_nmos w=16u l=0.13u ng=8     ; series pair, as strong as an 8 um inverter
 xm_n3b nand_mid pa_en vss vss sg13_lv_nmos w=16u l=0.13u ng=8
-xm_p3a stage3 tap vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8
+xm_p3a stage3 tap vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8         ; 32 um on the tap, twice its driver
 xm_p3b stage3 pa_en vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8
 xm_n4 stage4 stage3 vss vss sg13_lv_nmos w=24u l=0.13u ng=12   ; fan-out of three from here on
 xm_p4 stage4 stage3 vdd vdd sg13_lv_pmos w=48u l=0.13u ng=24
@@ -39,23 +39,23 @@ xr_ref_n vpd bias_n vss rppd w=0.5u l=95u b=0         ; 48 kohm
 xm_ref_n bias_n bias_n vss vss sg13_hv_nmos w=60u l=0.45u ng=12    ; about 0.5 uA/um
 xr_ref_p bias_p vss vss rppd w=0.5u l=95u b=0
 xm_ref_p bias_p bias_p vpd vpd sg13_hv_pmos w=8u l=0.40u ng=2      ; about 4 uA/um
-xc_ref_n bias_n vss cap_cmim w=20u l=20u
+xc_ref_n bias_n vss cap_cmim w=20u l=20u           ; 0.6 pF against supply noise
 xc_ref_p bias_p vpd cap_cmim w=20u l=20u
 
 * enable level shift, dc
-xm_enable_n enable_b pa_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm_enable_n enable_b pa_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; static, minimum size
 xm_enable_p enable_b pa_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xm_en_n1 disable_hv pa_en vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+xm_en_n1 disable_hv pa_en vss vss sg13_hv_nmos w=2u l=0.45u ng=1      ; four times the pmos, so the latch flips at 1.08 V
 xm_en_n2 enable_hv enable_b vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 xm_en_p1 disable_hv enable_hv vpd vpd sg13_hv_pmos w=0.5u l=0.45u ng=1
 xm_en_p2 enable_hv disable_hv vpd vpd sg13_hv_pmos w=0.5u l=0.45u ng=1
 
 * disable clamps after the coupling
-xm_clamp_n shift_gn disable_hv vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+xm_clamp_n shift_gn disable_hv vss vss sg13_hv_nmos w=2u l=0.45u ng=1  ; a few kohm, the gates hold no dc
 xm_clamp_p shift_gp disable_hv vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 
 * final inverter
-xm_n6 out shift vss vss sg13_hv_nmos w=90u l=0.45u ng=18
+xm_n6 out shift vss vss sg13_hv_nmos w=90u l=0.45u ng=18      ; best of the final-inverter sizings in the scratch studies
 xm_p6 out shift vpd vpd sg13_hv_pmos w=180u l=0.40u ng=36     ; hv pmos at L 0.40 um (rule Gat.a4)
 xw_out out vss cparasitic c=60f
 .ends predriver
