@@ -30,7 +30,7 @@ come from scratch runs of the schematic.
 | With VDD on the assisting gates and the tank stopped, the output stage ran on its own at fast_cold (7.3 dBm out, 34 mW from VDR). | The cross-coupled assisting pair keeps its loop gain whenever its bias is up, whatever the driven switches do. | The assisting bias is 0.8 of the mean of the two switch gates, so it is present only while the switches are driven. |
 | The switch gates stuck at VPD, 165 mW from VDR. | The coupled level shift's nmos reference (0.75 V) was far above the pmos one in strength. | The nmos reference runs near 0.5 uA/um and the pmos one near 4 uA/um, so the shift rests at VPD. |
 | The switch-gate peak fell from 2.26 to 1.68 V during a 40 ns run at slow_hot. | The coupled gates drift to their references through 48 kohm, so the duty kept changing long after the tank settled. | Gate resistors cut to 2.1 kohm. The references still set the drift, see the next row. |
-| At slow_hot the switch gates sat near VPD for the first 30 ns of the pa run (131.7 mW from VDR), then the output peaked at 12.2 dBm near 44 ns and fell to 2.2 dBm by 80 ns. | The duty of the coupled level shift follows the balance of its two references exponentially. In scratch runs 7 mV on the nmos reference moved the output by 4 dB, and any change in the mean of the lv drive is charge drawn through the 48 kohm references. | Open. The level shift needs a loop that holds its duty, with the rest state kept at VSS. |
+| At slow_hot the switch gates sat near VPD for the first 30 ns of the pa run (131.7 mW from VDR), then the output peaked at 12.2 dBm near 44 ns and fell to 2.2 dBm by 80 ns. | The duty of the coupled level shift follows the balance of its two references exponentially. In scratch runs 7 mV on the nmos reference moved the output by about 4 dB, and the pmos reference drifted by 0.18 V over the first 90 ns. | Open. The level shift needs a loop that holds its duty, with the rest state kept at VSS. |
 | The two chokes were 2.6 and 2.17 nH in the first of the three recorded points. | Editing slip. | Both 2.6 nH from the second point on. |
 | A 1.35 pF capacitor at the balun port lowered the drain voltage at turn-on to 0.35 V at slow_hot, but cost about 2.9 dB. | The port capacitor detunes the lattice away from 25 ohm a drain. | Left out of the third point. |
 
@@ -52,22 +52,23 @@ Stress is the peak over the four output devices in the measured window.
 | 3 | typical, 0.9 V | 15.09 | 22.16 | 144.7 | 15.78, 48.88, 80.05 | 2.14, 2.26 |
 
 Point 1 is the best point of the scratch studies rebuilt in the project: 600 um driven and 450 um assisting
-switches, assisting bias near VDR + 0.2 V, a 25 ohm lattice, lv stages with the enable in an lv NAND, a 250/250 um
+switches, assisting bias at 0.8 of the mean of the switch gates (0.9 to 1.1 V), a 25 ohm lattice, lv stages with the enable in an lv NAND, a 250/250 um
 hv level shift with each gate coupled and biased near its threshold, and a 90/180 um final inverter. Its level-shift
 references (0.3 uA/um nmos, 25 uA/um pmos) let the duty fall through the run, and its chokes were unequal. It was
 limited by the drive: the switch gate reached 1.7 to 1.8 V at slow_hot in the measured window.
 
 Point 2 sets the turn-on voltage with the balun's tuning capacitors and the shunt capacitance. In scratch runs a
 capacitor across the drains (0.6 and 1.35 pF) raised the drain voltage at turn-on, and one at the port lowered it to
-0.35 V at slow_hot, the lowest seen, with the drive of point 3. The port capacitor of 1.35 pF was taken. It cost
+0.35 V at slow_hot, the lowest seen, with the drive of point 2. The port capacitor of 1.35 pF was taken. It cost
 about 3 dB of output, and zero-voltage switching was not reached. At slow_hot the level shift had not settled in the
 40 ns run.
 
 Point 3 keeps the level-shift references of point 2 with the nmos reference trimmed, and drops the port capacitor.
 Scratch runs of the output path alone gave 12.1 dBm and an estimated 16% PAE at slow_hot at 40 to 50 ns. In the
 whole IP the level shift held the switch gates near VPD for the first 30 ns at slow_hot, so the run measured the
-drains while shorted through the chokes. The same deck, rerun by hand with its transient extended to 80 ns, peaked at 12.2 dBm and 15.5% PAE over 40 to
-48 ns and fell to 2.2 dBm by 80 ns. pae at fast_cold is limited by VPD (70 mW at 2.75 V) in all three points.
+drains while shorted through the chokes. The same deck, rerun by hand with its transient extended to 80 ns,
+peaked at 12.2 dBm and 15.5% PAE over 40 to 48 ns and fell to 2.2 dBm by 80 ns. pae at fast_cold is limited by VPD
+(70 mW at 2.75 V) in all three points.
 
 ## Benches
 
