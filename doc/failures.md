@@ -27,7 +27,7 @@ come from scratch runs of the schematic.
 | The lv stages gave sinusoidal outputs at slow_hot and the switch gate reached only 1.3 V. | Chain of 1/2, 2/4, 8/16 um. | lv stages 3.5/7, 5/10, 18/36 um. |
 | An assisting pair wider than 400 um lowered drain efficiency. | Its capacitance and its conduction at the wrong time. | 400 um. |
 | PAE is 20% at typical and output power 10.5 dBm at slow_hot. | The lattice balun's capacitive arms load the drain harmonics, so the drains peak at 2 to 2.6 VDR and no Class-E waveform forms; the hv pre-driver takes about 52 mW of VPD. | Open, listed in signoff/pending. The network needs a harmonic termination that lets the drains swing toward 3.5 VDR, which is an architecture change. |
-| With VDD on the assisting gates and the tank stopped, the output stage ran on its own at fast_cold (7.3 dBm out, 34 mW from VDR). | The cross-coupled assisting pair keeps its loop gain whenever its bias is up, whatever the driven switches do. | The assisting bias is 0.8 of the mean of the two switch gates, so it is present only while the switches are driven. |
+| With the assisting bias fixed halfway from VDR to VDD and the tank stopped, the output stage ran on its own at fast_cold (7.3 dBm out, 34 mW from VDR). | The cross-coupled assisting pair keeps its loop gain whenever its bias is up, whatever the driven switches do. | The assisting bias is 0.8 of the mean of the two switch gates, so it is present only while the switches are driven. |
 | The switch gates stuck at VPD, 165 mW from VDR. | The coupled level shift's nmos reference (0.75 V) was far above the pmos one in strength. | The nmos reference runs near 0.5 uA/um and the pmos one near 4 uA/um, so the shift rests at VPD. |
 | The switch-gate peak fell from 2.26 to 1.68 V during a 40 ns run at slow_hot. | The coupled gates drift to their references through 48 kohm, so the duty kept changing long after the tank settled. | Gate resistors cut to 2.1 kohm. The references still set the drift, see the next row. |
 | At slow_hot the switch gates sat near VPD for the first 30 ns of the pa run (131.7 mW from VDR), then the output peaked at 12.2 dBm near 44 ns and fell to 2.2 dBm by 80 ns. | The duty of the coupled level shift follows the balance of its two references exponentially. In scratch runs 7 mV on the nmos reference moved the output by about 4 dB, and the pmos reference drifted by 0.18 V over the first 90 ns. | Open. The level shift needs a loop that holds its duty, with the rest state kept at VSS. |

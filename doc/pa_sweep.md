@@ -89,8 +89,8 @@ tuning capacitor.
 
 The assisting bias is 0.8 of the mean of the two switch gates. Over the last 10 ns of the 1.88 GHz runs it was
 1.17 V at fast_cold with 0.8 V drain and 1.25 V at typical with 0.9 V, VDR + 0.37 V at most. At slow_hot it reached
-1.47 V while the switch gates were held high. It follows the drive, so the pair has no bias and no loop gain when the switches are not driven. With a fixed bias from
-VDD and the tank stopped, the stage oscillated on its own at fast_cold in a scratch run (7.3 dBm out, 34 mW from
+1.47 V while the switch gates were held high. It follows the drive, so the pair has no bias and no loop gain when the switches are not driven. With a fixed bias halfway
+from VDR to VDD and the tank stopped, the stage oscillated on its own at fast_cold in a scratch run (7.3 dBm out, 34 mW from
 VDR). The peak drain-gate voltage over the four output devices is 2.54 V at fast_cold with 0.9 V drain and 2.75 V
 VPD, against 3.3 V.
 
