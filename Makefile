@@ -3,7 +3,7 @@ KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl lint layout flow test signoff crossings clean
+.PHONY: all rtl lint layout flow test signoff crossings pa-sweep clean
 
 all: rtl lint layout
 
@@ -37,6 +37,11 @@ crossings:
 
 signoff: all
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+pa-sweep:
+	mkdir -p $(BUILD)
+	$(PYTHON) bench/pa_sweep.py > $(BUILD)/pa_sweep.md
+	cat $(BUILD)/pa_sweep.md
 
 clean:
 	rm -rf $(BUILD)
