@@ -112,7 +112,7 @@ class Bench:
 
     def operate(self, name, code, carrier_hz, stop, saves):
         """Injection and output enabled at one code with the carrier at carrier_hz."""
-        control = ["save " + " ".join(saves), f"tran {STEP} {stop:.4g}", f"write {name}.raw"]
+        control = ["save " + " ".join(saves), f"tran {STEP} {stop:.6g}", f"write {name}.raw"]
         self.simulate(name, {"code": code, "osc": 1, "inj": 1, "pa": 1, "ps": 0},
                       self.carrier(carrier_hz), control)
         return read_raw(os.path.join(self.folder, f"{name}.raw"))

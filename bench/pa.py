@@ -28,7 +28,8 @@ def run_length(f_free, fc):
     """Long enough that a tank running free at f_free would drift past the wanted limit."""
     distance = abs(f_free - fc)
     span = 3 * min(WANTED_LIMIT_RAD, LOCK_DRIFT_RAD) / (2 * math.pi * max(distance, 1.0))
-    return min(LONGEST, max(STOP, LOCK_FROM + WINDOW_CYCLES / fc + span))
+    # whole 0.1 ns, so the transient ends exactly where the windows are read
+    return math.ceil(min(LONGEST, max(STOP, LOCK_FROM + WINDOW_CYCLES / fc + span)) * 1e10 - 1e-6) / 1e10
 
 
 def main():

@@ -46,6 +46,10 @@ def test_pa_run_grows_as_the_tank_nears_the_carrier():
     assert 40e-9 < near < 120e-9
     assert run_length(1.8800001e9, 1.88e9) == pytest.approx(120e-9)
     assert run_length(1.8797e9, 1.88e9) == pytest.approx(near, rel=1e-9)
+    # the deck is written with six digits, and the windows must end inside it
+    for f_free in (1.8803e9, 1.8806e9, 1.8811e9, 1.8799e9):
+        length = run_length(f_free, 1.88e9)
+        assert float(f"{length:.6g}") >= length
 
 
 def test_lock_placement_shrinks_below_minus_6_dbm():
