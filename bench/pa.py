@@ -9,6 +9,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import numpy as np
 
 from bench.antil_runs import TANK_FLOOR_V, Bench, search_code
+from measure.frequency import amplitude
 from measure.fundamental import dbm, fundamental_power_w
 from measure.lock import LOCK_DRIFT_RAD, WINDOW_CYCLES, is_locked
 from measure.rawfile import vector
@@ -36,7 +37,7 @@ def main():
     bench = Bench()
     code, f_free = search_code(bench, bench.fc)
     stop = run_length(f_free, bench.fc)
-    saves = ["v(xdut.tp)", "v(xdut.tn)", "v(rfin)", "v(out)", "i(vvdd)", "i(vvpd)", "i(vvdr)"]
+    saves = ["v(xdut.tp)", "v(xdut.tn)", "v(rfin)", "v(out)", "v(xdut.gp)", "i(vvdd)", "i(vvpd)", "i(vvdr)"]
     switches = bench.devices("xpa", HV_MODELS)
     nodes = sorted({node for _, terminals in switches for node in terminals if node != "0"})
     plots = bench.operate("pa", code, bench.fc, stop, saves + [f"v({node})" for node in nodes])
@@ -73,6 +74,8 @@ def main():
         print(f"p_{name}_mw = {power * 1e3:.4g}")
     print(f"pdc_mw = {p_dc * 1e3:.4g}")
     print(f"pae_pct = {100 * (p_out - p_in) / p_dc:.4g}")
+    gate_swing = 2 * amplitude(time, vector(plots, "xdut.gp"), start)
+    print(f"gate_swing_pct = {100 * gate_swing / float(os.environ['SIGNOFF_VPD']):.4g}")
     print(f"vds_peak_v = {vds:.4g}")
     print(f"vdg_peak_v = {vdg:.4g}")
     print(f"ngspice_runs = {bench.runs}")

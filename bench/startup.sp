@@ -31,7 +31,7 @@ echo "noise_density_pa = $&density_pa"
 alterparam noise_sigma = $&sigma
 reset
 set filetype=binary
-save v(tp) v(tn) v(xpdp.stage1) v(xpdp.stage4)
+save v(tp) v(tn) v(xpdp.stage1) v(xpdp.tap)
 tran 10p 120n
 write startup.raw
 .endc
