@@ -37,7 +37,7 @@ def main():
     bench = Bench()
     code, f_free = search_code(bench, bench.fc)
     stop = run_length(f_free, bench.fc)
-    saves = ["v(xdut.tp)", "v(xdut.tn)", "v(rfin)", "v(out)", "v(xdut.gp)", "i(vvdd)", "i(vvpd)", "i(vvdr)"]
+    saves = ["v(xdut.tp)", "v(xdut.tn)", "v(rfin)", "v(out)", "i(vvdd)", "i(vvpd)", "i(vvdr)"]
     switches = bench.devices("xpa", HV_MODELS)
     nodes = sorted({node for _, terminals in switches for node in terminals if node != "0"})
     plots = bench.operate("pa", code, bench.fc, stop, saves + [f"v({node})" for node in nodes])
