@@ -47,6 +47,7 @@ These were met while the core was drawn, and their figures come from its extract
 | The switch gates stuck at VPD, 165 mW from VDR. | The coupled level shift's nmos reference (0.75 V) was far above the pmos one in strength. | The nmos reference runs near 0.5 uA/um and the pmos one near 4 uA/um, so the shift rests at VPD. |
 | The switch-gate peak fell from 2.26 to 1.68 V during a 40 ns run at slow_hot. | The coupled gates drift to their references through 48 kohm, so the duty kept changing long after the tank settled. | Gate resistors cut to 2.1 kohm. The references still set the drift, see the next row. |
 | At slow_hot the switch gates sat near VPD for the first 30 ns of the pa run (131.7 mW from VDR), then the output peaked at 12.2 dBm near 44 ns and fell to 2.2 dBm by 80 ns. | The duty of the coupled level shift follows the balance of its two references exponentially. In scratch runs 7 mV on the nmos reference moved the output by about 4 dB, and the pmos reference drifted by 0.18 V over the first 90 ns. | Open. The level shift needs a loop that holds its duty, with the rest state kept at VSS. |
+| With the first cut's self-biased hv stage rebiased from a small replica of itself whose nmos is weaker (p/n 4 against 2.7), the output path rested safely (0.03 and 0.08 mA at fast_cold and slow_hot with the tank stopped) but gave -37 dBm at slow_hot and 12.87 dBm at typical with 0.9 V. With p/n 3.2 and 3.0 it transmitted 13.05 and 13.35 dBm at typical, and the rest current was 64 to 296 mA. | The replica's offset that keeps the rest state at VSS at every corner is larger than the coupled swing at slow_hot, so the stage never toggles there. Scratch pa and rest runs in copies of the project, not a recorded point on pout or pae. | Not taken. The coupled level shift of the third point stays, with its slow-corner start-up listed in signoff/pending. |
 | The two chokes were 2.6 and 2.17 nH in the first of the three recorded points. | Editing slip. | Both 2.6 nH from the second point on. |
 | A 1.35 pF capacitor at the balun port lowered the drain voltage at turn-on to 0.35 V at slow_hot, but cost about 2.9 dB. | The port capacitor detunes the lattice away from 25 ohm a drain. | Left out of the third point. |
 
