@@ -10,7 +10,9 @@ from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "pa_sweep")
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+if not os.environ.get("PDK_ROOT"):
+    raise SystemExit("PDK_ROOT is not set")
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
 CMIM_F_PER_UM2 = 1.5e-15
 F0 = 1.88e9
 DRIVEN_UM = (450, 600, 750)

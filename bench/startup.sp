@@ -13,7 +13,7 @@ xpdp tp gp tapp pa_en vdd vpd 0 predriver
 xpdn tn gn tapn pa_en vdd vpd 0 predriver
 xps tapp psclk ps_en vdd 0 prescaler
 xpl tapn vdd 0 prescaler_load
-xpa gp gn dp dn 0 pa_stage
+xpa gp gn dp dn pa_en vdd 0 pa_stage
 xon dp dn out vdr 0 output_network
 rload out 0 50
 
@@ -31,7 +31,7 @@ echo "noise_density_pa = $&density_pa"
 alterparam noise_sigma = $&sigma
 reset
 set filetype=binary
-save v(tp) v(tn) v(xpdp.stage1) v(xpdp.tap)
+save v(tp) v(tn) v(xpdp.stage1) v(xpdp.stage4)
 tran 10p 120n
 write startup.raw
 .endc

@@ -11,8 +11,8 @@ from measure.rawfile import read_raw, vector
 
 SETTLED_WINDOW = 20e-9
 
-# the self-biased first lv stage and the tap it drives; the hv level shift is clamped in this state
-STAGES = (("lv_stage_swing_pct", "xpdp.stage1", "SIGNOFF_VDD"), ("tap_swing_pct", "xpdp.tap", "SIGNOFF_VDD"))
+# the first lv stage and the hv stage after its ac coupling, both self-biased
+STAGES = (("lv_stage_swing_pct", "xpdp.stage1", "SIGNOFF_VDD"), ("hv_stage_swing_pct", "xpdp.stage4", "SIGNOFF_VPD"))
 
 
 def main():

@@ -24,12 +24,14 @@ project yet.
      - Cross-coupled sg13_hv assisting pair whose gates are AC coupled from the opposite drains and form most of
        the shunt capacitance.
      - pout and pae at every corner; the width and load sweep of the output stage.
-     - Partly. The pa bench runs both rows at every corner. The sweep ran on a scratch bench and is not a make target yet.
+     - Yes. The pa bench runs both rows at every corner, and `make pa-sweep` records the width and load sweep
+       in the pa sweep document. Both rows are still unmet after three recorded points.
    * - D2
      - With DC-coupled assisting gates at VDR the output stage has loop gain and can transmit an unlocked carrier
        while the driver is counted.
      - major
-     - Assisting gates AC coupled and biased through rppd from a bias that PA_EN switches to VSS.
+     - Assisting gates AC coupled and biased through rppd from the mean of the two switch gates, which PA_EN
+       holds at VSS.
      - idle row of the tuning bench at every corner.
      - Yes.
    * - D3
@@ -51,20 +53,20 @@ project yet.
      - major
      - Plant bit 4 copied from bit 5 (32 units), which opens a gap of unreachable codes across the band.
      - the planted fault on centre_error and on failed_channels.
-     - Yes. On the nominal sample at slow_cold the patched copy gives 28.9 MHz and 74 failed channels against
-       8.8 MHz and none for the design (trim bench, schematic).
+     - Yes. The patch changes the schematic and the layout script alike. On the nominal sample at slow_cold the
+       patched copy gives 71.6 MHz and 281 failed channels (trim bench, extracted core).
    * - D6
      - An off bank switch with its terminals at VDD and an injection device with its source near 0.15 V exceed
        1.5 V at 1.32 V.
      - minor
      - Off-state switch terminals held near 0.7 V through rppd, injection gates near 0.95 V.
      - project rows lv_stress_tuning and lv_stress_lock at fast_cold.
-     - Yes. Both rows miss on drain-to-bulk of the pair, which is listed in signoff/pending.
+     - Yes. With both pairs in isolated p-wells both rows are met on the extracted core.
    * - D7
      - Stepping the trim bench code by code and bisecting the lock edges needs about an hour of CI.
      - major
      - Code 0, each bit alone and five full codes in one ngspice session a sample, the other codes summed from
-       the bit steps; lock edges placed by Adler's estimate.
+       the bit steps; one lock run a side placed from an estimate.
      - the CPU time of each bench in the benches document.
      - Yes, in the benches document.
    * - D8
@@ -99,8 +101,7 @@ project yet.
    * - R3
      - Accepting Adler edges confirmed 2 MHz inside and outside can report 62 MHz for a true range of 58.4 MHz.
      - major
-     - The lock range is the distance between the outermost carriers at which lock was simulated. Adler's
-       estimate only places them.
+     - The lock range is the sum of the edges that locked runs prove, each less the detector's bound (C5).
      - the lock bench.
      - Yes.
    * - C1
@@ -206,3 +207,34 @@ project yet.
      - The 90% figure stays, and the bench fails separately when the settled amplitude is under 0.3 V.
      - the same tests as C1.
      - Yes.
+   * - A2
+     - The first-order point overstated output power and PAE, and an assisting bias at VDD puts about 3.4 V from
+       gate to drain on the assisting device at fast_cold.
+     - major
+     - The assisting bias follows the switch gates (0.8 of their mean), and the output path was taken through
+       three recorded points. pout and pae stay unmet with their best figures.
+     - pout, pae and stress_vdg at every corner they name; `make pa-sweep`.
+     - Yes. stress_vdg is met. pout and pae are listed in signoff/pending.
+   * - A6
+     - A coupled level shift rests with both switch gates at VPD when its input stops, which shorts the drain
+       supply through the chokes (215 to 429 mA).
+     - blocker
+     - PA_EN is level-shifted to VPD by DC and clamps the coupled gates to VSS, and the level shift's pmos
+       reference is the stronger, so the final inverter holds the switch gates at VSS when its input stops.
+     - project row rest_current on the rest bench at fast_cold and slow_hot.
+     - Yes.
+   * - A7
+     - The pae row binds at fast_cold, where VPD is 2.75 V, and through dc_power at typical with 0.9 V, as much
+       as at slow_hot.
+     - major
+     - Every recorded point was taken through slow_hot, fast_cold and typical at 0.9 V.
+     - pae at every corner and dc_power; the recorded points in the failures document.
+     - Yes. dc_power is met, pae is listed in signoff/pending.
+   * - A8
+     - Assisting width adds drain capacitance faster than the shunt budget grows as the load falls, so the
+       driven switch and its chain must grow as well.
+     - major
+     - Drain efficiency and VPD were budgeted together over the width and load sweep with the real chain.
+     - `make pa-sweep`, results in the pa sweep document.
+     - Yes.
+

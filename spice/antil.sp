@@ -15,6 +15,6 @@ xps tapp psclk ps_en vdd vss prescaler
 xpl tapn vdd vss prescaler_load
 
 * output stage and network
-xpa gp gn dp dn vss pa_stage
+xpa gp gn dp dn pa_en vdd vss pa_stage
 xon dp dn out vdr vss output_network
 .ends antil

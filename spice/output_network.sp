@@ -1,14 +1,14 @@
 .subckt output_network dp dn out vdr vss
 * drain feeds
-xl_choke_p vdr dp coil l=2.6n q=15     ; finite feed, resonates part of the shunt capacitance
-xl_choke_n vdr dn coil l=2.6n q=15
+xl_choke_p vdr dp coil l=2n q=15    ; 2 nH, its loss resistance also carries the dc current
+xl_choke_n vdr dn coil l=2n q=15
 
-* lumped lattice balun, 50 ohm reactances for 25 ohm a drain
-xl_balun_p dp port coil l=4.23n q=15
-xc_balun_n dn port cap_cmim w=33.5u l=33.5u     ; 1.69 pF
-xc_balun_p dp vss cap_cmim w=33.5u l=33.5u
+* lumped hybrid balun, about 25 + j16 ohm across the drains into 50 ohm
+xl_balun_p dp port coil l=3.2n q=15
+xc_balun_n dn port cap_cmim w=34.8u l=34.8u     ; 1.82 pF against the 3.2 nH arm
+xc_balun_p dp vss cap_cmim w=34.8u l=34.8u
 * Return this arm to vdr, not vss, so that the drain dc does not flow to ground through it.
-xl_balun_n dn vdr coil l=4.23n q=15
+xl_balun_n dn vdr coil l=3.2n q=15
 
 * output dc block
 xc_block port out cap_cmim w=120u l=120u        ; 21.6 pF

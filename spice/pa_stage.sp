@@ -1,23 +1,26 @@
-.subckt pa_stage gp gn dp dn vss
+.subckt pa_stage gp gn dp dn pa_en vdd vss
 * driven switches
-xm_switch_p dp gp vss vss sg13_hv_nmos w=600u l=0.45u ng=120   ; best driven width of the scratch studies
-xm_switch_n dn gn vss vss sg13_hv_nmos w=600u l=0.45u ng=120
+xm_switch_p dp gp vss vss sg13_hv_nmos w=440u l=0.45u ng=110    ; 3.9 ohm at typical, sets the output power at 0.8 V
+xm_switch_n dn gn vss vss sg13_hv_nmos w=440u l=0.45u ng=110
 
 * assisting pair, gates from the opposite drains
-xm_assist_p dp assist_p vss vss sg13_hv_nmos w=450u l=0.45u ng=90  ; gain in power saturates above 600 um
-xm_assist_n dn assist_n vss vss sg13_hv_nmos w=450u l=0.45u ng=90
-xc_couple_p dn assist_p cap_cmim w=50u l=50u       ; 3.8 pF, about four times the assisting gate
-xc_couple_n dp assist_n cap_cmim w=50u l=50u
-xr_bias_p assist_p bias vss rppd w=1u l=4u b=0       ; 1 kohm
+xm_assist_p dp assist_p vss vss sg13_hv_nmos w=400u l=0.45u ng=100  ; wider lost efficiency in the sweep
+xm_assist_n dn assist_n vss vss sg13_hv_nmos w=400u l=0.45u ng=100
+xc_couple_p dn assist_p cap_cmim w=82u l=82u       ; 10 pF, ten times the assisting gate
+xc_couple_n dp assist_n cap_cmim w=82u l=82u
+xr_bias_p assist_p bias vss rppd w=1u l=4u b=0       ; 1 kohm, 10 ns settling for 0.25 mW a side
 xr_bias_n assist_n bias vss rppd w=1u l=4u b=0
 
-* assisting bias from the mean of the switch gates
-* The pair is biased only while the switches are driven, so with PA_EN low or the tank stopped it has no
-* loop gain and cannot oscillate on its own.
-xr_mean_p gp bias vss rppd w=1u l=8u b=0           ; 2.1 kohm, 0.5 mW from each gate
-xr_mean_n gn bias vss rppd w=1u l=8u b=0
-xr_mean_bottom bias vss vss rppd w=1u l=16u b=0     ; 0.8 of the mean, 1.2 V at typical
-xc_bias bias vss cap_cmim w=10u l=10u               ; 150 fF, the two gates' ripple cancels here
+* assisting bias, vss while disabled
+* The bias is VDD, not a divided level, because the drains swing only to about 2 VDR and the assisting gates need all of it.
+xm_bias_n1 enable_b pa_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm_bias_p1 enable_b pa_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xm_bias_n2 bias enable_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xm_bias_p2 bias enable_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+
+* shunt trim
+xc_trim_p dp vss cap_cmim w=20u l=20u     ; 0.6 pF a side
+xc_trim_n dn vss cap_cmim w=20u l=20u
 
 * wire loads
 xw_gp gp vss cparasitic c=60f

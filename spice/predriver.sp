@@ -10,52 +10,30 @@ xm_p1 stage1 gate1 vdd vdd sg13_lv_pmos w=7u l=0.13u ng=4     ; gain at slow_hot
 xm_n2 tap stage1 vss vss sg13_lv_nmos w=5u l=0.13u ng=3
 xm_p2 tap stage1 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=6
 xw_tap tap vss cparasitic c=5f
+xm_n3 stage3 tap vss vss sg13_lv_nmos w=18u l=0.13u ng=10
+xm_p3 stage3 tap vdd vdd sg13_lv_pmos w=36u l=0.13u ng=20      ; drives the 2.5 pF coupling into the hv gate
 
-* enable nand
-* The enable sits after the tap, so the tank and the prescaler see the same load while disabled.
-xm_n3a stage3 tap nand_mid vss sg13_lv_nmos w=16u l=0.13u ng=8     ; series pair, as strong as an 8 um inverter
-xm_n3b nand_mid pa_en vss vss sg13_lv_nmos w=16u l=0.13u ng=8
-xm_p3a stage3 tap vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8         ; 32 um on the tap, twice its driver
-xm_p3b stage3 pa_en vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8
-xm_n4 stage4 stage3 vss vss sg13_lv_nmos w=24u l=0.13u ng=12   ; fan-out of three from here on
-xm_p4 stage4 stage3 vdd vdd sg13_lv_pmos w=48u l=0.13u ng=24
-xm_n5 stage5 stage4 vss vss sg13_lv_nmos w=72u l=0.13u ng=36
-xm_p5 stage5 stage4 vdd vdd sg13_lv_pmos w=144u l=0.13u ng=72  ; about 1 pF of coupled level-shift gates
-xw_stage5 stage5 vss cparasitic c=20f
+* hv stage, ac coupled and self biased
+xc_hv stage3 gate4 cap_cmim w=41u l=41u               ; 2.5 pF, ten times the hv gate
+xr_bias4 gate4 stage4 vss rppd w=0.5u l=5u b=0        ; 2.6 kohm with 2.5 pF settles in about 7 ns
+xm_n4 stage4 gate4 vss vss sg13_hv_nmos w=45u l=0.45u ng=12
+xm_p4 stage4 gate4 vpd vpd sg13_hv_pmos w=120u l=0.45u ng=30  ; trip near mid-rail, so the duty stays near 50%
 
-* hv level shift, each gate coupled and biased near its threshold
-xc_shift_n stage5 shift_gn cap_cmim w=40u l=40u       ; 2.4 pF, four times the gate, so 0.8 of the lv swing arrives
-xc_shift_p stage5 shift_gp cap_cmim w=40u l=40u
-xr_shift_n shift_gn bias_n vss rppd w=0.5u l=4u b=0   ; 2.1 kohm
-xr_shift_p shift_gp bias_p vss rppd w=0.5u l=4u b=0
-xm_shift_n shift shift_gn vss vss sg13_hv_nmos w=250u l=0.45u ng=50
-xm_shift_p shift shift_gp vpd vpd sg13_hv_pmos w=400u l=0.40u ng=80   ; the hv pmos has a third of the nmos current
-xw_shift shift vss cparasitic c=40f
-
-* threshold references
-* The duty of the shift follows the balance of these two references exponentially. The pmos side is set
-* slightly stronger, so with its input stopped the shift rests at vpd and the final inverter holds the switch off.
-xr_ref_n vpd bias_n vss rppd w=0.5u l=95u b=0         ; 48 kohm
-xm_ref_n bias_n bias_n vss vss sg13_hv_nmos w=60u l=0.45u ng=12    ; about 0.5 uA/um
-xr_ref_p bias_p vss vss rppd w=0.5u l=95u b=0
-xm_ref_p bias_p bias_p vpd vpd sg13_hv_pmos w=8u l=0.40u ng=2      ; about 4 uA/um
-xc_ref_n bias_n vss cap_cmim w=20u l=20u           ; 0.6 pF against supply noise
-xc_ref_p bias_p vpd cap_cmim w=20u l=20u
-
-* enable level shift, dc
-xm_enable_n enable_b pa_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; static, minimum size
+* enable level shift
+xm_enable_n enable_b pa_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xm_enable_p enable_b pa_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xm_en_n1 disable_hv pa_en vss vss sg13_hv_nmos w=2u l=0.45u ng=1      ; four times the pmos, so the latch flips at 1.08 V
-xm_en_n2 enable_hv enable_b vss vss sg13_hv_nmos w=2u l=0.45u ng=1
-xm_en_p1 disable_hv enable_hv vpd vpd sg13_hv_pmos w=0.5u l=0.45u ng=1
-xm_en_p2 enable_hv disable_hv vpd vpd sg13_hv_pmos w=0.5u l=0.45u ng=1
+xm_shift_n1 shift_b pa_en vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+xm_shift_n2 enable_hv enable_b vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+xm_shift_p1 shift_b enable_hv vpd vpd sg13_hv_pmos w=0.5u l=0.45u ng=1
+xm_shift_p2 enable_hv shift_b vpd vpd sg13_hv_pmos w=0.5u l=0.45u ng=1
 
-* disable clamps after the coupling
-xm_clamp_n shift_gn disable_hv vss vss sg13_hv_nmos w=2u l=0.45u ng=1  ; a few kohm, the gates hold no dc
-xm_clamp_p shift_gp disable_hv vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+* nand2 gated by the enable
+xm_n5a stage5 stage4 nand_mid vss sg13_hv_nmos w=60u l=0.45u ng=15
+xm_n5b nand_mid enable_hv vss vss sg13_hv_nmos w=60u l=0.45u ng=15
+xm_p5a stage5 stage4 vpd vpd sg13_hv_pmos w=120u l=0.45u ng=30  ; fast rise, it sets the switch turn-off
+xm_p5b stage5 enable_hv vpd vpd sg13_hv_pmos w=2u l=0.45u ng=1   ; only holds the node high while disabled
 
 * final inverter
-xm_n6 out shift vss vss sg13_hv_nmos w=90u l=0.45u ng=18      ; best of the final-inverter sizings in the scratch studies
-xm_p6 out shift vpd vpd sg13_hv_pmos w=180u l=0.40u ng=36     ; hv pmos at L 0.40 um (rule Gat.a4)
-xw_out out vss cparasitic c=60f
+xm_n6 out stage5 vss vss sg13_hv_nmos w=80u l=0.45u ng=20
+xm_p6 out stage5 vpd vpd sg13_hv_pmos w=224u l=0.45u ng=56     ; 157 ps rise into 440 um at typical
 .ends predriver
