@@ -1,12 +1,20 @@
-# Output path
+# Output path studies
 
-The output path is two pre-driver chains, the differential Class-E stage and the lattice balun. Each chain squares
+This document records the three design points that were taken through the pa bench on pout and pae, and the width
+and load sweep of the last of them (`make pa-sweep`). None of them is the output path in the product. The third
+point stopped transmitting at slow_hot once its coupled level shift had drifted (0.24 dBm after 93 ns in the pa
+bench, and no output in the system bench at slow_hot), so spice/ holds the first cut's output path again: a
+self-biased hv stage, an hv NAND gated by PA_EN and an 80/224 um final inverter into 440 um switches, a 400 um
+assisting pair and a 3.2 nH, 1.82 pF lattice. Its figures are in the datasheet.
+
+The third point is two pre-driver chains, the differential Class-E stage and the lattice balun. Each chain squares
 one tank node in three lv stages, gates it with PA_EN in an lv NAND, shifts it to VPD in an hv inverter whose NMOS
 and PMOS gates are AC coupled and biased near their thresholds, and drives one switch gate from a 90/180 um hv
 inverter. The switches (600 um) and the cross-coupled assisting pair (450 um) are sg13_hv at L 0.45 um. A lattice
 balun with 50 ohm arms carries the drains into 50 ohm, and a 2.6 nH choke feeds each drain from VDR. The figures
-below come from the schematic. Unless a row says otherwise they are from the pa bench (`signoff sim
-signoff/antil.toml pa --corner CORNER --at vdr=V --at fc=F --samples 0 -j 1`) on the whole IP, locked at -6 dBm.
+below come from the schematic, with the driver core's schematic, before the core was drawn. Unless a row says
+otherwise they are from the pa bench (`signoff sim signoff/antil.toml pa --corner CORNER --at vdr=V --at fc=F
+--samples 0 -j 1`) on the whole IP, locked at -6 dBm, with the 40 ns run the pa bench then had.
 
 | Device | Size | Net |
 |---|---|---|
@@ -122,7 +130,8 @@ The idle row of the tuning bench gives -124.1 dBm at typical, -128.1 dBm at slow
 
 `make pa-sweep` writes variants of pa_stage (driven width) and output_network (lattice arms of sqrt(2R x 50) for R
 a drain) into build/pa_sweep/ and runs the pa bench on each, picking the netlists through the pa_stage_netlist and
-output_network_netlist entries of [vars]. It ran at slow_hot with 0.8 V drain and 1.88 GHz on the final design.
+output_network_netlist entries of [vars]. The tables below were made while spice/ held the third point, at 0.8 V
+drain and 1.88 GHz. The target now sweeps the first cut's output path, whose sweep is not recorded here.
 
 | Driven width | Load a drain | Pout (dBm) | PAE (%) | DC power (mW) | VPD (mW) | VDR (mW) | VDS, VDG peak (V) |
 |---|---|---|---|---|---|---|---|
