@@ -44,19 +44,28 @@ the datasheet lists the figures at every corner.
     python3 -m pip install pytest numpy
     make test
 
-`make` alone compiles the calibration logic for co-simulation and checks that Yosys maps it. `make test` builds
-the same and runs the unit tests of the measurements and the logic bench in Icarus.
+`make` compiles the calibration logic for co-simulation, checks that Yosys maps it, and draws the driver core from
+layout/antil_core.tcl in Magic into build/layout. `make test` builds the same and runs the unit tests of the
+measurements and the bench code, and the logic bench in Icarus.
 
-`make signoff` runs every configuration in signoff/ and `make flow` runs the logic through OpenROAD-flow-scripts.
-CI runs `.ci/run`, which installs what it uses, builds, runs `make test`, then `signoff run` on each
-configuration, and prints signoff/pending.
+`make signoff` runs every configuration in signoff/. CI runs `.ci/run`, which installs what it uses, builds, runs
+`make test`, then `signoff run` on each configuration, and prints signoff/pending. Longer work stays outside CI:
+`make flow` runs the logic through OpenROAD-flow-scripts on its own, `make pa-sweep` sweeps the output stage's width
+and load, and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges.
+
+One bench at one corner and point, while designing:
+
+    signoff sim signoff/antil.toml pa --corner slow_hot --at vdr=0.8 --at fc=1.85e9 --samples 0 -j 1
+
+Give one `--at` for each name, because commas inside one `--at` make a sweep of that name.
 
 ## Tools
 
 The project needs ngspice 45 with its d_cosim bridge to Icarus Verilog, Icarus Verilog, Yosys with read_slang,
-OpenROAD-flow-scripts with the ihp-sg13g2 platform, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with NumPy and
-pytest, and `signoff`, the project's sign-off command. The last line that `signoff run` prints is its verdict, and
-only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+Magic and Netgen, KLayout's Python module in $PYTHON_EXE, OpenROAD-flow-scripts with the ihp-sg13g2 platform, the
+IHP SG13G2 kit under $PDK_ROOT, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command. The
+last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is on the pending list.
 
 ## Layout of the repository
 
@@ -67,6 +76,7 @@ only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed 
 | bench/ | ngspice decks and command benches, one for each transistor row |
 | measure/ | fundamental power, frequency, lock detection and raw-file reading |
 | flow/ | ORFS configuration, SDC and the flow script of the calibration logic |
-| signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | unit tests, the logic bench and test cases |
+| layout/ | the Magic script of the driver core |
+| signoff/ | the configurations, the locked limits and the pending list |
+| tests/ | unit tests, the logic bench, test cases and the planted faults |
 | doc/ | datasheet, design review, failures and bench times |
