@@ -1,15 +1,18 @@
 # Benches
 
-Every transistor row has a bench in bench/. Decks are plain ngspice decks; command benches are Python scripts that
+Every transistor row has a bench in bench/. Every bench that includes the driver core simulates its extraction
+from the drawn layout; the other blocks are schematics. Decks are plain ngspice decks; command benches are Python scripts that
 write their own decks into the run folder, call ngspice once or several times and print the figures. Each bench
 includes the blocks through the netlist that signoff supplies and the top level spice/antil.sp.
 
 | Bench | Kind | Rows | What it runs |
 |---|---|---|---|
 | tuning | deck and post script | tuning_low, tuning_high, idle, lv_stress_tuning | whole IP in calibration state, codes 0 and 63, 20 ns each |
-| startup | deck and post script | startup | driver, pre-driver and their loads from rest, a seeded white tank current sized from .noise, 120 ns |
-| pa | command | pout, pae, pae_stretch, stress_vds, stress_vdg, dc_power | code search for fc (codes 0 and 63, then neighbours of the interpolated code), then 40 ns locked with the output enabled |
-| lock | command | lock_range, lock_range_stretch, lv_stress_lock | code search, two locked runs 8 MHz either side for Adler's estimate, then runs stepping in from 1.3 times that estimate on each side, 120 ns each |
+| startup | deck and post script | startup | driver, pre-driver and their loads from rest, a seeded white tank current sized from .noise, 120 ns; also the swing of the first lv stage and of the self-biased hv stage |
+| pa | command | pout, pae, pae_stretch, stress_vds, stress_vdg, dc_power | code search for fc (codes 0 and 63, then neighbours of the interpolated code), then one run locked with the output enabled, 40 ns or longer when the free-running frequency lies within about 1 MHz of the carrier (at most 120 ns) |
+| lock | command | lock_range, lock_range_stretch, lv_stress_lock | code search, then one run a side at 36 MHz from the free-running frequency (27 MHz at -12 dBm), stepping 3 MHz inwards only when a run slips, 90 ns each |
+| rest | deck and post script | rest_current | whole IP at 0.9 V drain, 30 ns with PA_EN low and 30 ns with PA_EN high and the tank stopped |
+| core_tank | deck | core_f_high (configuration antil_core) | the extracted core alone with its coils and both pre-driver chains as load, code 0 |
 | trim | command | centre_error, failed_channels | code 0, each bit alone and codes 63, 15, 21, 31 and 42 in one ngspice session of 16 ns each, every code after its own operating point, then the logic's full-window search over the 301 channels in Icarus on the summed table |
 | system | command | function_typical, function | bisection of the stored code in free-running runs, then one co-simulation of the logic through d_cosim from a warm start on the short window to lock, 0.78 us |
 | logic | command | logic_reset | the Icarus bench of the logic, reset case |
@@ -26,6 +29,13 @@ this sum on the transistors, so the sum carries a curvature term that makes it m
 transient does not serve, because each bit's bias node settles through 50 kohm into its units (about 68 ns for
 bit 5). Channels on which the logic raised FAIL are counted in failed_channels, and their error is still
 included in the centre error.
+
+Lock is shown only on a live tank. A free-running frequency needs a differential tank amplitude of at least 0.3 V
+in both halves of its window, with the second half holding 90% of the first. A locked run needs the tank's
+fundamental at 0.3 V or more in every 8-cycle window, and its phase limit (0.35 rad at most) is cut until the
+detector's bound, the limit over 2 pi times the observed span, is under a third of the distance between the
+free-running frequency and the carrier. The lock bench prints each side's edge as its detuning less that bound, so
+the printed range is a proven lower bound. The system bench also needs at least 0 dBm at OUT.
 
 The co-simulation of the system bench ends 80 ns after INJ_EN rises (about 0.70 us), and lock is judged from
 0.725 us. It prints the output power at OUT over that span as pout_dbm, which no row judges.
