@@ -5,6 +5,10 @@ set bank_units        {1 2 4 8 16 32}
 set bank_fingers      {1 1 2 4 8 16}
 set bank_finger_width {5.5 11 11 11 11 11}
 
+# unit side of each bit in um; the lower bits are larger because every bit node
+# carries about the same fixed parasitic, which takes a larger share of a small bit
+set bank_unit_side    {6.15 5.7 5.4 5.25 5.15 5.1}
+
 # tail mirrors, units of the 4 um diode at L 0.5 um
 set tail_fingers 30
 set injection_tail_fingers 15
@@ -343,11 +347,13 @@ foreach {name size top bottom} $capacitors {
     set x [expr {$island + 2.5}]
 }
 
-# bank columns, p half left of the axis and n half mirrored, each bit in one column
-set unit [device cap_cmim w 5.1 l 5.1]
+# bank columns, p half left of the axis and n half mirrored, each bit in one column.
+# every column's top plate strip is 5.1 um wide, so it lies inside the larger units too
 set row_top -240.0
 set row_pitch 16.0
-foreach bit {0 1 2 3 4 5} units [lrange $bank_units 0 end] {
+foreach bit {0 1 2 3 4 5} units $bank_units side_length $bank_unit_side {
+    set unit [device cap_cmim w $side_length l $side_length]
+    set half [expr {$side_length / 2.0}]
     set xc [expr {6.0 + (5 - $bit) * 9.5}]
     set ybottom [expr {-8.5 - 7.0 * ($units - 1)}]
     set yrow [expr {$row_top - (5 - $bit) * $row_pitch}]
@@ -357,13 +363,13 @@ foreach bit {0 1 2 3 4 5} units [lrange $bank_units 0 end] {
             place $unit $x [expr {-8.5 - 7.0 * $i}]
         }
         rect m6 [expr {$x-2.55}] [expr {$ybottom-2.55}] [expr {$x+2.55}] $bus_y1
-        set column_y($bit,$side) [list $x $ybottom $yrow]
+        set column_y($bit,$side) [list $x $ybottom $yrow $half]
     }
 }
 
 # switches, one row a bit, with their bias inverters to the right
 foreach bit {0 1 2 3 4 5} fingers $bank_fingers finger_width $bank_finger_width {
-    lassign $column_y($bit,-1) xp ybottom yrow
+    lassign $column_y($bit,-1) xp ybottom yrow half
     lassign $column_y($bit,1) xn
     set width [expr {$fingers * 0.51 + 0.6}]
     set x0 [snap5 [expr {-$width / 2.0}]]
@@ -376,10 +382,11 @@ foreach bit {0 1 2 3 4 5} fingers $bank_fingers finger_width $bank_finger_width 
     # column bottom plates down to their straps
     set field_p [expr {-62.0 - 3.0 * $bit}]
     set field_n [expr {62.0 + 3.0 * $bit}]
-    rect m5 [expr {$xp-3.15}] -5.35 [expr {$xp+3.15}] [expr {$ybottom-3.15}]
-    rect m5 [expr {$xn-3.15}] -5.35 [expr {$xn+3.15}] [expr {$ybottom-3.15}]
-    rect m5 [expr {$xp-0.6}] [expr {$ybottom-3.15}] [expr {$xp+0.6}] $yp
-    rect m5 [expr {$xn-0.6}] [expr {$ybottom-3.15}] [expr {$xn+0.6}] $yn
+    set plate [expr {$half + 0.6}]
+    foreach x [list $xp $xn] ys [list $yp $yn] {
+        rect m5 [expr {$x-$plate}] [expr {-8.5+$plate}] [expr {$x+$plate}] [expr {$ybottom-$plate}]
+        rect m5 [expr {$x-0.6}] [expr {$ybottom-$plate}] [expr {$x+0.6}] $ys
+    }
     rect m2 $field_p [expr {$yp-0.2}] $x0 [expr {$yp+0.2}]
     rect m2 $x0 [expr {$yn-0.2}] $field_n [expr {$yn+0.2}]
     stack $xp $yp 2 5

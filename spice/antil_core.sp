@@ -44,6 +44,8 @@ xcfix_1 tp tn cap_cmim w=20.8u l=20.8u
 
 * an off bit holds its switch terminals at 0.7 V rather than VDD, so the swing coupled
 * through its units leaves every terminal under 1.5 V at 1.32 V
+* each bit node carries about the same fixed parasitic on the extraction (wiring, bias
+* resistors, switch junctions), so the units grow toward bit 0 to keep on minus off binary
 * bank bit 5
 xms5 bank5p b5 bank5n vss sg13_lv_nmos w=176u l=0.13u ng=16
 xmbp5 bias5 b5 vbank vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
@@ -121,38 +123,38 @@ xmbp4 bias4 b4 vbank vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xmbn4 bias4 b4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xrbp4 bank4p bias4 vss rppd w=0.5u l=48u b=1
 xrbn4 bank4n bias4 vss rppd w=0.5u l=48u b=1
-xcp4_0 tp bank4p cap_cmim w=5.1u l=5.1u
-xcp4_1 tp bank4p cap_cmim w=5.1u l=5.1u
-xcp4_2 tp bank4p cap_cmim w=5.1u l=5.1u
-xcp4_3 tp bank4p cap_cmim w=5.1u l=5.1u
-xcp4_4 tp bank4p cap_cmim w=5.1u l=5.1u
-xcp4_5 tp bank4p cap_cmim w=5.1u l=5.1u
-xcp4_6 tp bank4p cap_cmim w=5.1u l=5.1u
-xcp4_7 tp bank4p cap_cmim w=5.1u l=5.1u
-xcp4_8 tp bank4p cap_cmim w=5.1u l=5.1u
-xcp4_9 tp bank4p cap_cmim w=5.1u l=5.1u
-xcp4_10 tp bank4p cap_cmim w=5.1u l=5.1u
-xcp4_11 tp bank4p cap_cmim w=5.1u l=5.1u
-xcp4_12 tp bank4p cap_cmim w=5.1u l=5.1u
-xcp4_13 tp bank4p cap_cmim w=5.1u l=5.1u
-xcp4_14 tp bank4p cap_cmim w=5.1u l=5.1u
-xcp4_15 tp bank4p cap_cmim w=5.1u l=5.1u
-xcn4_0 tn bank4n cap_cmim w=5.1u l=5.1u
-xcn4_1 tn bank4n cap_cmim w=5.1u l=5.1u
-xcn4_2 tn bank4n cap_cmim w=5.1u l=5.1u
-xcn4_3 tn bank4n cap_cmim w=5.1u l=5.1u
-xcn4_4 tn bank4n cap_cmim w=5.1u l=5.1u
-xcn4_5 tn bank4n cap_cmim w=5.1u l=5.1u
-xcn4_6 tn bank4n cap_cmim w=5.1u l=5.1u
-xcn4_7 tn bank4n cap_cmim w=5.1u l=5.1u
-xcn4_8 tn bank4n cap_cmim w=5.1u l=5.1u
-xcn4_9 tn bank4n cap_cmim w=5.1u l=5.1u
-xcn4_10 tn bank4n cap_cmim w=5.1u l=5.1u
-xcn4_11 tn bank4n cap_cmim w=5.1u l=5.1u
-xcn4_12 tn bank4n cap_cmim w=5.1u l=5.1u
-xcn4_13 tn bank4n cap_cmim w=5.1u l=5.1u
-xcn4_14 tn bank4n cap_cmim w=5.1u l=5.1u
-xcn4_15 tn bank4n cap_cmim w=5.1u l=5.1u
+xcp4_0 tp bank4p cap_cmim w=5.15u l=5.15u
+xcp4_1 tp bank4p cap_cmim w=5.15u l=5.15u
+xcp4_2 tp bank4p cap_cmim w=5.15u l=5.15u
+xcp4_3 tp bank4p cap_cmim w=5.15u l=5.15u
+xcp4_4 tp bank4p cap_cmim w=5.15u l=5.15u
+xcp4_5 tp bank4p cap_cmim w=5.15u l=5.15u
+xcp4_6 tp bank4p cap_cmim w=5.15u l=5.15u
+xcp4_7 tp bank4p cap_cmim w=5.15u l=5.15u
+xcp4_8 tp bank4p cap_cmim w=5.15u l=5.15u
+xcp4_9 tp bank4p cap_cmim w=5.15u l=5.15u
+xcp4_10 tp bank4p cap_cmim w=5.15u l=5.15u
+xcp4_11 tp bank4p cap_cmim w=5.15u l=5.15u
+xcp4_12 tp bank4p cap_cmim w=5.15u l=5.15u
+xcp4_13 tp bank4p cap_cmim w=5.15u l=5.15u
+xcp4_14 tp bank4p cap_cmim w=5.15u l=5.15u
+xcp4_15 tp bank4p cap_cmim w=5.15u l=5.15u
+xcn4_0 tn bank4n cap_cmim w=5.15u l=5.15u
+xcn4_1 tn bank4n cap_cmim w=5.15u l=5.15u
+xcn4_2 tn bank4n cap_cmim w=5.15u l=5.15u
+xcn4_3 tn bank4n cap_cmim w=5.15u l=5.15u
+xcn4_4 tn bank4n cap_cmim w=5.15u l=5.15u
+xcn4_5 tn bank4n cap_cmim w=5.15u l=5.15u
+xcn4_6 tn bank4n cap_cmim w=5.15u l=5.15u
+xcn4_7 tn bank4n cap_cmim w=5.15u l=5.15u
+xcn4_8 tn bank4n cap_cmim w=5.15u l=5.15u
+xcn4_9 tn bank4n cap_cmim w=5.15u l=5.15u
+xcn4_10 tn bank4n cap_cmim w=5.15u l=5.15u
+xcn4_11 tn bank4n cap_cmim w=5.15u l=5.15u
+xcn4_12 tn bank4n cap_cmim w=5.15u l=5.15u
+xcn4_13 tn bank4n cap_cmim w=5.15u l=5.15u
+xcn4_14 tn bank4n cap_cmim w=5.15u l=5.15u
+xcn4_15 tn bank4n cap_cmim w=5.15u l=5.15u
 
 * bank bit 3
 xms3 bank3p b3 bank3n vss sg13_lv_nmos w=44u l=0.13u ng=4
@@ -160,22 +162,22 @@ xmbp3 bias3 b3 vbank vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xmbn3 bias3 b3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xrbp3 bank3p bias3 vss rppd w=0.5u l=48u b=1
 xrbn3 bank3n bias3 vss rppd w=0.5u l=48u b=1
-xcp3_0 tp bank3p cap_cmim w=5.1u l=5.1u
-xcp3_1 tp bank3p cap_cmim w=5.1u l=5.1u
-xcp3_2 tp bank3p cap_cmim w=5.1u l=5.1u
-xcp3_3 tp bank3p cap_cmim w=5.1u l=5.1u
-xcp3_4 tp bank3p cap_cmim w=5.1u l=5.1u
-xcp3_5 tp bank3p cap_cmim w=5.1u l=5.1u
-xcp3_6 tp bank3p cap_cmim w=5.1u l=5.1u
-xcp3_7 tp bank3p cap_cmim w=5.1u l=5.1u
-xcn3_0 tn bank3n cap_cmim w=5.1u l=5.1u
-xcn3_1 tn bank3n cap_cmim w=5.1u l=5.1u
-xcn3_2 tn bank3n cap_cmim w=5.1u l=5.1u
-xcn3_3 tn bank3n cap_cmim w=5.1u l=5.1u
-xcn3_4 tn bank3n cap_cmim w=5.1u l=5.1u
-xcn3_5 tn bank3n cap_cmim w=5.1u l=5.1u
-xcn3_6 tn bank3n cap_cmim w=5.1u l=5.1u
-xcn3_7 tn bank3n cap_cmim w=5.1u l=5.1u
+xcp3_0 tp bank3p cap_cmim w=5.25u l=5.25u
+xcp3_1 tp bank3p cap_cmim w=5.25u l=5.25u
+xcp3_2 tp bank3p cap_cmim w=5.25u l=5.25u
+xcp3_3 tp bank3p cap_cmim w=5.25u l=5.25u
+xcp3_4 tp bank3p cap_cmim w=5.25u l=5.25u
+xcp3_5 tp bank3p cap_cmim w=5.25u l=5.25u
+xcp3_6 tp bank3p cap_cmim w=5.25u l=5.25u
+xcp3_7 tp bank3p cap_cmim w=5.25u l=5.25u
+xcn3_0 tn bank3n cap_cmim w=5.25u l=5.25u
+xcn3_1 tn bank3n cap_cmim w=5.25u l=5.25u
+xcn3_2 tn bank3n cap_cmim w=5.25u l=5.25u
+xcn3_3 tn bank3n cap_cmim w=5.25u l=5.25u
+xcn3_4 tn bank3n cap_cmim w=5.25u l=5.25u
+xcn3_5 tn bank3n cap_cmim w=5.25u l=5.25u
+xcn3_6 tn bank3n cap_cmim w=5.25u l=5.25u
+xcn3_7 tn bank3n cap_cmim w=5.25u l=5.25u
 
 * bank bit 2
 xms2 bank2p b2 bank2n vss sg13_lv_nmos w=22u l=0.13u ng=2
@@ -183,14 +185,14 @@ xmbp2 bias2 b2 vbank vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xmbn2 bias2 b2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xrbp2 bank2p bias2 vss rppd w=0.5u l=48u b=1
 xrbn2 bank2n bias2 vss rppd w=0.5u l=48u b=1
-xcp2_0 tp bank2p cap_cmim w=5.1u l=5.1u
-xcp2_1 tp bank2p cap_cmim w=5.1u l=5.1u
-xcp2_2 tp bank2p cap_cmim w=5.1u l=5.1u
-xcp2_3 tp bank2p cap_cmim w=5.1u l=5.1u
-xcn2_0 tn bank2n cap_cmim w=5.1u l=5.1u
-xcn2_1 tn bank2n cap_cmim w=5.1u l=5.1u
-xcn2_2 tn bank2n cap_cmim w=5.1u l=5.1u
-xcn2_3 tn bank2n cap_cmim w=5.1u l=5.1u
+xcp2_0 tp bank2p cap_cmim w=5.4u l=5.4u
+xcp2_1 tp bank2p cap_cmim w=5.4u l=5.4u
+xcp2_2 tp bank2p cap_cmim w=5.4u l=5.4u
+xcp2_3 tp bank2p cap_cmim w=5.4u l=5.4u
+xcn2_0 tn bank2n cap_cmim w=5.4u l=5.4u
+xcn2_1 tn bank2n cap_cmim w=5.4u l=5.4u
+xcn2_2 tn bank2n cap_cmim w=5.4u l=5.4u
+xcn2_3 tn bank2n cap_cmim w=5.4u l=5.4u
 
 * bank bit 1
 xms1 bank1p b1 bank1n vss sg13_lv_nmos w=11u l=0.13u ng=1
@@ -198,10 +200,10 @@ xmbp1 bias1 b1 vbank vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xmbn1 bias1 b1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xrbp1 bank1p bias1 vss rppd w=0.5u l=48u b=1
 xrbn1 bank1n bias1 vss rppd w=0.5u l=48u b=1
-xcp1_0 tp bank1p cap_cmim w=5.1u l=5.1u
-xcp1_1 tp bank1p cap_cmim w=5.1u l=5.1u
-xcn1_0 tn bank1n cap_cmim w=5.1u l=5.1u
-xcn1_1 tn bank1n cap_cmim w=5.1u l=5.1u
+xcp1_0 tp bank1p cap_cmim w=5.7u l=5.7u
+xcp1_1 tp bank1p cap_cmim w=5.7u l=5.7u
+xcn1_0 tn bank1n cap_cmim w=5.7u l=5.7u
+xcn1_1 tn bank1n cap_cmim w=5.7u l=5.7u
 
 * bank bit 0
 xms0 bank0p b0 bank0n vss sg13_lv_nmos w=5.5u l=0.13u ng=1      ; 132 ohm on, branch Q 30 at slow_cold
@@ -209,7 +211,7 @@ xmbp0 bias0 b0 vbank vdd sg13_lv_pmos w=0.5u l=0.13u ng=1     ; no dc load, so 0
 xmbn0 bias0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xrbp0 bank0p bias0 vss rppd w=0.5u l=48u b=1    ; 50 kohm
 xrbn0 bank0n bias0 vss rppd w=0.5u l=48u b=1
-xcp0_0 tp bank0p cap_cmim w=5.1u l=5.1u     ; 40 fF, 16.3 fF on minus off at typical
-xcn0_0 tn bank0n cap_cmim w=5.1u l=5.1u
+xcp0_0 tp bank0p cap_cmim w=6.15u l=6.15u
+xcn0_0 tn bank0n cap_cmim w=6.15u l=6.15u
 
 .ends antil_core
