@@ -1,12 +1,11 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/antil_core.tcl
 
-# bank, bit 0 first: units of 5.1 um a side, switch fingers and their width in um
+# bank, bit 0 first: units, switch fingers, finger width and unit side in um.
+# the lower bits have larger units because every bit node carries about the same
+# fixed parasitic, which takes a larger share of a small bit
 set bank_units        {1 2 4 8 16 32}
 set bank_fingers      {1 1 2 4 8 16}
 set bank_finger_width {5.5 11 11 11 11 11}
-
-# unit side of each bit in um; the lower bits are larger because every bit node
-# carries about the same fixed parasitic, which takes a larger share of a small bit
 set bank_unit_side    {6.15 5.7 5.4 5.25 5.15 5.1}
 
 # tail mirrors, units of the 4 um diode at L 0.5 um
