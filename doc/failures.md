@@ -29,7 +29,7 @@ These were met while the core was drawn, and their figures come from its extract
 | LU.b flagged the bias inverters' nmos. | No substrate tie within 20 um. | A tap beside each inverter nmos, tied to its VSS strap. |
 | A tuning run of the whole IP on the first extraction took 81.7 s of CPU against 24.2 s on the schematic (typical). | Magic extracts every finger as a device of its own, 295 MOS in all. | Fewer, wider fingers where no ratio depends on the finger (pair, injection pair, enables, bank switches), 144 MOS and 37.2 s. |
 | The tail current rose from 3.04 to 3.66 mA at typical when the tail was drawn in 12 um fingers (scratch operating point). | The model's narrow-width dependence, against the 4 um diode. | Both tails stay units of the diode, 30 and 15 fingers of 4 um. |
-| The extracted bank was not binary. For each unit, bit 0 gave 67% of bit 3's step, bit 1 84% and bit 2 95%, and centre_error was 11.31 MHz (trim, slow_cold, nominal sample). | Every bit node carries about 27 fF to VSS whatever the bit's size (wiring, the two bias resistors, switch junctions), which takes a larger share of a small bit's units. | Unit sides of 6.15, 5.7, 5.4, 5.25, 5.15 and 5.1 um from bit 0 to bit 5 in the schematic and the layout script. Each bit's step in 1/f^2 from code 0 is within 1.1% of twice the step of the bit below, and centre_error is 6.24 MHz on the nominal sample and 5.94 to 6.41 MHz over the 8 samples (trim, slow_cold). |
+| The extracted bank was not binary. For each unit, bit 0 gave 67% of bit 3's step, bit 1 84% and bit 2 95%, and centre_error was 11.31 MHz (trim, slow_cold, nominal sample). | Every bit node carries 23 to 29 fF of extracted capacitance to VSS whatever the bit's size (wiring and the two bias resistors), besides its switch junctions, and this takes a larger share of a small bit's units. | Unit sides of 6.15, 5.7, 5.4, 5.25, 5.15 and 5.1 um from bit 0 to bit 5 in the schematic and the layout script. Each bit's step in 1/f^2 from code 0 is within 1.1% of twice the step of the bit below, and centre_error is 6.24 MHz on the nominal sample and 5.94 to 6.41 MHz over the 8 samples (trim, slow_cold). |
 
 ## Pre-driver and output stage
 
