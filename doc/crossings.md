@@ -70,12 +70,3 @@ row stress_vdg, met on the schematic: 2.66 V (at most 3.3) at fast_mos_slow_pass
 row dc_power, missed on the schematic: 176.3 mW (at most 150) at fast_mos_slow_passives fc=1880000000.0 pin_dbm=-6.0 vdr=0.8; 4 values from 74.31 to 176.3, 1 outside
 Not a sign-off. Schematic of coil, predriver, pa_stage, output_network, prescaler and 1 more; runs in build/crossings/pa/spec
 ```
-
-## Outcome
-
-Every block works at every crossing: the tank starts, tunes across the band and stays within the lv stress row, the
-self-biased stages swing, and the driver locks with the output stage transmitting. The misses are those of the
-listed rows. Output power is 10.76 dBm with slow MOS and fast passives, as at slow_hot, and PAE misses 25% at every
-crossing, both under the pout and pae entries of signoff/pending. With fast MOS and slow passives the total DC power
-is 176.3 mW at 0.8 V drain and 2.75 V pre-driver. The dc_power row is stated at typical only, so this case is
-listed here and is not a row.
