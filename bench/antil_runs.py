@@ -79,7 +79,7 @@ class Bench:
         lines = [f"antil {name}", f".include {self.header}", f".include {self.netlist}",
                  f".include {self.fixture}",
                  ".param " + " ".join(f"{key}={value}" for key, value in params.items())]
-        lines += body + DUT + [".control", "set filetype=binary"] + control + [".endc", ".end"]
+        lines += body + DUT + [".options klu", ".control", "set filetype=binary"] + control + [".endc", ".end"]
         with open(deck, "w") as handle:
             handle.write("\n".join(lines) + "\n")
         self.run_deck(name)

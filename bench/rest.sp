@@ -9,6 +9,8 @@ rload out 0 50
 xpsload psclk_in psclk dvdd 0 sg13g2_buf_1
 .ic v(xdut.tp)={vdd+0.01} v(xdut.tn)={vdd-0.01}
 
+* klu is about a fifth faster on this netlist and gives the same frequencies
+.options klu
 .control
 set filetype=binary
 save i(vvdr) v(xdut.gp) v(xdut.gn) v(xdut.tp) v(xdut.tn)

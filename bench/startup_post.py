@@ -19,8 +19,15 @@ def main():
     plots = read_raw(os.path.join(os.environ["SIGNOFF_DIR"], "startup.raw"))
     time = plots["time"]
     tank = vector(plots, "tp") - vector(plots, "tn")
-    reach, settled = startup_time(time, tank, SETTLED_WINDOW, TANK_FLOOR_V)
+
+    # a dead tank is a figure of its own, judged by the startup_amplitude row
+    settled = amplitude(time, tank, time[-1] - SETTLED_WINDOW)
     print(f"settled_amplitude_v = {settled:.4g}")
+    if settled < TANK_FLOOR_V:
+        print(f"no start-up: the settled amplitude is under the {TANK_FLOOR_V:g} V floor")
+        return
+
+    reach, _ = startup_time(time, tank, SETTLED_WINDOW, TANK_FLOOR_V)
     print(f"startup_ns = {reach * 1e9:.4g}")
     for figure, node, rail in STAGES:
         swing = 2 * amplitude(time, vector(plots, node), time[-1] - SETTLED_WINDOW)

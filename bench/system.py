@@ -50,7 +50,7 @@ def main():
     with open(deck, "w") as handle:
         handle.write(text)
         handle.write(f".include {bench.header}\n.include {bench.netlist}\n")
-        handle.write(f".param stored={stored}\n")
+        handle.write(f".param stored={stored}\n.options klu\n")
         handle.write(f".control\nset filetype=binary\nsave {saves}\ntran {STEP} {STOP:.4g}\nwrite system.raw\n.endc\n.end\n")
     bench.run_deck("system")
 

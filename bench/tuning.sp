@@ -10,6 +10,8 @@ xpsload psclk_in psclk dvdd 0 sg13g2_buf_1
 * a small tank offset at the operating point leaves a coil current that starts the oscillation
 .ic v(xdut.tp)={vdd+0.01} v(xdut.tn)={vdd-0.01}
 
+* klu is about a fifth faster on this netlist and gives the same frequencies
+.options klu
 .control
 set filetype=binary
 tran 10p 20n
