@@ -226,20 +226,26 @@ foreach {net x} {tp -50.0 tn 22.0} {
     tie $net $x 3
 }
 
+# isolated p-well around a row, its tap along the bottom edge, tap strap out to a riser
+proc well_around {straps net} {
+    lassign [dict get $straps extent] ex1 ey1 ex2 ey2
+    set well [list [expr {$ex1-4.0}] [expr {$ey1-3.0}] [expr {$ex2+6.5}] [expr {$ey2+2.5}]]
+    isolated_well {*}$well
+    tap [expr {$ex1-1.5}] [expr {$ey1-1.6}] [expr {$ex2}] [expr {$ey1-1.2}]
+    rect m1 [expr {$ex2-0.4}] [expr {$ey1-1.6}] [expr {$ex2}] [expr {$ey1-0.6}]
+    rect via1 [expr {$ex2-0.3}] [expr {$ey1-0.9}] [expr {$ex2-0.1}] [expr {$ey1-0.7}]
+    rect m2 [expr {$ex2-0.4}] [expr {$ey1-1.0}] [expr {$ex2+5.0}] [expr {$ey1-0.6}]
+    riser $net [expr {$ex2+4.8}] [expr {$ey1-0.8}]
+    return $well
+}
+
 # cross-coupled pair, ABBA with dummies in its own well
 set pair_y 16.0
 set pair [list {2 5 0.13 tail tail tail} {6 5 0.13 tn tail tp} {6 5 0.13 tp tail tn} \
               {6 5 0.13 tp tail tn} {6 5 0.13 tn tail tp} {2 5 0.13 tail tail tail}]
 set straps [mos_row sg13_lv_nmos -10.6 $pair_y $pair {tail tp tn} {tn tp}]
 foreach net {tail tp tn tn.gate tp.gate} {strap_riser $straps $net}
-lassign [dict get $straps extent] ex1 ey1 ex2 ey2
-isolated_well [expr {$ex1-4.0}] [expr {$ey1-3.0}] [expr {$ex2+6.5}] [expr {$ey2+2.5}]
-tap [expr {$ex1-1.5}] [expr {$ey1-1.6}] [expr {$ex2}] [expr {$ey1-1.2}]
-rect m1 [expr {$ex2-0.4}] [expr {$ey1-1.6}] [expr {$ex2}] [expr {$ey1-0.6}]
-rect via1 [expr {$ex2-0.3}] [expr {$ey1-0.9}] [expr {$ex2-0.1}] [expr {$ey1-0.7}]
-rect m2 [expr {$ex2-0.4}] [expr {$ey1-1.0}] [expr {$ex2+5.0}] [expr {$ey1-0.6}]
-riser pwell [expr {$ex2+4.8}] [expr {$ey1-0.8}]
-set pair_well [list [expr {$ex1-4.0}] [expr {$ey1-3.0}] [expr {$ex2+6.5}] [expr {$ey2+2.5}]]
+set pair_well [well_around $straps pwell]
 
 # injection pair, ABBA with dummies in its own well
 set injection_y 38.0
@@ -248,14 +254,7 @@ set injection [list {2 5 0.13 inj_tail inj_tail inj_tail} {3 5 0.13 inj_p inj_ta
                    {3 5 0.13 inj_p inj_tail tp} {2 5 0.13 inj_tail inj_tail inj_tail}]
 set straps [mos_row sg13_lv_nmos -40.0 $injection_y $injection {inj_tail tp tn} {inj_p inj_n}]
 foreach net {inj_tail tp tn inj_p inj_n} {strap_riser $straps $net}
-lassign [dict get $straps extent] ex1 ey1 ex2 ey2
-isolated_well [expr {$ex1-4.0}] [expr {$ey1-3.0}] [expr {$ex2+6.5}] [expr {$ey2+2.5}]
-tap [expr {$ex1-1.5}] [expr {$ey1-1.6}] [expr {$ex2}] [expr {$ey1-1.2}]
-rect m1 [expr {$ex2-0.4}] [expr {$ey1-1.6}] [expr {$ex2}] [expr {$ey1-0.6}]
-rect via1 [expr {$ex2-0.3}] [expr {$ey1-0.9}] [expr {$ex2-0.1}] [expr {$ey1-0.7}]
-rect m2 [expr {$ex2-0.4}] [expr {$ey1-1.0}] [expr {$ex2+5.0}] [expr {$ey1-0.6}]
-riser pwell_inj [expr {$ex2+4.8}] [expr {$ey1-0.8}]
-set injection_well [list [expr {$ex1-4.0}] [expr {$ey1-3.0}] [expr {$ex2+6.5}] [expr {$ey2+2.5}]]
+set injection_well [well_around $straps pwell_inj]
 
 # deep n-well rings to vdd
 foreach well [list $pair_well $injection_well] {
