@@ -30,8 +30,7 @@ project yet.
      - With DC-coupled assisting gates at VDR the output stage has loop gain and can transmit an unlocked carrier
        while the driver is counted.
      - major
-     - Assisting gates AC coupled and biased through rppd from the mean of the two switch gates, which PA_EN
-       holds at VSS.
+     - Assisting gates AC coupled and biased through rppd from a bias that PA_EN switches to VSS.
      - idle row of the tuning bench at every corner.
      - Yes.
    * - D3
@@ -108,10 +107,10 @@ project yet.
      - 2 uV of seeded noise with no oscillation gave startup_ns = 2.5, because the settled amplitude was taken
        from the same waveform.
      - blocker
-     - The 90% definition stays. The settled amplitude is printed as a figure of its own, and the run fails
-       when it is under an absolute floor of 0.3 V differential.
+     - The 90% definition stays. The settled amplitude is printed as a figure of its own and held to 0.3 V
+       differential by the project row startup_amplitude, and no start-up time is printed under that floor.
      - tests test_dead_oscillator_fails_startup and test_startup_time_of_a_slow_oscillator; the planted tail
-       mirror fault on startup.
+       mirror fault, caught by startup_amplitude.
      - Yes.
    * - C2
      - The pa bench printed its figures whether or not the driver locked, so an output 10 MHz off the carrier
@@ -204,25 +203,31 @@ project yet.
      - Timing the start-up to an absolute amplitude would fail a running driver with a low settled amplitude, or
        report earlier than the row's point.
      - minor
-     - The 90% figure stays, and the bench fails separately when the settled amplitude is under 0.3 V.
+     - The 90% figure stays, and the startup_amplitude row fails separately when the settled amplitude is under
+       0.3 V.
      - the same tests as C1.
      - Yes.
    * - A2
      - The first-order point overstated output power and PAE, and an assisting bias at VDD puts about 3.4 V from
        gate to drain on the assisting device at fast_cold.
      - major
-     - The assisting bias follows the switch gates (0.8 of their mean), and the output path was taken through
-       three recorded points. pout and pae stay unmet with their best figures.
+     - The output path was taken through three recorded points, with the assisting bias at 0.8 of the mean of the
+       switch gates. The third point stopped transmitting at slow_hot, so the first cut's output path stands,
+       with its assisting bias at VDD, and stress_vdg is met there at fast_cold. pout and pae stay unmet with
+       their best figures.
      - pout, pae and stress_vdg at every corner they name; `make pa-sweep`.
      - Yes. stress_vdg is met. pout and pae are listed in signoff/pending.
    * - A6
      - A coupled level shift rests with both switch gates at VPD when its input stops, which shorts the drain
        supply through the chokes (215 to 429 mA).
      - blocker
-     - PA_EN is level-shifted to VPD by DC and clamps the coupled gates to VSS, and the level shift's pmos
-       reference is the stronger, so the final inverter holds the switch gates at VSS when its input stops.
+     - PA_EN level-shifted to VPD by DC clamping the coupled gates to VSS, with the level shift's pmos reference
+       the stronger, rested safely (0.1 mA at most) but stopped transmitting at slow_hot. A replica-biased hv stage
+       rested safely only with an offset that stopped it at slow_hot as well. Open: the first cut's output path
+       stands and draws 97 to 355 mA from VDR with the tank stopped and PA_EN high, which the calibration logic
+       never commands (OSC_EN stays high after reset, and FAIL holds PA_EN low when PSCLK stops).
      - project row rest_current on the rest bench at fast_cold and slow_hot.
-     - Yes.
+     - Yes. The row is unmet and listed in signoff/pending.
    * - A7
      - The pae row binds at fast_cold, where VPD is 2.75 V, and through dc_power at typical with 0.9 V, as much
        as at slow_hot.
