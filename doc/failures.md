@@ -49,6 +49,7 @@ These were met while the core was drawn, and their figures come from its extract
 | The switch-gate peak fell from 2.26 to 1.68 V during a 40 ns run at slow_hot. | The coupled gates drift to their references through 48 kohm, so the duty kept changing long after the tank settled. | Gate resistors cut to 2.1 kohm. The references still set the drift, see the next row. |
 | At slow_hot the switch gates sat near VPD for the first 30 ns of the pa run (131.7 mW from VDR), then the output peaked at 12.2 dBm near 44 ns and fell to 2.2 dBm by 80 ns. | The duty of the coupled level shift follows the balance of its two references exponentially. In scratch runs 7 mV on the nmos reference moved the output by about 4 dB, and the pmos reference drifted by 0.18 V over the first 90 ns. | Open. The level shift needs a loop that holds its duty, with the rest state kept at VSS. |
 | With the first cut's self-biased hv stage rebiased from a small replica of itself whose nmos is weaker (p/n 4 against 2.7), the output path rested safely (0.03 and 0.08 mA at fast_cold and slow_hot with the tank stopped) but gave -37 dBm at slow_hot and 12.87 dBm at typical with 0.9 V. With p/n 3.2 and 3.0 it transmitted 13.05 and 13.35 dBm at typical, and the rest current was 64 to 296 mA. | The replica's offset that keeps the rest state at VSS at every corner is larger than the coupled swing at slow_hot, so the stage never toggles there. Scratch pa and rest runs in copies of the project, not a recorded point on pout or pae. | Not taken. The coupled level shift of the third point stays, with its slow-corner start-up listed in signoff/pending. |
+| With the third recorded point, the system bench at slow_hot gave -51 dBm at OUT and no lock after calibration, and the pa bench 0.24 dBm after 93 ns. | The coupled level shift's duty drifts until the switch gates stay near VSS. | The first cut's output path stands again, which transmits 10.4 to 10.6 dBm at slow_hot and locks at every corner, and its rest current is listed as open. |
 | The two chokes were 2.6 and 2.17 nH in the first of the three recorded points. | Editing slip. | Both 2.6 nH from the second point on. |
 | A 1.35 pF capacitor at the balun port lowered the drain voltage at turn-on to 0.35 V at slow_hot, but cost about 2.9 dB. | The port capacitor detunes the lattice away from 25 ohm a drain. | Left out of the third point. |
 
@@ -95,6 +96,10 @@ peaked at 12.2 dBm and 15.5% PAE over 40 to 48 ns and fell to 2.2 dBm by 80 ns. 
 | The lock bench reported 54 MHz at typical, where later runs locked over 78 MHz. | Adler's estimate from two locked runs reads about 60 MHz at this injection ratio, and the edge carriers were placed inside it. | The first carrier of each side is placed at 1.3 times the estimate, and the next ones step inwards until one locks. |
 | A whole-IP run cost about 2 s of CPU a simulated nanosecond, which put CI well over two hours. | Gear integration with reltol 1e-4 and a 5 ps step limit, with the step set by the limit rather than by the error. | Default trapezoidal integration with a 10 ps limit in every bench but the co-simulation; the three settings gave tank frequencies within 2.5 MHz of each other at 2.2 GHz in a scratch comparison at fast_cold. |
 | The trim bench's sum of each bit's own step read 4.5 MHz above the full run at code 63 (slow_cold, nominal sample, schematic), which took the centre error to 13.0 MHz. | On the transistors the whole bank adds about 1% more capacitance than the sum of its bits alone. | The sum carries a curvature fitted at code 63, and the largest deviation at the check codes fell to 0.91 MHz (code 31). |
+| The pa bench read a window outside its own data at slow_hot (82.4 ns asked of an 82.43 ns run). | The adaptive run length was written into the deck with four digits, which cut it short. | The run length is a whole 0.1 ns and is written with six digits. |
+| The planted tail mirror fault was not counted as caught. | The startup bench stopped with an error on the dead tank, and signoff counts a crash as no catch. | The settled amplitude is a figure with its own row, startup_amplitude, and no start-up time is printed under the floor. |
+| The co-simulation at fast_cold took about 20 minutes on the extracted core, near the system bench's 30-minute time-out, which a slower machine would pass. | The extraction's wiring adds about half to every whole-IP run. | Time-outs of 60 minutes for the system bench and 10 for a trim sample. KLU, which made a free-running run a fifth faster with the same frequencies, is used in every transient but the start-up deck's .noise run. |
+| A whole CI run took 221 CPU minutes before KLU (48.5 minutes on 8 cores, with other work on the machine). | The extracted core and the bank fault's eight trim samples. | KLU in every transient; the whole CI is recorded in the benches document. |
 
 ## Prescaler and logic
 
