@@ -126,7 +126,7 @@ def main():
     with ThreadPoolExecutor(arguments.jobs) as pool:
         results = list(pool.map(run, points))
     print()
-    print(f"pa bench, schematic, {arguments.corner}, {arguments.vdr} V drain, {float(arguments.fc) / 1e9:g} GHz")
+    print(f"pa bench, driver core extracted, other blocks schematic, {arguments.corner}, {arguments.vdr} V drain, {float(arguments.fc) / 1e9:g} GHz")
     print()
     print("| Driven um | Load ohm | " + " | ".join(FIGURES) + " |")
     print("|---" * (len(FIGURES) + 2) + "|")

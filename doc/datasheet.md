@@ -57,19 +57,27 @@ rise. With FAIL, INJ_EN and PA_EN stay low.
 A code is valid only for the carrier in TARGET. A channel change needs a new calibration, started by RECAL or by
 reset. The cycle counts are from the logic bench in Icarus (tests/antil_cal_tb.sv).
 
-## Bank
+## Bank and layout
 
-On and off capacitance of each bit, differential, from .ac at 1.88 GHz on the driver core's schematic at typical
-(a scratch run of the core with a stand-in pre-driver load).
+The driver core is drawn in Magic by layout/antil_core.tcl from the kit's device generators, and every bench that
+includes it simulates its extraction. The cross-coupled pair and the injection pair are ABBA common-centroid rows
+with dummies, each in its own isolated p-well over a deep n-well tied to VDD. The pair's well is tapped at 0.49
+VDD and the injection pair's at 0.4 VDD from decoupled taps of the bias string. The bank halves mirror each other
+about the tank's axis, one column for each bit. Each bit node carries 23 to 29 fF of wiring, bias resistor and
+junction capacitance whatever the bit's size, so the unit MIM grows from 5.1 um a side at bit 5 to 6.15 um at bit 0
+to keep the extracted steps binary. The core measures 1.74e5 um2 (signoff run of signoff/antil_core.toml, DRC
+clean, LVS matched).
 
-| Bit | On (fF) | Off (fF) | On minus off (fF) | Branch Q on |
-|---|---|---|---|---|
-| 0 | 19.90 | 3.57 | 16.32 | 35.9 |
-| 1 | 39.79 | 5.27 | 34.53 | 36.0 |
-| 2 | 79.59 | 8.51 | 71.08 | 36.1 |
-| 3 | 159.19 | 14.91 | 144.28 | 36.1 |
-| 4 | 318.37 | 27.67 | 290.71 | 36.1 |
-| 5 | 636.75 | 53.16 | 583.59 | 36.2 |
+![Driver core layout](plots/core_layout.png)
+
+Step of each bit alone from code 0, extracted core with the other blocks as schematics, trim bench at slow_cold on
+the nominal sample:
+
+| Bit | 0 | 1 | 2 | 3 | 4 | 5 |
+|---|---|---|---|---|---|---|
+| Step from code 0 (MHz) | 10.3 | 20.54 | 40.32 | 79.13 | 150.1 | 271.5 |
+
+Taken as capacitance (1/f^2), each bit's step is 1.99 to 2.02 times the bit below.
 
 ## Characteristics
 
