@@ -130,8 +130,39 @@ The idle row of the tuning bench gives -124.1 dBm at typical, -128.1 dBm at slow
 
 `make pa-sweep` writes variants of pa_stage (driven width) and output_network (lattice arms of sqrt(2R x 50) for R
 a drain) into build/pa_sweep/ and runs the pa bench on each, picking the netlists through the pa_stage_netlist and
-output_network_netlist entries of [vars]. The tables below were made while spice/ held the third point, at 0.8 V
-drain and 1.88 GHz. The target now sweeps the first cut's output path, whose sweep is not recorded here.
+output_network_netlist entries of [vars], at 0.8 V drain and 1.88 GHz.
+
+On the output path that stands (the first cut's, 440 um switches and a 400 um assisting pair), with the extracted
+driver core, `make pa-sweep` and `python3 bench/pa_sweep.py --corner typical` gave the tables below. Output power
+and PAE hardly move with the driven width or the load at slow_hot, where the self-biased hv chain limits the gate
+drive. At typical a wider switch or a lower load buys up to 0.6 dB and 1 point of PAE, and 750 um puts the
+drain-gate peak over 3.3 V already at 0.8 V.
+
+| Corner | Driven width | Load a drain | Pout (dBm) | PAE (%) | DC power (mW) | VPD (mW) | VDR (mW) | VDS, VDG peak (V) |
+|---|---|---|---|---|---|---|---|---|
+| slow_hot | 450 um | 25 ohm | 10.92 | 16.22 | 74.7 | 30.27 | 37.52 | 1.86, 1.77 |
+| slow_hot | 600 um | 25 ohm | 10.96 | 16.13 | 75.77 | 31.11 | 37.75 | 2.08, 2.03 |
+| slow_hot | 750 um | 25 ohm | 10.81 | 15.56 | 75.79 | 31.56 | 37.33 | 2.26, 2.17 |
+| slow_hot | 450 um | 19 ohm | 10.66 | 14.74 | 77.21 | 30.16 | 40.14 | 1.78, 1.72 |
+| slow_hot | 600 um | 19 ohm | 10.74 | 14.79 | 78.54 | 31.02 | 40.61 | 2.01, 1.88 |
+| slow_hot | 750 um | 19 ohm | 10.59 | 14.26 | 78.58 | 31.48 | 40.2 | 2.19, 2.07 |
+| typical | 450 um | 25 ohm | 13.75 | 20.06 | 116.9 | 52.86 | 55.33 | 2.68, 2.88 |
+| typical | 600 um | 25 ohm | 14.06 | 20.38 | 123.6 | 56.5 | 58.37 | 3.00, 3.21 |
+| typical | 750 um | 25 ohm | 14.22 | 20.38 | 128.4 | 58.99 | 60.66 | 3.19, 3.42 |
+| typical | 450 um | 19 ohm | 14.06 | 20.34 | 124 | 52.65 | 62.6 | 2.61, 2.81 |
+| typical | 600 um | 19 ohm | 14.44 | 20.97 | 131.3 | 56.26 | 66.33 | 2.92, 3.13 |
+| typical | 750 um | 19 ohm | 14.64 | 21.16 | 136.5 | 58.77 | 69.02 | 3.10, 3.33 |
+
+The impedance that each drain of the first cut's network sees, from the .ac deck of the same script (network alone,
+driven differentially, typical capacitors):
+
+| Drain | f0 | 2 f0 | 3 f0 |
+|---|---|---|---|
+| dp | 13.9 + j7.1 ohm | 13.4 - j65.5 ohm | 3.3 - j17.0 ohm |
+| dn | 10.9 + j9.1 ohm | 12.6 + j41.1 ohm | 23.2 + j26.6 ohm |
+
+The harmonic loads differ between the drains and the 3 f0 load of dp is nearly a short, which is why no Class-E
+waveform forms. The tables below were made while spice/ held the third point.
 
 | Driven width | Load a drain | Pout (dBm) | PAE (%) | DC power (mW) | VPD (mW) | VDR (mW) | VDS, VDG peak (V) |
 |---|---|---|---|---|---|---|---|
