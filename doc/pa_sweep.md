@@ -161,7 +161,7 @@ driven differentially, typical capacitors):
 | dp | 13.9 + j7.1 ohm | 13.4 - j65.5 ohm | 3.3 - j17.0 ohm |
 | dn | 10.9 + j9.1 ohm | 12.6 + j41.1 ohm | 23.2 + j26.6 ohm |
 
-The harmonic loads differ between the drains and the 3 f0 load of dp is nearly a short, which is why no Class-E
+The harmonic loads differ between the drains and the 3 f0 load of dp is nearly a short, the likely reason that no Class-E
 waveform forms. The tables below were made while spice/ held the third point.
 
 | Driven width | Load a drain | Pout (dBm) | PAE (%) | DC power (mW) | VPD (mW) | VDR (mW) | VDS, VDG peak (V) |
