@@ -33,7 +33,7 @@ def main():
         axis.set_xlabel("time (ps)")
         axis.grid(True, linewidth=0.3)
     axes[0].set_ylabel("voltage (V)")
-    figure.suptitle("pa bench, schematic, 1.88 GHz, end of the run", fontsize=9)
+    figure.suptitle("pa bench, driver core extracted, 1.85 GHz, end of the run", fontsize=9)
     axes[0].legend(loc="upper right", fontsize=7)
     figure.tight_layout()
     figure.savefig("doc/plots/pa_waveforms.png")

@@ -42,28 +42,31 @@ The co-simulation of the system bench ends 80 ns after INJ_EN rises (about 0.70 
 
 ## Times
 
-CPU time of one run at one point, measured with `/usr/bin/time` around `signoff sim` on this machine, one ngspice
-thread a run. The transient step is at most 10 ps with ngspice's default trapezoidal integration.
+whole CI: 191 CPU minutes, 40 minutes wall on 8 cores
 
-| Bench | Point | CPU time |
-|---|---|---|
-| tuning | typical, nominal sample | 29 s |
-| tuning | all four corners, 36 runs | 1151 s in all, 188 s wall |
-| pa | typical, 1.88 GHz, 0.8 V | 107 s |
-| pa | typical, 1.88 GHz, 0.9 V | 118 s |
-| lock | typical, 1.88 GHz, -6 dBm | 448 s |
-| trim | slow_cold, nominal sample | 141 s |
-| trim, bank bit 4 fault | slow_cold, nominal sample | 142 s |
-| system | typical, 1.88 GHz | 569 s |
-| system | slow_cold, 1.88 GHz | 510 s |
-| system | slow_hot, 1.88 GHz | 486 s |
-| system | fast_cold, 1.88 GHz | 714 s |
-| startup | slow_cold | 208 s |
-| logic | one run | about 10 s |
-| flow | one run on 4 cores | 4 to 5 minutes |
+That line is the user plus system time of one whole `.ci/run` in a fresh clone with an empty HOME, measured with
+`/usr/bin/time` (11391 s user, 92 s system, 39 min 56 s wall), on the commit before these documents were updated.
+For part of that run two pa runs of the width sweep shared the machine. On a 2-core machine of the same speed the
+run would take about 100 minutes of wall time, inside CI's 120, but a 2-core machine half as fast would not finish
+in time. The table gives the
+wall time of each bench's runs in that CI run, one ngspice thread a run, so a run's wall time is at least its CPU
+time. The [[bench]] minutes in signoff/antil.toml are the time-outs of one run, set at about three times the
+slowest run here.
 
-A whole `.ci/run` in a fresh clone on this 8-core machine took 4350 s of wall time, of which `signoff run` took
-4336 s. The co-simulations of the system bench, with gear integration, are the longest runs at about 40 minutes
-each, and the 8 mismatch samples of the trim bench come next at about 15 minutes each. This is above the 30-minute
-aim of the specification. That run predates the trim bench's summed table and the 0.78 us co-simulation with
-trapezoidal integration, whose times are in the table above.
+| Bench | Runs | Sum of run times | Slowest run |
+|---|---|---|---|
+| system | 4 | 55.6 min | 17.9 min, fast_cold |
+| lock | 8 | 47.7 min | 8.2 min, slow_cold at -12 dBm |
+| trim | 8 samples | 26.7 min | 3.5 min, slow_cold sample 1 |
+| pa | 12 | 25.9 min | 2.6 min, typical at 1.91 GHz |
+| bank bit 4 fault, trim | 8 samples | 23.7 min | 3.1 min |
+| tuning | 36 | 22.2 min | 0.8 min, fast_cold |
+| startup | 1 | 3.0 min | slow_cold |
+| flow | 1 | 2.6 min on 4 cores | |
+| tail ratio fault, startup | 1 | 1.6 min | slow_cold |
+| rest | 2 | 1.3 min | 0.7 min, fast_cold |
+| logic | 1 | under 0.1 min | |
+| antil_core configuration | DRC, LVS, extraction and core_tank | about 0.5 min | |
+
+Every bench that includes the driver core simulates its extraction, which costs about half again the schematic's
+time. KLU is used in every transient but the start-up deck's, whose .noise analysis it would break.
