@@ -19,25 +19,33 @@ RFIN -50R-> antil_core -- tp/tn --> predriver x2 --gp/gn--> pa_stage --dp/dn--> 
 
 ## Results
 
-The figures are from the schematic at the typical corner (tt, 1.2 V, 27 C, 2.5 V pre-driver, 0.8 V drain, -6 dBm
-at 1.88 GHz) except where a row names another corner. Each comes from `signoff sim signoff/antil.toml BENCH`
-with the corner and point given. No block is drawn yet, so no figure comes from an extracted layout.
+The figures come from one whole `.ci/run` (`signoff run signoff/antil.toml`) in a fresh clone. The driver core is
+simulated from its extracted layout and the other blocks from their schematics, so every row below is on the
+extracted core. Typical is tt, 1.2 V, 27 C, 2.5 V pre-driver, 0.8 V drain and -6 dBm. The worst case is the worst
+over the corners, band edges and mismatch samples that the row names, and the datasheet gives every corner.
 
-| Row | Specification | First cut | Run |
-|---|---|---|---|
-| Output power | at least 13 dBm | 14.09 dBm | pa, typical, 1.88 GHz |
-| PAE | at least 25% | 20.3% (unmet) | pa, typical, 1.88 GHz |
-| DC power at 0.9 V drain | at most 150 mW | 139.1 mW | pa, typical, 0.9 V, 1.88 GHz |
-| Lock range | at least 60 MHz | 77.9 MHz | lock, typical, -6 dBm |
-| Free-running frequency, whole bank in | at most 1.81 GHz | 1.644 GHz | tuning, typical, nominal sample |
-| Free-running frequency, bank out | at least 1.95 GHz | 2.108 GHz | tuning, typical, nominal sample |
-| Centre error | at most 12 MHz | 9.5 MHz, worst of 8 samples | trim, slow_cold |
-| Start-up | at most 200 ns | 17.2 ns | startup, slow_cold |
-| Idle output | at most -30 dBm | -53.9 dBm | tuning, typical |
-| Whole IP locks after calibration | locked | locked, DONE at 0.70 us | system, typical, 1.88 GHz |
+| Row | Specification | Typical | Worst case | Status |
+|---|---|---|---|---|
+| Output power | at least 13 dBm | 14.08 dBm | 10.41 dBm, slow_hot, 1.91 GHz | unmet, pending |
+| PAE | at least 25% | 20.2% | 14.08%, slow_hot, 1.91 GHz | unmet, pending |
+| DC power at 0.9 V drain | at most 150 mW at typical | 139.8 mW | | met |
+| Peak drain-source, drain-gate at 0.9 V | at most 3.3 V at fast_cold | | 2.77 V, 2.95 V | met |
+| Lock range, proven lower bound | at least 60 MHz | 68.73 MHz | 68.73 MHz | met |
+| Lock range at -12 dBm | stretch, at least 30 MHz | 42.34 MHz | 42.34 MHz | met |
+| Free-running frequency, whole bank in | at most 1.81 GHz | 1.673 GHz | 1.753 GHz, fast_cold, 8 samples | met |
+| Free-running frequency, bank out | at least 1.95 GHz | 2.133 GHz | 2.058 GHz, slow_hot, 8 samples | met |
+| Idle output | at most -30 dBm | -53.8 dBm | -52.6 dBm, fast_cold | met |
+| Centre error | at most 12 MHz at slow_cold | | 6.41 MHz, worst of 8 samples | met |
+| Start-up from rest | at most 200 ns at slow_cold | | 14.83 ns | met |
+| Whole IP locks after calibration | locked | locked | locked at every corner | met |
+| Drain current at rest (project row) | at most 1 mA | | 355.5 mA, fast_cold, tank stopped | unmet, pending |
 
-Every row at every corner is run by CI. Rows that are not met yet stand in signoff/pending with their reason, and
-the datasheet lists the figures at every corner.
+The lock range is the sum of the two edges that one locked run a side proves, each less the detector's bound, so
+it shows where the runs were placed (36 MHz a side) and not the edge of lock. The first cut's output path is in
+the product after three recorded attempts on output power and PAE. pout and pae stay open with the analysis in
+doc/failures.md and doc/pa_sweep.md, and the rest current is open because the level shifts that rested safely did
+not transmit at slow_hot. The real-number model and the logic bench around it are not built yet. signoff/pending
+lists each open item.
 
 ## Set-up and tests
 
@@ -79,4 +87,4 @@ everything that failed is on the pending list.
 | layout/ | the Magic script of the driver core |
 | signoff/ | the configurations, the locked limits and the pending list |
 | tests/ | unit tests, the logic bench, test cases and the planted faults |
-| doc/ | datasheet, design review, failures and bench times |
+| doc/ | datasheet, design review, failures, bench times, output path studies and corner crossings |
