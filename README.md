@@ -33,7 +33,7 @@ over the corners, band edges and mismatch samples that the row names, and the da
 | Lock range, proven lower bound | at least 60 MHz | 68.73 MHz | 68.73 MHz | met |
 | Lock range at -12 dBm | stretch, at least 30 MHz | 42.34 MHz | 42.34 MHz | met |
 | Free-running frequency, whole bank in | at most 1.81 GHz | 1.673 GHz | 1.753 GHz, fast_cold, 8 samples | met |
-| Free-running frequency, bank out | at least 1.95 GHz | 2.133 GHz | 2.058 GHz, slow_hot, 8 samples | met |
+| Free-running frequency, bank out | at least 1.95 GHz | 2.132 GHz | 2.058 GHz, slow_hot, 8 samples | met |
 | Idle output | at most -30 dBm | -53.8 dBm | -52.6 dBm, fast_cold | met |
 | Centre error | at most 12 MHz at slow_cold | | 6.41 MHz, worst of 8 samples | met |
 | Start-up from rest | at most 200 ns at slow_cold | | 14.83 ns | met |

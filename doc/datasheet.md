@@ -5,9 +5,10 @@ LC oscillator that is locked by the transceiver's carrier. At power-up the calib
 6-bit capacitor bank so that its free-running frequency lies close to the carrier given in TARGET. The output is
 single-ended into 50 ohm through an on-chip lumped hybrid balun.
 
-The figures here are from the schematic, simulated in ngspice with the kit's corner models, estimated wire loads and
-junction areas. Coils are lumped models, an inductance in series with its loss at 1.88 GHz (Q 12 in the tank, Q 15
-for chokes and balun), with no self-resonance. No block is drawn yet.
+The figures here are simulated in ngspice with the kit's corner models. The driver core is its extracted layout,
+and the other blocks are schematics with junction areas and estimated wire loads. Coils are lumped models, an
+inductance in series with its loss at 1.88 GHz (Q 12 in the tank, Q 15 for chokes and balun), with no
+self-resonance.
 
 ## Pins
 
@@ -81,29 +82,59 @@ Taken as capacitance (1/f^2), each bit's step is 1.99 to 2.02 times the bit belo
 
 ## Characteristics
 
-Schematic figures at 0.8 V drain and -6 dBm unless stated, each from `signoff sim signoff/antil.toml BENCH` at the
-corner given; the lock range at -12 dBm is from a whole `signoff run`. Rows of the specification that are missed
-are marked.
+Every figure below comes from one whole `.ci/run` in a fresh clone, at 0.8 V drain and -6 dBm unless stated. The
+driver core is its extracted layout and the other blocks are schematics. Rows of the specification that are missed
+are marked, and each stands in signoff/pending.
 
 | Figure | typical | slow_cold | slow_hot | fast_cold | Specification |
 |---|---|---|---|---|---|
-| Output power at 1.85 / 1.91 GHz (dBm) | 14.09 / 14.08 | 13.84 / 13.79 | 10.85 / 10.44 (missed) | 14.85 / 14.89 | at least 13 |
-| PAE at 1.85 / 1.91 GHz (%) | 20.5 / 20.1 (missed) | 23.8 / 23.4 (missed) | 15.2 / 14.2 (missed) | 18.4 / 18.1 (missed) | at least 25 |
-| VDD / VPD / VDR power at 1.85 GHz (mW) | 8.5 / 51.8 / 63.7 | 6.7 / 35.2 / 58.9 | 6.7 / 30.1 / 41.6 | 10.5 / 75.7 / 78.4 | |
-| DC power at 0.9 V drain, 1.85 / 1.91 GHz (mW) | 138.2 / 140.3 | | | | at most 150 at typical |
-| Peak drain-source / drain-gate at 0.9 V drain (V) | | | | 2.17 / 2.63 | at most 3.3 at fast_cold |
-| Free-running, code 0 (GHz), nominal and 8 samples | 2.107 to 2.109 | 2.024 to 2.026 | 2.022 to 2.024 | 2.202 to 2.204 | at least 1.95 |
-| Free-running, code 63 (GHz), nominal and 8 samples | 1.644 to 1.645 | 1.571 to 1.572 | 1.570 to 1.571 | 1.728 to 1.729 | at most 1.81 |
-| Idle output, PA_EN low (dBm) | -53.9 | -57.8 | -55.6 | -52.6 | at most -30 |
-| Lock range at 1.88 GHz (MHz) | 77.9 | 76.1 | 74.4 | 79.8 | at least 60 |
-| Lock range at 1.88 GHz, -12 dBm (MHz) | 43.6 | 48.3 | 41.6 | 44.9 | stretch, at least 30 |
-| Centre error, worst of 301 channels (MHz) | | 7.5 to 9.5 over 8 samples | | | at most 12 at slow_cold |
+| Output power at 1.85 / 1.91 GHz (dBm) | 14.10 / 14.08 | 13.85 / 13.79 | 10.84 / 10.41 (missed) | 14.86 / 14.89 | at least 13 |
+| PAE at 1.85 / 1.91 GHz (%) | 20.47 / 20.20 (missed) | 23.72 / 23.37 (missed) | 15.13 / 14.08 (missed) | 18.32 / 18.12 (missed) | at least 25 |
+| VDD / VPD / VDR power at 1.85 GHz (mW) | 8.7 / 51.8 / 63.7 | 7.0 / 35.2 / 59.0 | 6.9 / 30.1 / 41.6 | 10.7 / 75.8 / 79.2 | |
+| Output power at 0.9 V drain, 1.85 / 1.91 GHz (dBm) | 15.10 / 15.08 | | | 15.99 / 16.03 | |
+| DC power at 0.9 V drain, 1.85 / 1.91 GHz (mW) | 138.4 / 139.8 | | | 180.6 / 184.0 | at most 150 at typical |
+| Peak drain-source / drain-gate at 0.9 V drain (V) | | | | 2.77 / 2.95 | at most 3.3 at fast_cold |
+| Free-running, code 0 (GHz), nominal and 8 samples | 2.132 to 2.133 | 2.061 to 2.063 | 2.058 to 2.059 | 2.214 to 2.216 | at least 1.95 |
+| Free-running, code 63 (GHz), nominal and 8 samples | 1.672 to 1.673 | 1.602 | 1.600 to 1.601 | 1.752 to 1.753 | at most 1.81 |
+| Idle output, PA_EN low (dBm) | -53.8 | -57.7 | -55.5 | -52.6 | at most -30 |
+| Lock range at 1.88 GHz, proven lower bound (MHz) | 68.73 | 68.73 | 68.73 | 68.73 | at least 60 |
+| Lock range at 1.88 GHz, -12 dBm, proven lower bound (MHz) | 42.34 | 42.34 | 42.35 | 45.34 | stretch, at least 30 |
+| Centre error, worst of 301 channels (MHz) | | 5.94 to 6.41 over 8 samples | | | at most 12 at slow_cold |
 | Channels that raised FAIL, of 301 | | 0 in each of 8 samples | | | none (project row) |
-| Start-up from rest (ns) | | 17.2 | | | at most 200 at slow_cold |
+| Start-up from rest (ns) | | 14.83 | | | at most 200 at slow_cold |
+| Settled tank amplitude, differential (V) | | 0.717 | | | at least 0.3 (project row) |
 | Locked after a warm start of the logic | locked | locked | locked | locked | locked |
-| Peak lv terminal voltage, calibration state (V) | 1.75 | 1.58 | 1.58 | 1.92 (missed) | at most 1.5 at fast_cold |
+| Output power at OUT in that run (dBm) | 13.86 | 12.99 | 9.30 | 16.03 | at least 0 for lock |
+| Peak lv terminal voltage, calibration state (V) | | | | 1.385 | at most 1.5 at fast_cold (project row) |
+| Peak lv terminal voltage, locked (V) | 1.328 | 1.381 | 1.302 | 1.409 | at most 1.5 at fast_cold (project row) |
+| VDR current at rest, PA_EN low / tank stopped, 0.9 V drain (mA) | | | under 0.001 / 97.3 | under 0.001 / 355.5 (missed) | at most 1 (project row) |
 
-The lv stress figure is the largest voltage between any two terminals of a driver-core device, bulk included. At
-fast_cold it is the drain-to-bulk voltage of the cross-coupled pair, whose drains swing 0.56 V above VDD. In a
-scratch run of the core alone at fast_cold, with a stand-in pre-driver load, the largest drain-to-source,
-gate-to-source or gate-to-drain voltage was 1.45 V, on an injection device while locked.
+The lock range is the sum of the edges that one locked run a side proves, each less the detector's bound (about
+1.6 MHz over the 40 ns span). The runs are placed 36 MHz from the free-running frequency (27 MHz at -12 dBm) and
+step 3 MHz inwards only when they slip, so the figure is a lower bound set by that placement. At -6 dBm every
+corner locked at the first placement on both sides.
+
+The lv stress figure is the largest voltage between any two terminals of a driver-core device, bulk included, over
+the whole run. Both pairs sit in isolated p-wells, so the drain-to-bulk voltage of the cross-coupled pair no
+longer sets it.
+
+The first lv stage of the pre-driver swings 89% of VDD and the self-biased hv stage 96% of VPD after the tank
+starts at slow_cold (startup bench).
+
+With PA_EN low the switch gates are held at VSS. With PA_EN high and the tank stopped, the self-biased hv stage
+rests at its trip point, the switch gates rise to VPD and the drains draw 97 to 355 mA through the chokes. The
+calibration logic never asks for that state (OSC_EN stays high after reset, and FAIL holds PA_EN low when PSCLK
+stops), but a fault that stops the oscillator while transmitting would. Output paths that rest safely were
+tried and stopped transmitting at slow_hot (doc/pa_sweep.md and doc/failures.md).
+
+![Drain and gate waveforms](plots/pa_waveforms.png)
+
+## Corner crossings
+
+Each block's shortest bench was run once outside CI at the crossings of the specification's ranges (`make
+crossings`, results in doc/crossings.md). Every block works at every crossing: the tank starts, tunes across the
+band and stays within the lv stress row, the self-biased stages swing, and the driver locks with the output stage
+transmitting. The misses are those of the listed rows. Output power is 10.76 dBm with slow MOS and fast passives,
+as at slow_hot, and PAE misses 25% at every crossing. With fast MOS and slow passives the total DC power is
+176.3 mW at 0.8 V drain and 2.75 V pre-driver. The dc_power row is stated at typical only, so this case is listed
+here and is not a row.
