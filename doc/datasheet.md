@@ -110,7 +110,8 @@ are marked, and each stands in signoff/pending.
 | VDR current at rest, PA_EN low / tank stopped, 0.9 V drain (mA) | | | under 0.001 / 97.3 | under 0.001 / 355.5 (missed) | at most 1 (project row) |
 
 The lock range is the sum of the edges that one locked run a side proves, each less the detector's bound (about
-1.6 MHz over the 40 ns span). The runs are placed 36 MHz from the free-running frequency (27 MHz at -12 dBm) and
+1.6 MHz over the 36 ns that each run observes). The runs are placed 36 MHz from the free-running frequency
+(27 MHz at -12 dBm) and
 step 3 MHz inwards only when they slip, so the figure is a lower bound set by that placement. At -6 dBm every
 corner locked at the first placement on both sides.
 

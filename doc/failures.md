@@ -10,7 +10,7 @@ come from scratch runs of the schematic.
 | The tank slipped at 30 MHz detuning at typical. | A 10 um injection pair did not switch fully on the 0.32 V peak drive. | Injection pair widened to 30 um, which locks at plus and minus 30 MHz at every corner. |
 | The injection device reached 1.54 V drain-source when locked at fast_cold. | Its source dipped to 0.35 V under the 0.56 V tank swing. | Injection gate bias raised from 0.95 V to 1.05 V, which gives 1.45 V. |
 | Branch Q of the bank was 24.8 at slow_cold. | Switch of 5 um for each unit of weight. | 5.5 um for each unit, branch Q 27.5. |
-| The bank step from code 31 to 32 is 1.65 LSB. | Each bit's off state carries about 1 fF of fixed overhead (bias resistors, switch end diffusions). | Wire loads scaled to 0.5 fF a unit. Still open, the step costs about 5 MHz of rounding at that code. |
+| The bank step from code 31 to 32 is 1.65 LSB. | Each bit's off state carries about 1 fF of fixed overhead (bias resistors, switch end diffusions). | Wire loads scaled to 0.5 fF a unit on the schematic. Closed on the drawn core, whose unit MIMs grow toward bit 0 (see the layout table). |
 | Drain-to-bulk of the pair and the injection devices reaches 1.9 V at fast_cold, above the kit's 1.6 V rating and the 1.5 V project row. | The tank is centred on VDD and swings 0.56 V a side. | Both pairs moved into isolated p-wells over deep n-well, biased from the bias string at 0.49 VDD (pair) and 0.4 VDD (injection pair). The peak is 1.38 V in calibration (tuning bench) and 1.40 V locked (lock bench, 1.88 GHz, -6 dBm), both at fast_cold on the schematic. |
 | A tank offset of 0.1 V given by .ic started the oscillation with a large overshoot. | The coils hold the offset as a DC current at the operating point (0.1 V over 1.57 ohm). | The benches use a 10 mV offset, which starts the tank at about its settled amplitude. |
 
