@@ -111,9 +111,8 @@ are marked, and each stands in signoff/pending.
 
 The lock range is the sum of the edges that one locked run a side proves, each less the detector's bound (about
 1.6 MHz over the 36 ns that each run observes). The runs are placed 36 MHz from the free-running frequency
-(27 MHz at -12 dBm) and
-step 3 MHz inwards only when they slip, so the figure is a lower bound set by that placement. At -6 dBm every
-corner locked at the first placement on both sides.
+(27 MHz at -12 dBm) and step 3 MHz inwards only when they slip, so the figure is a lower bound set by that
+placement. At -6 dBm every corner locked at the first placement on both sides.
 
 The lv stress figure is the largest voltage between any two terminals of a driver-core device, bulk included, over
 the whole run. Both pairs sit in isolated p-wells, so the drain-to-bulk voltage of the cross-coupled pair no
