@@ -14,8 +14,6 @@ STATES = ("disabled", "stopped")
 
 def drain_current_ma(time, current, start, stop):
     """Mean current drawn from the drain supply, in mA (the source current is negative when it supplies)."""
-    if not time[0] <= start < stop <= time[-1]:
-        raise MeasureError(f"window {start:.3g} to {stop:.3g} s is outside the run or reversed")
     return -1e3 * mean_over(time, current, start, stop)
 
 

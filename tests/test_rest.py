@@ -1,12 +1,7 @@
-import os
-import sys
-
 import numpy as np
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "bench"))
-
-import rest_post
+from bench import rest_post
 from measure.waveform import MeasureError
 
 
