@@ -1,0 +1,182 @@
+`timescale 1ns/1fs
+
+module antil_model #(
+  // tuning: frequency = F_CODE0 / sqrt(1 + s + CURVATURE s^2), s the sum of the set bits' shares
+  parameter real F_CODE0 = 0.0,
+  parameter real SHARE0 = 0.0,
+  parameter real SHARE1 = 0.0,
+  parameter real SHARE2 = 0.0,
+  parameter real SHARE3 = 0.0,
+  parameter real SHARE4 = 0.0,
+  parameter real SHARE5 = 0.0,
+  parameter real CURVATURE = 0.0,
+
+  // one-sided Adler lock range at the fitted carrier level
+  parameter real LOCK_HZ = 0.0,
+
+  // output peak into 50 ohm = AMPLITUDE_SLOPE (VDR - KNEE_V)
+  parameter real AMPLITUDE_SLOPE = 0.0,
+  parameter real KNEE_V = 0.0,
+  parameter real OUT_PHASE_RAD = 0.0,
+
+  // supplies while transmitting
+  parameter real DRAIN_OFFSET_A = 0.0,
+  parameter real DRAIN_SLOPE = 0.0,
+  parameter real CORE_POWER_W = 0.0,
+  parameter real PREDRIVER_POWER_W = 0.0,
+  parameter real PIN_DBM = -6.0,
+
+  parameter real STEP_NS = 0.05,
+  parameter real OUTPUT_NS = 1.0
+) (
+  input  logic [5:0] B,
+  input  logic       OSC_EN,
+  input  logic       INJ_EN,
+  input  logic       PA_EN,
+  input  logic       PS_EN,
+  input  real        RFIN_HZ,
+  input  real        RFIN_PHASE,
+  input  real        VDR,
+  output logic       PSCLK,
+  output real        OUT_AMPLITUDE,
+  output real        OUT_PHASE,
+  output real        OUT_HZ
+);
+
+  localparam real PI = 3.14159265358979323846;
+  localparam real LOAD_OHM = 50.0;
+  localparam real PRESCALE_HALF = 8.0;
+  localparam real EDGE_CYCLES = 1.0e-4;
+
+  real  tuning [0:63];
+  real  oscillator;
+  real  carrier;
+  logic wake = 1'b0;
+
+  function automatic real share(int code);
+    real sum = 0.0;
+    if (code & 1)  sum += SHARE0;
+    if (code & 2)  sum += SHARE1;
+    if (code & 4)  sum += SHARE2;
+    if (code & 8)  sum += SHARE3;
+    if (code & 16) sum += SHARE4;
+    if (code & 32) sum += SHARE5;
+    return sum;
+  endfunction
+
+  function automatic real free_hz(int code);
+    return tuning[code];
+  endfunction
+
+  // class-E output and supplies
+  function automatic real amplitude_v(real vdr);
+    return vdr > KNEE_V ? AMPLITUDE_SLOPE * (vdr - KNEE_V) : 0.0;
+  endfunction
+
+  function automatic real pout_w(real vdr);
+    return amplitude_v(vdr) ** 2 / (2.0 * LOAD_OHM);
+  endfunction
+
+  function automatic real pdc_w(real vdr);
+    return CORE_POWER_W + PREDRIVER_POWER_W + vdr * (DRAIN_OFFSET_A + DRAIN_SLOPE * vdr);
+  endfunction
+
+  function automatic real pae_pct(real vdr);
+    return 100.0 * (pout_w(vdr) - 1.0e-3 * 10.0 ** (PIN_DBM / 10.0)) / pdc_w(vdr);
+  endfunction
+
+  function automatic real wrap(real angle);
+    return angle - 2.0 * PI * $floor((angle + PI) / (2.0 * PI));
+  endfunction
+
+  // delays round to the femtosecond, so a step that should end on an edge
+  // can end a hair before it
+  function automatic real half_periods;
+    return $floor(oscillator / PRESCALE_HALF + EDGE_CYCLES);
+  endfunction
+
+  function automatic bit running;
+    return OSC_EN === 1'b1 && !$isunknown(B);
+  endfunction
+
+  function automatic bit injected;
+    return running() && INJ_EN === 1'b1 && RFIN_HZ > 0.0;
+  endfunction
+
+  // adler: d(phi)/dt = 2 pi (f_free - f_inj) - 2 pi f_lock sin(phi)
+  function automatic real slip(real phi, real free);
+    return 2.0 * PI * (free - RFIN_HZ - LOCK_HZ * $sin(phi));
+  endfunction
+
+  initial begin
+    if (!(F_CODE0 > 0.0) || !(LOCK_HZ > 0.0) || !(AMPLITUDE_SLOPE > 0.0))
+      $fatal(1, "antil_model needs fitted parameters from the model bench");
+    for (int code = 0; code < 64; code++)
+      tuning[code] = F_CODE0 / $sqrt(1.0 + share(code) + CURVATURE * share(code) ** 2);
+  end
+
+  always @(B or OSC_EN or INJ_EN or PA_EN or PS_EN or RFIN_HZ or RFIN_PHASE or VDR)
+    wake = ~wake;
+
+  // phases in cycles, advanced from one event to the next
+  // without injection the step ends exactly on the next prescaler edge, so
+  // the count of a window is exact. with injection the phase is integrated
+  // in fixed steps and an edge lands up to one step late
+  initial begin
+    real last;
+    real span;
+    real step;
+    real free;
+    real phi;
+    real k1, k2, k3, k4;
+
+    oscillator = 0.0;
+    carrier = 0.0;
+    PSCLK = 1'b0;
+    OUT_AMPLITUDE = 0.0;
+    OUT_PHASE = 0.0;
+    OUT_HZ = 0.0;
+    #0;
+
+    forever begin
+      free = running() ? tuning[B] : 0.0;
+      if (injected())
+        step = STEP_NS;
+      else if (running() && PS_EN === 1'b1)
+        step = (((half_periods() + 1.0) * PRESCALE_HALF - oscillator) / free) * 1.0e9;
+      else
+        step = 1.0e3;
+      if (running() && (PA_EN === 1'b1 || INJ_EN === 1'b1) && step > OUTPUT_NS)
+        step = OUTPUT_NS;
+
+      last = $realtime;
+      fork
+        #(step);
+        @(wake);
+      join_any
+      disable fork;
+      span = ($realtime - last) * 1.0e-9;
+
+      if (injected()) begin
+        phi = 2.0 * PI * (oscillator - carrier) - RFIN_PHASE;
+        k1 = slip(phi, free);
+        k2 = slip(phi + 0.5 * span * k1, free);
+        k3 = slip(phi + 0.5 * span * k2, free);
+        k4 = slip(phi + span * k3, free);
+        phi += span * (k1 + 2.0 * k2 + 2.0 * k3 + k4) / 6.0;
+        carrier += RFIN_HZ * span;
+        oscillator = carrier + (phi + RFIN_PHASE) / (2.0 * PI);
+        OUT_HZ = free - LOCK_HZ * $sin(phi);
+      end else begin
+        oscillator += free * span;
+        carrier += RFIN_HZ * span;
+        OUT_HZ = free;
+      end
+
+      PSCLK = running() && PS_EN === 1'b1 && (int'(half_periods()) % 2 == 1);
+      OUT_AMPLITUDE = running() && PA_EN === 1'b1 ? amplitude_v(VDR) : 0.0;
+      OUT_PHASE = wrap(2.0 * PI * (oscillator - carrier) - RFIN_PHASE + OUT_PHASE_RAD);
+    end
+  end
+
+endmodule
