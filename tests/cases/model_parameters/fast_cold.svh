@@ -1,0 +1,18 @@
+// made-up parameter set of the fast_cold corner for tests, not fitted by the model bench
+.F_CODE0(2.2000e+09),
+.SHARE0(0.00993),
+.SHARE1(0.01927),
+.SHARE2(0.03796),
+.SHARE3(0.07300),
+.SHARE4(0.14600),
+.SHARE5(0.29200),
+.CURVATURE(0.008),
+.LOCK_HZ(3.700e+07),
+.AMPLITUDE_SLOPE(2.75),
+.KNEE_V(0.09),
+.OUT_PHASE_RAD(0.35),
+.DRAIN_OFFSET_A(0.004),
+.DRAIN_SLOPE(0.085),
+.CORE_POWER_W(0.0045),
+.PREDRIVER_POWER_W(0.028),
+.PIN_DBM(-6.0)

@@ -1,0 +1,18 @@
+// made-up parameter set of the slow_cold corner for tests, not fitted by the model bench
+.F_CODE0(2.0600e+09),
+.SHARE0(0.00680),
+.SHARE1(0.01320),
+.SHARE2(0.02600),
+.SHARE3(0.05000),
+.SHARE4(0.10000),
+.SHARE5(0.20000),
+.CURVATURE(0.01),
+.LOCK_HZ(3.300e+07),
+.AMPLITUDE_SLOPE(2.55),
+.KNEE_V(0.11),
+.OUT_PHASE_RAD(0.35),
+.DRAIN_OFFSET_A(0.004),
+.DRAIN_SLOPE(0.085),
+.CORE_POWER_W(0.0045),
+.PREDRIVER_POWER_W(0.028),
+.PIN_DBM(-6.0)

@@ -1,0 +1,18 @@
+// made-up parameter set of the slow_hot corner for tests, not fitted by the model bench
+.F_CODE0(2.0500e+09),
+.SHARE0(0.00666),
+.SHARE1(0.01294),
+.SHARE2(0.02548),
+.SHARE3(0.04900),
+.SHARE4(0.09800),
+.SHARE5(0.19600),
+.CURVATURE(0.012),
+.LOCK_HZ(3.600e+07),
+.AMPLITUDE_SLOPE(2.45),
+.KNEE_V(0.12),
+.OUT_PHASE_RAD(0.35),
+.DRAIN_OFFSET_A(0.004),
+.DRAIN_SLOPE(0.085),
+.CORE_POWER_W(0.0045),
+.PREDRIVER_POWER_W(0.028),
+.PIN_DBM(-6.0)

@@ -1,0 +1,18 @@
+// made-up parameter set of the typical corner for tests, not fitted by the model bench
+.F_CODE0(2.1300e+09),
+.SHARE0(0.00816),
+.SHARE1(0.01584),
+.SHARE2(0.03120),
+.SHARE3(0.06000),
+.SHARE4(0.12000),
+.SHARE5(0.24000),
+.CURVATURE(0.01),
+.LOCK_HZ(3.500e+07),
+.AMPLITUDE_SLOPE(2.65),
+.KNEE_V(0.1),
+.OUT_PHASE_RAD(0.35),
+.DRAIN_OFFSET_A(0.004),
+.DRAIN_SLOPE(0.085),
+.CORE_POWER_W(0.0045),
+.PREDRIVER_POWER_W(0.028),
+.PIN_DBM(-6.0)
