@@ -15,7 +15,7 @@ includes the blocks through the netlist that signoff supplies and the top level 
 | core_tank | deck | core_f_high (configuration antil_core) | the extracted core alone with its coils and both pre-driver chains as load, code 0 |
 | trim | command | centre_error, failed_channels | code 0, each bit alone and codes 63, 15, 21, 31 and 42 in one ngspice session of 16 ns each, every code after its own operating point, then the logic's full-window search over the 301 channels in Icarus on the summed table |
 | system | command | function_typical, function | bisection of the stored code in free-running runs, then one co-simulation of the logic through d_cosim from a warm start on the short window to lock, 0.78 us |
-| logic | command | logic_reset | the Icarus bench of the logic, reset case |
+| logic | command | logic_bench, logic_reset | the logic around the real-number model in Icarus, once for each corner's parameter set: the full-window search on every channel with lock after DONE, warm starts on the short and the full window, RECAL, PSCLK stuck low and high, carriers beyond both ends of the tuning range, and the reset case at typical |
 | flow | command | logic_setup_slack, logic_hold_slack, logic_violations | ORFS on ihp-sg13g2, then OpenSTA at the slow and fast library corners with 5% derate |
 
 The system bench is a command bench rather than a deck because d_cosim does not start its Icarus process again
@@ -39,6 +39,17 @@ the printed range is a proven lower bound. The system bench also needs at least 
 
 The co-simulation of the system bench ends 80 ns after INJ_EN rises (about 0.70 us), and lock is judged from
 0.725 us. It prints the output power at OUT over that span as pout_dbm, which no row judges.
+
+The logic bench compiles its testbench once for each parameter set in model/parameters, which must hold exactly the
+typical, slow_cold, slow_hot and fast_cold sets, and every set prints a closing line that the bench must read.
+Channel targets are round(fc x 256 / (16 x 26 MHz)) and the drain supply is 0.8 V. Lock is read from the model's
+output phase. After DONE the phase must settle (under 0.1 mrad of movement in 5 ns, within 600 ns) and then hold
+within 1 mrad over a span in which the beat at the distance between the final code's free-running frequency and the
+carrier would move it ten times as far, and at least 20 ns. Where that span would exceed 400 ns (a free-running
+frequency within about 4 kHz of the carrier) the carrier's phase is stepped by 1 rad instead, and the output must
+return within 1 mrad of its phase against the carrier, which a free-running output cannot do. The carriers beyond
+the tuning range lie 12 counts above code 0 and below code 63, because the recount raises FAIL only from 9 counts
+and a carrier nearer an end code is served by it.
 
 ## Times
 
