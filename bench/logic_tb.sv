@@ -186,6 +186,11 @@ module logic_tb;
     bit  settled;
     bit  driven = 1'b1;
 
+    if (INJ_EN !== 1'b1) begin
+      check(1'b0, $sformatf("%s: no lock to check, INJ_EN is %b", name, INJ_EN));
+      return;
+    end
+
     settle(settled, waited);
     check(settled, $sformatf("%s: the phase still moved after %.0f ns of injection at %.3f MHz detuning",
                              name, waited, detuning / 1.0e6));
