@@ -22,9 +22,9 @@ module logic_tb;
   localparam int  WARM_RETRY = START_WAIT + 9 * FULL_STEP + 1;
   localparam int  STOPPED = START_WAIT + FULL_STEP + 1;
 
-  // the recount trips at 9 counts, so a carrier closer than that to an end
-  // code is served by that code. 12 counts lies beyond it by the window's
-  // quantisation and the rounding of TARGET
+  // the recount trips at 9 counts, so a carrier nearer than that to an end
+  // code is served by that code. 12 counts clears the trip point by more than
+  // the window's quantisation and the rounding of TARGET
   localparam real OUTSIDE_COUNTS = 12.0;
 
   // lock
