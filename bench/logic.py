@@ -15,6 +15,7 @@ RESET_CORNER = "typical"
 SOURCES = ("bench/logic_tb.sv", "rtl/antil_cal.sv", "model/antil_model.sv")
 INCLUDED = "antil_parameters.svh"
 RUN_SECONDS = 900
+SHOWN_MISSES = 20
 
 CLOSING = re.compile(r"^closing (\S+): (\d+) checks, (\d+) failed, worst centre error (\d+\.\d+) MHz "
                      r"at (\d+\.\d+) MHz, full search (\d+) cycles$", re.MULTILINE)
@@ -45,6 +46,9 @@ def parse(output, corner, reset):
         raise BenchError(f"{corner}: the closing line names the set {name}")
     if int(checks) == 0:
         raise BenchError(f"{corner}: the closing line counts no checks")
+    misses = sum(line.startswith("FAIL ") for line in output.splitlines())
+    if misses != int(failed):
+        raise BenchError(f"{corner}: {misses} failed checks printed, {failed} counted")
     resets = RESET.findall(output)
     if len(resets) != (1 if reset else 0):
         raise BenchError(f"{corner}: {len(resets)} reset lines, not {1 if reset else 0}")
@@ -75,13 +79,16 @@ def run_set(corner, parameters, folder):
         run = subprocess.run(command, cwd=work, capture_output=True, text=True, timeout=RUN_SECONDS)
     except subprocess.TimeoutExpired:
         raise BenchError(f"{corner}: the bench ran past {RUN_SECONDS} s")
-    with open(os.path.join(work, "logic_tb.log"), "w") as log:
+    log_path = os.path.join(work, "logic_tb.log")
+    with open(log_path, "w") as log:
         log.write(run.stdout + run.stderr)
     if run.returncode != 0 or "$finish called" not in run.stdout:
         raise BenchError(f"{corner}: vvp stopped with code {run.returncode}\n{run.stdout[-2000:]}{run.stderr}")
-    for line in run.stdout.splitlines():
-        if line.startswith("FAIL "):
-            print(line)
+    misses = [line for line in run.stdout.splitlines() if line.startswith("FAIL ")]
+    for line in misses[:SHOWN_MISSES]:
+        print(line)
+    if len(misses) > SHOWN_MISSES:
+        print(f"{corner}: {len(misses) - SHOWN_MISSES} more failed checks in {log_path}")
     return parse(run.stdout, corner, reset)
 
 

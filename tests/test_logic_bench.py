@@ -13,13 +13,21 @@ def closing(corner="typical", checks=1858, failed=0):
 
 
 def test_closing_line_is_read():
-    result = logic.parse("reset: 2 unknown output bits\n" + closing(failed=3), "typical", reset=True)
+    misses = "".join(f"FAIL typical: channel {channel}: code 0\n" for channel in range(3))
+    result = logic.parse("reset: 2 unknown output bits\n" + misses + closing(failed=3), "typical", reset=True)
     assert result["checks"] == 1858
     assert result["failures"] == 3
     assert result["centre_error_mhz"] == pytest.approx(5.248)
     assert result["worst_carrier_mhz"] == pytest.approx(1861.4)
     assert result["search_cycles"] == 1834
     assert result["reset_unknowns"] == 2
+
+
+def test_count_unlike_the_printed_misses_fails():
+    with pytest.raises(logic.BenchError):
+        logic.parse("FAIL slow_cold: channel 4: code 0\n" + closing("slow_cold", failed=0), "slow_cold", reset=False)
+    with pytest.raises(logic.BenchError):
+        logic.parse(closing("slow_cold", failed=1), "slow_cold", reset=False)
 
 
 def test_missing_closing_line_fails():
