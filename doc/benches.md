@@ -76,8 +76,95 @@ slowest run here.
 | flow | 1 | 2.6 min on 4 cores | |
 | tail ratio fault, startup | 1 | 1.6 min | slow_cold |
 | rest | 2 | 1.3 min | 0.7 min, fast_cold |
-| logic | 1, four parameter sets in sequence | 8.4 min | |
-| logic compare fault, logic | 1, four parameter sets in sequence | 7.9 min | |
+| logic | 1, four parameter sets in sequence | 8.9 min | |
+| logic compare fault, logic | 1, four parameter sets in sequence | 8.5 min | |
+| antil_core configuration | DRC, LVS, extraction and core_tank | about 0.5 min | |
+
+The two logic rows were not part of that CI run. They are the user plus system time of `python3 bench/logic.py` with
+SIGNOFF_DIR set, in a clean copy of the project and in a copy carrying the planted comparison fault, run side by side
+on one core each with the made-up parameter sets of the tests in place of model/parameters. They add about
+17 CPU minutes to the whole-CI line. Each parameter set costs about 2.2 CPU minutes, almost all of it in its 301
+full-window searches, because the model takes one step of about 15 us of CPU for every PSCLK edge and a search holds
+about 17,600 of them.
+
+Every bench that includes the driver core simulates its extraction
+from the drawn layout; the other blocks are schematics. Decks are plain ngspice decks; command benches are Python scripts that
+write their own decks into the run folder, call ngspice once or several times and print the figures. Each bench
+includes the blocks through the netlist that signoff supplies and the top level spice/antil.sp.
+
+| Bench | Kind | Rows | What it runs |
+|---|---|---|---|
+| tuning | deck and post script | tuning_low, tuning_high, idle, lv_stress_tuning | whole IP in calibration state, codes 0 and 63, 20 ns each |
+| startup | deck and post script | startup | driver, pre-driver and their loads from rest, a seeded white tank current sized from .noise, 120 ns; also the swing of the first lv stage and of the self-biased hv stage |
+| pa | command | pout, pae, pae_stretch, stress_vds, stress_vdg, dc_power | code search for fc (codes 0 and 63, then neighbours of the interpolated code), then one run locked with the output enabled, 40 ns or longer when the free-running frequency lies within about 1 MHz of the carrier (at most 120 ns) |
+| lock | command | lock_range, lock_range_stretch, lv_stress_lock | code search, then one run a side at 36 MHz from the free-running frequency (27 MHz at -12 dBm), stepping 3 MHz inwards only when a run slips, 90 ns each |
+| rest | deck and post script | rest_current | whole IP at 0.9 V drain, 30 ns with PA_EN low and 30 ns with PA_EN high and the tank stopped |
+| core_tank | deck | core_f_high (configuration antil_core) | the extracted core alone with its coils and both pre-driver chains as load, code 0 |
+| trim | command | centre_error, failed_channels | code 0, each bit alone and codes 63, 15, 21, 31 and 42 in one ngspice session of 16 ns each, every code after its own operating point, then the logic's full-window search over the 301 channels in Icarus on the summed table |
+| system | command | function_typical, function | bisection of the stored code in free-running runs, then one co-simulation of the logic through d_cosim from a warm start on the short window to lock, 0.78 us |
+| logic | command | logic_bench, logic_reset | the logic around the real-number model in Icarus, once for each corner's parameter set: the full-window search on every channel with lock after DONE, warm starts on the short and the full window, RECAL, PSCLK stuck low and high, carriers beyond both ends of the tuning range, and the reset case at typical |
+| flow | command | logic_setup_slack, logic_hold_slack, logic_violations | ORFS on ihp-sg13g2, then OpenSTA at the slow and fast library corners with 5% derate |
+
+The system bench is a command bench rather than a deck because d_cosim does not start its Icarus process again
+after a reset, so a second transient in the same ngspice session sees no logic.
+
+The trim bench does not simulate every code. The bits add as capacitance, so each code's 1/f^2 is that of code 0
+plus the steps of its bits, each taken from a run with that bit alone. The whole bank reads about 1% more than
+this sum on the transistors, so the sum carries a curvature term that makes it meet the run at code 63. Codes 15,
+21, 31 and 42 are simulated as checks, and their largest deviation from the summed table is printed
+(sum_deviation_mhz) and added to the worst channel's error to give centre_error_mhz. Code stepping inside one
+transient does not serve, because each bit's bias node settles through 50 kohm into its units (about 68 ns for
+bit 5). Channels on which the logic raised FAIL are counted in failed_channels, and their error is still
+included in the centre error.
+
+Lock is shown only on a live tank. A free-running frequency needs a differential tank amplitude of at least 0.3 V
+in both halves of its window, with the second half holding 90% of the first. A locked run needs the tank's
+fundamental at 0.3 V or more in every 8-cycle window, and its phase limit (0.35 rad at most) is cut until the
+detector's bound, the limit over 2 pi times the observed span, is under a third of the distance between the
+free-running frequency and the carrier. The lock bench prints each side's edge as its detuning less that bound, so
+the printed range is a proven lower bound. The system bench also needs at least 0 dBm at OUT.
+
+The co-simulation of the system bench ends 80 ns after INJ_EN rises (about 0.70 us), and lock is judged from
+0.725 us. It prints the output power at OUT over that span as pout_dbm, which no row judges.
+
+The logic bench compiles its testbench once for each parameter set in model/parameters, which must hold exactly the
+typical, slow_cold, slow_hot and fast_cold sets, and every set prints a closing line that the bench must read.
+Channel targets are round(fc x 256 / (16 x 26 MHz)) and the drain supply is 0.8 V. Lock is read from the model's
+output phase. After DONE the phase must settle (under 0.1 mrad of movement in 5 ns, within 600 ns) and then hold
+within 1 mrad over a span in which the beat at the distance between the final code's free-running frequency and the
+carrier would move it ten times as far, and at least 20 ns. Where that span would exceed 400 ns (a free-running
+frequency within about 4 kHz of the carrier) the carrier's phase is stepped by 1 rad instead, and the output must
+return within 1 mrad of its phase against the carrier, which a free-running output cannot do. The carriers beyond
+the tuning range lie 12 counts above code 0 and below code 63, because the recount raises FAIL only from 9 counts
+and a carrier nearer an end code is served by it.
+
+## Times
+
+whole CI: 191 CPU minutes, 40 minutes wall on 8 cores
+
+That line is the user plus system time of one whole `.ci/run` in a fresh clone with an empty HOME, measured with
+`/usr/bin/time` (11391 s user, 92 s system, 39 min 56 s wall), on the commit before these documents were updated.
+For part of that run two pa runs of the width sweep shared the machine. On a 2-core machine of the same speed the
+run would take about 100 minutes of wall time, inside CI's 120, but a 2-core machine half as fast would not finish
+in time. The table gives the
+wall time of each bench's runs in that CI run, one ngspice thread a run, so a run's wall time is at least its CPU
+time. The [[bench]] minutes in signoff/antil.toml are the time-outs of one run, set at about three times the
+slowest run here.
+
+| Bench | Runs | Sum of run times | Slowest run |
+|---|---|---|---|
+| system | 4 | 55.6 min | 17.9 min, fast_cold |
+| lock | 8 | 47.7 min | 8.2 min, slow_cold at -12 dBm |
+| trim | 8 samples | 26.7 min | 3.5 min, slow_cold sample 1 |
+| pa | 12 | 25.9 min | 2.6 min, typical at 1.91 GHz |
+| bank bit 4 fault, trim | 8 samples | 23.7 min | 3.1 min |
+| tuning | 36 | 22.2 min | 0.8 min, fast_cold |
+| startup | 1 | 3.0 min | slow_cold |
+| flow | 1 | 2.6 min on 4 cores | |
+| tail ratio fault, startup | 1 | 1.6 min | slow_cold |
+| rest | 2 | 1.3 min | 0.7 min, fast_cold |
+| logic | 1, four parameter sets in sequence | 8.9 min | |
+| logic compare fault, logic | 1, four parameter sets in sequence | 8.5 min | |
 | antil_core configuration | DRC, LVS, extraction and core_tank | about 0.5 min | |
 
 The two logic rows were not part of that CI run. They are the user plus system time of `signoff sim signoff/antil.toml logic`
