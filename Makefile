@@ -3,9 +3,9 @@ KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl lint layout flow test signoff crossings pa-sweep clean
+.PHONY: all rtl lint model layout flow test signoff crossings pa-sweep clean
 
-all: rtl lint layout
+all: rtl lint model layout
 
 rtl: $(BUILD)/rtl/antil_cal.vvp
 
@@ -18,6 +18,12 @@ lint: $(BUILD)/rtl/antil_cal.json
 $(BUILD)/rtl/antil_cal.json: rtl/antil_cal.sv
 	mkdir -p $(@D)
 	yosys -q -p "read_slang rtl/antil_cal.sv; synth -top antil_cal; check -assert; write_json $@"
+
+model: $(BUILD)/model/antil_model.vvp
+
+$(BUILD)/model/antil_model.vvp: model/antil_model.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ model/antil_model.sv
 
 layout: $(BUILD)/layout/antil_core.gds
 

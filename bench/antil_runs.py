@@ -118,12 +118,16 @@ class Bench:
         return read_raw(os.path.join(self.folder, f"{name}.raw"))
 
 
-def interpolated_code(f_high, f_low, target_hz):
-    """Code at the target if capacitance grows evenly with the code (1/f^2 linear)."""
+def interpolated_position(f_high, f_low, target_hz):
+    """Fractional code at the target if capacitance grows evenly with the code (1/f^2 linear)."""
     if not f_high > f_low > 0:
         raise MeasureError("code 0 must run above code 63")
     share = (target_hz**-2 - f_high**-2) / (f_low**-2 - f_high**-2)
-    return min(63, max(0, round(63 * share)))
+    return min(63.0, max(0.0, 63 * share))
+
+
+def interpolated_code(f_high, f_low, target_hz):
+    return round(interpolated_position(f_high, f_low, target_hz))
 
 
 def nearest_code(measured, target_hz):
@@ -133,17 +137,35 @@ def nearest_code(measured, target_hz):
     return min(sorted(measured), key=lambda code: abs(measured[code] - target_hz))
 
 
+def bracketed_code(measured, target_hz):
+    """The nearer of two adjacent measured codes whose frequencies enclose the target, or None.
+
+    A target above code 0 or below code 63 is enclosed by that end alone.
+    """
+    if 0 in measured and target_hz >= measured[0]:
+        return 0
+    if 63 in measured and target_hz <= measured[63]:
+        return 63
+    for code in sorted(measured):
+        if code + 1 in measured and measured[code] >= target_hz >= measured[code + 1]:
+            return nearest_code({code: measured[code], code + 1: measured[code + 1]}, target_hz)
+    return None
+
+
 def search_code(bench, target_hz, tries=4):
-    """Code whose free-running frequency is nearest the target: ends first, then neighbours."""
+    """Code whose free-running frequency is nearest the target: ends first, then the two codes around it."""
     measured = bench.free_run([0, 63], tag="search_ends")
-    estimate = interpolated_code(measured[0], measured[63], target_hz)
+    position = interpolated_position(measured[0], measured[63], target_hz)
+    below = min(62, int(position))
+    codes = [below, below + 1]
     for attempt in range(tries):
-        codes = [code for code in (estimate - 1, estimate, estimate + 1) if 0 <= code <= 63 and code not in measured]
-        if codes:
-            measured.update(bench.free_run(codes, tag=f"search_{attempt}"))
+        fresh = [code for code in codes if code not in measured]
+        if fresh:
+            measured.update(bench.free_run(fresh, tag=f"search_{attempt}"))
+        found = bracketed_code(measured, target_hz)
+        if found is not None:
+            return found, measured[found]
         best = nearest_code(measured, target_hz)
-        neighbours = [code for code in (best - 1, best + 1) if 0 <= code <= 63]
-        if all(code in measured for code in neighbours):
-            return best, measured[best]
-        estimate = best
+        toward = 1 if measured[best] > target_hz else -1
+        codes = [best, min(63, max(0, best + toward))]
     raise MeasureError("code search did not settle")

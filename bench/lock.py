@@ -19,15 +19,16 @@ STOP = 90e-9
 LOCK_FROM = 50e-9
 LV_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 
-# placement only: 0.77 of Adler's half range f0 / 2Q x Iinj / Iosc at a loaded Q of 10,
-# and the injection pair leaves saturation below -6 dBm
+# placement only: 0.77 of Adler's half range f0 / 2Q x Iinj / Iosc at a loaded Q of 10.
+# below -6 dBm the injection pair leaves saturation, and the lock runs at -12 dBm found
+# their edges between 21 and 27 MHz, so the placement falls with the source EMF to the 0.8
 FIRST_DETUNING_HZ = 36e6
 INWARD_STEP_HZ = 3e6
 TRIES = 4
 
 
 def first_detuning(pin_dbm):
-    return FIRST_DETUNING_HZ * min(1.0, 10 ** ((pin_dbm + 6) / 20)) ** 0.4
+    return FIRST_DETUNING_HZ * min(1.0, 10 ** ((pin_dbm + 6) / 20)) ** 0.8
 
 
 class Runs:

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from bench.antil_runs import interpolated_code, nearest_code
+from bench.antil_runs import bracketed_code, interpolated_code, nearest_code, search_code
 from bench.lock import first_detuning
 from bench.pa import run_length
 from measure.waveform import MeasureError
@@ -40,6 +40,53 @@ def test_interpolated_code_follows_capacitance():
         interpolated_code(f_low, f_high, middle)
 
 
+def test_bracketed_code_takes_the_nearer_of_two_adjacent_codes():
+    measured = {0: 2.06e9, 63: 1.75e9, 24: 1.887e9, 25: 1.880e9}
+    assert bracketed_code(measured, 1.886e9) == 24
+    assert bracketed_code(measured, 1.881e9) == 25
+    assert bracketed_code(dict(reversed(list(measured.items()))), 1.881e9) == 25
+    assert bracketed_code(measured, 2.1e9) == 0
+    assert bracketed_code(measured, 1.7e9) == 63
+    # codes 24 and 26 enclose the target but are not adjacent
+    assert bracketed_code({0: 2.06e9, 63: 1.75e9, 24: 1.887e9, 26: 1.873e9}, 1.881e9) is None
+    # a step that rises instead of falling encloses nothing
+    assert bracketed_code({31: 1.870e9, 32: 1.875e9}, 1.872e9) is None
+
+
+class TableBench:
+    """Free-running frequencies from a table, counting the codes simulated."""
+
+    def __init__(self, table):
+        self.table, self.simulated = table, []
+
+    def free_run(self, codes, tag=""):
+        self.simulated += codes
+        return {code: self.table[code] for code in codes}
+
+
+def capacitance_table(f_high=2.06e9, f_low=1.75e9, bow=0.0):
+    shares = [code / 63 + bow * (code / 63) * (1 - code / 63) for code in range(64)]
+    return [(f_high**-2 + share * (f_low**-2 - f_high**-2)) ** -0.5 for share in shares]
+
+
+def test_search_finds_the_nearest_code_on_even_and_bowed_tables():
+    for bow in (0.0, 0.08, -0.08):
+        table = capacitance_table(bow=bow)
+        for target in (1.85e9, 1.8731e9, 1.88e9, 1.91e9):
+            bench = TableBench(table)
+            code, frequency = search_code(bench, target)
+            nearest = min(range(64), key=lambda each: abs(table[each] - target))
+            assert code == nearest and frequency == table[nearest]
+            assert len(bench.simulated) <= (4 if bow == 0.0 else 8)
+
+
+def test_search_that_does_not_enclose_the_target_fails():
+    # the whole step of the bank sits between codes 60 and 61, far from the interpolated code
+    table = [2.0e9] * 61 + [1.75e9] * 3
+    with pytest.raises(MeasureError):
+        search_code(TableBench(table), 1.88e9)
+
+
 def test_pa_run_grows_as_the_tank_nears_the_carrier():
     assert run_length(1.884e9, 1.88e9) == pytest.approx(40e-9)
     near = run_length(1.8803e9, 1.88e9)
@@ -55,7 +102,7 @@ def test_pa_run_grows_as_the_tank_nears_the_carrier():
 def test_lock_placement_shrinks_below_minus_6_dbm():
     assert first_detuning(-6) == pytest.approx(36e6)
     assert first_detuning(0) == pytest.approx(36e6)
-    assert 25e6 < first_detuning(-12) < 30e6
+    assert 19e6 < first_detuning(-12) < 22e6
 
 
 def test_unset_kit_root_fails():
