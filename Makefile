@@ -1,9 +1,11 @@
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 BUILD := build
+FLOW_OUT ?= $(BUILD)/flow
+SIGNOFF_OUT ?= $(BUILD)/signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl lint layout flow test signoff crossings pa-sweep clean
+.PHONY: all rtl lint layout flow flow-plot test signoff crossings pa-sweep datasheet-files clean
 
 all: rtl lint layout
 
@@ -28,6 +30,9 @@ $(BUILD)/layout/antil_core.gds: layout/antil_core.tcl layout/extblock.py
 
 flow:
 	bash flow/run_flow.sh
+
+flow-plot:
+	$(KLAYOUT_PYTHON) doc/plots/plot_flow.py $(FLOW_OUT)/results/ihp-sg13g2/antil_cal/base/6_final.gds doc/plots/antil_cal_routed.png
 
 test: all
 	$(PYTHON) -m pytest -q tests
