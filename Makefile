@@ -48,5 +48,11 @@ pa-sweep:
 	$(PYTHON) bench/pa_sweep.py > $(BUILD)/pa_sweep.md
 	cat $(BUILD)/pa_sweep.md
 
+datasheet-files:
+	$(PYTHON) doc/rows.py $(SIGNOFF_OUT) doc/rows.md
+	$(PYTHON) doc/plots/plot_lock_power.py $(SIGNOFF_OUT)/antil doc/plots/lock_power.png
+	$(PYTHON) doc/plots/plot_tuning_corners.py $(SIGNOFF_OUT)/antil doc/plots/tuning_corners.png
+	$(PYTHON) doc/plots/plot_power_vdr.py $(SIGNOFF_OUT)/antil doc/plots/power_vdr.png
+
 clean:
 	rm -rf $(BUILD)
