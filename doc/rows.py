@@ -208,7 +208,9 @@ def table_lines(config, folder):
     for row in config["rows"]:
         name = row["name"]
         limit = format_limit(row)
-        label = run_label(config, row["figure"].split(".")[0])
+        bench = row["figure"].split(".")[0]
+        label = run_label(config, bench)
+        cornerless = "no_corners" in config["benches"].get(bench, {})
         points = expected_points(row, config["corners"])
         found = [where for row_name, where in values if row_name == name]
         points += [where for where in found if where not in points]
@@ -216,7 +218,8 @@ def table_lines(config, folder):
             value = values.get((name, point))
             figure = "missing" if value is None else format_number(value)
             distance = "" if value is None else format_number(margin(row, value))
-            lines.append(f"| {name} | {format_point(*point)} | {limit} | {figure} | {distance} | "
+            where = format_point(*point) + (", no transistor corner" if cornerless else "")
+            lines.append(f"| {name} | {where} | {limit} | {figure} | {distance} | "
                          f"{status(row, value, items.get(name), not_run)} | {label} |")
     return verdict, lines
 

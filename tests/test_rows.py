@@ -114,6 +114,7 @@ def test_runs_of_logic_and_drawn_block(case):
     entries = table(output)[1]
     assert lines_of(entries, "reset")[0]["Run"] == "logic, RTL in Icarus"
     assert lines_of(entries, "reset")[0]["Margin"] == "0"
+    assert lines_of(entries, "reset")[0]["Corner and point"] == "typical, no transistor corner"
     assert lines_of(entries, "f_high")[0]["Run"] == "core_tank, extracted core"
 
 

@@ -49,7 +49,7 @@ lists each open item.
 
 ## Set-up and tests
 
-    python3 -m pip install pytest numpy
+    python3 -m pip install pytest numpy matplotlib
     make test
 
 `make` compiles the calibration logic for co-simulation, checks that Yosys maps it, and draws the driver core from
@@ -60,6 +60,12 @@ measurements and the bench code, and the logic bench in Icarus.
 `make test`, then `signoff run` on each configuration, and prints signoff/pending. Longer work stays outside CI:
 `make flow` runs the logic through OpenROAD-flow-scripts on its own, `make pa-sweep` sweeps the output stage's width
 and load, and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges.
+
+The datasheet's generated files come from finished runs. `make flow-plot` draws the routed logic from the flow's
+final GDS into doc/plots/antil_cal_routed.png. `make datasheet-files SIGNOFF_OUT=build/signoff` reads the sign-off
+output of every configuration and writes doc/rows.md, each row at every corner, point and sample with its margin,
+and the plots of lock range against input power, of the model bench's tuning tables and of output power and PAE
+against drain supply. A missing figure is listed as missing, and a missing or garbled input stops the target.
 
 One bench at one corner and point, while designing:
 
