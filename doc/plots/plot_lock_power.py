@@ -83,8 +83,11 @@ def main():
             figures, corner_runs = found[corner, power]
             for _, carrier, locked in corner_runs:
                 detuning = (carrier - figures["f_free_ghz"]) * 1e3
-                runs.plot(power + shift, detuning, marker="o", color=colour, linestyle="none",
+                runs.plot(power + shift, detuning, marker="o", markersize=5, color=colour, linestyle="none",
                           markerfacecolor=colour if locked else "none")
+            edges = [sign * figures[name] for sign, name in ((1, "upper_edge_mhz"), (-1, "lower_edge_mhz"))
+                     if name in figures]
+            runs.plot([power + shift] * len(edges), edges, marker="_", markersize=12, color="k", linestyle="none")
     total.set_ylim(bottom=0)
     total.set_xticks(POWERS)
     total.set_xlabel("available input power (dBm)")
@@ -94,7 +97,7 @@ def main():
     runs.set_xticks(POWERS)
     runs.set_xlabel("available input power (dBm)")
     runs.set_ylabel("carrier less free-running (MHz)")
-    runs.set_title("each run, filled when locked", fontsize=9)
+    runs.set_title("runs, filled when locked, and the proven edges (bars)", fontsize=9)
     for axis in (total, runs):
         axis.grid(True, linewidth=0.3)
     figure.suptitle("lock bench, 1.88 GHz, driver core extracted, other blocks schematic", fontsize=9)
