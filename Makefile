@@ -2,6 +2,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 BUILD := build
 FLOW_OUT ?= $(BUILD)/flow
+FLOW_GDS = $(FLOW_OUT)/results/ihp-sg13g2/antil_cal/base/6_final.gds
 SIGNOFF_OUT ?= $(BUILD)/signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -32,7 +33,7 @@ flow:
 	bash flow/run_flow.sh
 
 flow-plot:
-	$(KLAYOUT_PYTHON) doc/plots/plot_flow.py $(FLOW_OUT)/results/ihp-sg13g2/antil_cal/base/6_final.gds doc/plots/antil_cal_routed.png
+	$(KLAYOUT_PYTHON) doc/plots/plot_flow.py $(FLOW_GDS) doc/plots/antil_cal_routed.png
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -189,7 +189,7 @@ def margin(row, value):
 
 
 def status(row, value, item, not_run):
-    if value is None or row["name"] in not_run:
+    if value is None or row["name"] in not_run or "spec" in not_run:
         return "missing"
     met = margin(row, value) >= 0
     if row.get("stretch"):
@@ -228,7 +228,8 @@ def main():
     parser = argparse.ArgumentParser(description="rows of the sign-off configurations at every point that was run")
     parser.add_argument("signoff_root", help="folder holding one sign-off output folder for each configuration")
     parser.add_argument("output", nargs="?", default="doc/rows.md")
-    parser.add_argument("--config", action="append", help="configuration, every signoff/*.toml but the locked files by default")
+    parser.add_argument("--config", action="append",
+                        help="configuration, every signoff/*.toml but the locked files by default")
     arguments = parser.parse_args()
     configs = arguments.config or sorted(str(path) for path in Path("signoff").glob("*.toml")
                                          if not path.name.endswith(".limits.toml"))

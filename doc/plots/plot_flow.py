@@ -1,6 +1,9 @@
 """Writes antil_cal_routed.png from the final GDS of the calibration logic that `make flow` leaves.
 
-    $PYTHON_EXE doc/plots/plot_flow.py build/flow/results/ihp-sg13g2/antil_cal/base/6_final.gds doc/plots/antil_cal_routed.png
+    $PYTHON_EXE doc/plots/plot_flow.py FINAL_GDS doc/plots/antil_cal_routed.png
+
+FINAL_GDS is build/flow/results/ihp-sg13g2/antil_cal/base/6_final.gds after `make flow`. The committed
+antil_cal_routed.png comes from the flow bench of the whole CI run.
 """
 
 import os

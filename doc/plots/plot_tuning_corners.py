@@ -33,7 +33,8 @@ def main():
     axis.set_xlim(0, CODES - 1)
     axis.set_xlabel("bank code")
     axis.set_ylabel("free-running frequency (GHz)")
-    axis.set_title("model bench tuning tables, markers at the codes simulated on transistors\n(driver core extracted, other blocks schematic)", fontsize=9)
+    axis.set_title("model bench tuning tables, markers at the codes simulated on transistors\n"
+                   "(driver core extracted, other blocks schematic)", fontsize=9)
     axis.grid(True, linewidth=0.3)
     axis.legend(loc="upper right", fontsize=8)
     figure.tight_layout()
