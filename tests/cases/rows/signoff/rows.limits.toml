@@ -1,5 +1,5 @@
 kind = "models"
-kit = "nokit"
+kit = "ihp-sg13g2"
 
 [[corner]]
 name = "typical"

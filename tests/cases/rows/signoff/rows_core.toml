@@ -1,5 +1,5 @@
 kind = "analog"
-kit = "nokit"
+kit = "ihp-sg13g2"
 
 [library]
 cells = ["core"]
