@@ -50,7 +50,6 @@ def load_config(path):
         raise RowsError(f"{path}: no corner")
     return {
         "name": path.stem,
-        "kind": config.get("kind", "models"),
         "rows": rows,
         "corners": [corner["name"] for corner in corners],
         "benches": {bench["name"]: bench for bench in config.get("bench", [])},
