@@ -1,9 +1,12 @@
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 BUILD := build
+FLOW_OUT ?= $(BUILD)/flow
+FLOW_GDS = $(FLOW_OUT)/results/ihp-sg13g2/antil_cal/base/6_final.gds
+SIGNOFF_OUT ?= $(BUILD)/signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl lint model layout flow test signoff crossings pa-sweep clean
+.PHONY: all rtl lint model layout flow flow-plot test signoff crossings pa-sweep datasheet-files clean
 
 all: rtl lint model layout
 
@@ -35,6 +38,9 @@ $(BUILD)/layout/antil_core.gds: layout/antil_core.tcl layout/extblock.py
 flow:
 	bash flow/run_flow.sh
 
+flow-plot:
+	$(KLAYOUT_PYTHON) doc/plots/plot_flow.py $(FLOW_GDS) doc/plots/antil_cal_routed.png
+
 test: all
 	$(PYTHON) -m pytest -q tests
 
@@ -48,6 +54,12 @@ pa-sweep:
 	mkdir -p $(BUILD)
 	$(PYTHON) bench/pa_sweep.py > $(BUILD)/pa_sweep.md
 	cat $(BUILD)/pa_sweep.md
+
+datasheet-files:
+	$(PYTHON) doc/rows.py $(SIGNOFF_OUT) doc/rows.md
+	$(PYTHON) doc/plots/plot_lock_power.py $(SIGNOFF_OUT)/antil doc/plots/lock_power.png
+	$(PYTHON) doc/plots/plot_tuning_corners.py $(SIGNOFF_OUT)/antil doc/plots/tuning_corners.png
+	$(PYTHON) doc/plots/plot_power_vdr.py $(SIGNOFF_OUT)/antil doc/plots/power_vdr.png
 
 clean:
 	rm -rf $(BUILD)
