@@ -6,7 +6,7 @@ FLOW_GDS = $(FLOW_OUT)/results/ihp-sg13g2/antil_cal/base/6_final.gds
 SIGNOFF_OUT ?= $(BUILD)/signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl lint model layout flow flow-plot test signoff crossings pa-sweep datasheet-files clean
+.PHONY: all rtl lint model layout flow flow-plot test signoff crossings pa-sweep datasheet-files model-parameters clean
 
 all: rtl lint model layout
 
@@ -54,6 +54,9 @@ pa-sweep:
 	mkdir -p $(BUILD)
 	$(PYTHON) bench/pa_sweep.py > $(BUILD)/pa_sweep.md
 	cat $(BUILD)/pa_sweep.md
+
+model-parameters:
+	$(PYTHON) model/collect_parameters.py $(SIGNOFF_OUT)/antil
 
 datasheet-files:
 	$(PYTHON) doc/rows.py $(SIGNOFF_OUT) doc/rows.md
