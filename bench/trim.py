@@ -35,13 +35,8 @@ def bit_capacitances(measured):
     return base, steps
 
 
-def summed_table(measured, curvature=0.0):
-    """Every code's frequency from code 0 and each bit alone.
-
-    The bits add as capacitance, so their steps are summed in 1/f^2 relative to
-    code 0. On the transistors the whole bank reads about 1% more than that sum,
-    which curvature adds as the square of the summed share.
-    """
+def bit_shares(measured, curvature=0.0):
+    """Code 0's 1/f^2 and each bit's share of it, such that share + curvature share^2 is its own step."""
     base, steps = bit_capacitances(measured)
     shares = {}
     for weight, step in steps.items():
@@ -52,6 +47,17 @@ def summed_table(measured, curvature=0.0):
             if not root > 0:
                 raise MeasureError(f"curvature {curvature:g} has no share for bit of weight {weight}")
             shares[weight] = (math.sqrt(root) - 1.0) / (2.0 * curvature)
+    return base, shares
+
+
+def summed_table(measured, curvature=0.0):
+    """Every code's frequency from code 0 and each bit alone.
+
+    The bits add as capacitance, so their steps are summed in 1/f^2 relative to
+    code 0. On the transistors the whole bank reads about 1% more than that sum,
+    which curvature adds as the square of the summed share.
+    """
+    base, shares = bit_shares(measured, curvature)
     table = []
     for code in range(64):
         share = sum(shares[weight] for weight in BITS if code & weight)
