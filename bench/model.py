@@ -23,12 +23,12 @@ FIT_CODE = 63
 CHECKS = (21, 42)
 DRAIN_STEPS = (0.8, 0.85, 0.9)
 MODEL_VDR = 0.85
-REFERENCE_HZ = 26e6
 DEFAULT_FC = 1.88e9
 DEFAULT_PIN_DBM = -6.0
 DELTA_HZ = 15e6
 FREE_VDR = 0.9
 RAMP = 0.5e-9
+PHASE_SPREAD_LIMIT_RAD = 0.01
 
 # start-up and lock before the first segment's windows, as in the pa bench
 FIRST_SETTLE = 20e-9
@@ -42,12 +42,15 @@ VVDR = re.compile(r"^vvdr\s+vdr\s+0\s+\{vdr\}\s*$", re.IGNORECASE | re.MULTILINE
 MODEL_LINE = re.compile(r"^model code (\d+) done (\d) fail (\d) pout_dbm (\S+) phase_spread_rad (\S+)$")
 
 
-def drain_fixture(bench, name, source):
+def drain_fixture(folder, fixture, name, source):
     """A copy of the fixture whose drain supply is the given source line."""
-    text = open(bench.fixture).read()
+    try:
+        text = open(fixture).read()
+    except OSError as error:
+        raise MeasureError(f"cannot read the fixture: {error}") from error
     if len(VVDR.findall(text)) != 1:
         raise MeasureError("the drain supply line 'vvdr vdr 0 {vdr}' is not in the fixture exactly once")
-    path = os.path.join(bench.folder, f"{name}.sp")
+    path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(VVDR.sub(source, text))
     return path
@@ -147,18 +150,22 @@ def parse_model_output(text):
     if not (done == 1 and fail == 0 and 0 <= code <= 63 and math.isfinite(pout) and math.isfinite(spread)):
         raise MeasureError(f"the model bench ended with code {code}, done {done}, fail {fail}, pout {pout}, "
                            f"spread {spread}")
+    if spread > PHASE_SPREAD_LIMIT_RAD:
+        raise MeasureError(f"the model's output phase moved by {spread:.3g} rad against the carrier once locked")
     return code, pout, spread
 
 
 def run_model(folder, fc):
     """The calibration logic around the fitted model in Icarus: code, output power and phase spread."""
     binary = os.path.join(folder, "model_tb.vvp")
-    target = round(fc * 256 / (16 * REFERENCE_HZ))
-    subprocess.run(["iverilog", "-g2012", "-I", folder, "-o", binary, os.path.join(ROOT, "bench", "model_tb.sv"),
-                    os.path.join(ROOT, "rtl", "antil_cal.sv"), os.path.join(ROOT, "model", "antil_model.sv")],
-                   check=True)
-    result = subprocess.run(["vvp", "-n", binary, f"+carrier_hz={fc:.9g}", f"+target={target}",
-                             f"+vdr={MODEL_VDR}"], capture_output=True, text=True, timeout=600)
+    compiled = subprocess.run(["iverilog", "-g2012", "-I", folder, "-o", binary,
+                               os.path.join(ROOT, "bench", "model_tb.sv"), os.path.join(ROOT, "rtl", "antil_cal.sv"),
+                               os.path.join(ROOT, "model", "antil_model.sv")],
+                              capture_output=True, text=True, timeout=120)
+    if compiled.returncode != 0:
+        raise MeasureError(f"the model bench did not compile: {compiled.stdout[-500:]}{compiled.stderr[-500:]}")
+    result = subprocess.run(["vvp", "-n", binary, f"+carrier_hz={fc:.9g}", f"+vdr={MODEL_VDR}"],
+                            capture_output=True, text=True, timeout=600)
     if result.returncode != 0:
         raise MeasureError(f"the model bench failed: {result.stdout[-500:]}{result.stderr[-500:]}")
     return parse_model_output(result.stdout)
@@ -174,7 +181,7 @@ def main():
     corner_fixture = bench.fixture
 
     # tuning table
-    bench.fixture = drain_fixture(bench, "fixture_free", f"vvdr vdr 0 {FREE_VDR}")
+    bench.fixture = drain_fixture(bench.folder, corner_fixture, "fixture_free", f"vvdr vdr 0 {FREE_VDR}")
     codes = [0, *BITS, FIT_CODE, *CHECKS]
     measured = bench.free_run(codes, tag="table")
     curvature = fitted_curvature(measured, FIT_CODE)
@@ -196,7 +203,7 @@ def main():
 
     # locked run over the drain steps and the carrier step
     segments = schedule(fc, f_free)
-    bench.fixture = drain_fixture(bench, "fixture_steps", drain_source(segments))
+    bench.fixture = drain_fixture(bench.folder, corner_fixture, "fixture_steps", drain_source(segments))
     step_time = segments[-2].stop
     emf = math.sqrt(0.4 * 10 ** (bench.pin_dbm / 10))
     carrier = [f"brf srf 0 v={emf:.6g}*sin(2*pi*({fc:.9g}*time+{DELTA_HZ:.6g}*max(time-{step_time:.6g},0)))",

@@ -1,17 +1,19 @@
 import math
+import shutil
+from pathlib import Path
 
+import numpy as np
 import pytest
 
-from bench.model import DELTA_HZ, cut, drain_fixture, drain_source, parse_model_output, schedule
+from bench.model import DELTA_HZ, cut, drain_fixture, drain_source, parse_model_output, run_model, schedule
 from measure.model_fit import (Fit, adler_phase, amplitude_line, current_line, lock_from_phases, parameters_text,
                                peak_from_power, wrapped)
 from measure.waveform import MeasureError
 
-import numpy as np
-
 SLOPE = 1.7
 KNEE = 0.12
 FC = 1.88e9
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def class_e_power(vdr, slope=SLOPE, knee=KNEE):
@@ -195,23 +197,20 @@ def test_drain_source_steps_between_segments():
     assert [float(value) for value in values[1::2]] == [0.8, 0.8, 0.85, 0.85, 0.9]
 
 
-class FakeBench:
-    def __init__(self, folder, text):
-        self.folder = str(folder)
-        self.fixture = str(folder / "fixture.sp")
-        (folder / "fixture.sp").write_text(text)
-
-
 def test_drain_fixture_replaces_the_supply_line(tmp_path):
-    bench = FakeBench(tmp_path, "vvdd vdd 0 {vdd}\nvvdr vdr 0 {vdr}\nvdig dvdd 0 {vdd}\n")
-    path = drain_fixture(bench, "copy", "vvdr vdr 0 0.9")
+    fixture = tmp_path / "fixture.sp"
+    fixture.write_text("vvdd vdd 0 {vdd}\nvvdr vdr 0 {vdr}\nvdig dvdd 0 {vdd}\n")
+    path = drain_fixture(str(tmp_path), str(fixture), "copy", "vvdr vdr 0 0.9")
     assert open(path).read() == "vvdd vdd 0 {vdd}\nvvdr vdr 0 0.9\nvdig dvdd 0 {vdd}\n"
 
 
 def test_drain_fixture_fails_without_the_supply_line(tmp_path):
-    bench = FakeBench(tmp_path, "vvdd vdd 0 {vdd}\nvvdr vdr 0 0.8\n")
+    fixture = tmp_path / "fixture.sp"
+    fixture.write_text("vvdd vdd 0 {vdd}\nvvdr vdr 0 0.8\n")
     with pytest.raises(MeasureError):
-        drain_fixture(bench, "copy", "vvdr vdr 0 0.9")
+        drain_fixture(str(tmp_path), str(fixture), "copy", "vvdr vdr 0 0.9")
+    with pytest.raises(MeasureError):
+        drain_fixture(str(tmp_path), str(tmp_path / "missing.sp"), "copy", "vvdr vdr 0 0.9")
 
 
 def test_cut_ends_on_the_stop_time():
@@ -240,3 +239,39 @@ def test_model_output_is_read():
 def test_model_output_refuses_garbled_lines(text):
     with pytest.raises(MeasureError):
         parse_model_output(text)
+
+
+def test_model_output_refuses_a_moving_phase():
+    with pytest.raises(MeasureError):
+        parse_model_output("model code 29 done 1 fail 0 pout_dbm 14.2 phase_spread_rad 0.5\n")
+
+
+# the model bench in Icarus
+
+def case_folder(tmp_path, name):
+    shutil.copy(CASES / name / "antil_model_parameters.svh", tmp_path)
+    return str(tmp_path)
+
+
+def test_model_bench_calibrates_and_reports_the_fitted_power(tmp_path):
+    code, pout, spread = run_model(case_folder(tmp_path, "model_locked"), FC)
+    # amplitude 4.0 x (0.85 - 0.1) = 3 V peak into 50 ohm
+    assert pout == pytest.approx(10 * math.log10(9 / 100 / 1e-3), abs=1e-3)
+    assert spread < 1e-3
+    shares = [0.0025 * 2.2 * 2**bit for bit in range(6)]
+    tuning = []
+    for entry in range(64):
+        share = sum(shares[bit] for bit in range(6) if entry >> bit & 1)
+        tuning.append(2.06e9 / math.sqrt(1 + share + 0.01 * share**2))
+    nearest = min(range(64), key=lambda entry: abs(tuning[entry] - FC))
+    assert abs(code - nearest) <= 1
+
+
+def test_model_bench_fails_when_the_model_slips(tmp_path):
+    with pytest.raises(MeasureError):
+        run_model(case_folder(tmp_path, "model_slipping"), FC)
+
+
+def test_model_bench_fails_without_parameters(tmp_path):
+    with pytest.raises(MeasureError):
+        run_model(str(tmp_path), FC)

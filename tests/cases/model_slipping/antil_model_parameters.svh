@@ -1,0 +1,18 @@
+// hand-made parameters for the model bench tests, a lock range too narrow to hold the carrier
+.F_CODE0(2.06e9),
+.SHARE0(0.0055),
+.SHARE1(0.011),
+.SHARE2(0.022),
+.SHARE3(0.044),
+.SHARE4(0.088),
+.SHARE5(0.176),
+.CURVATURE(0.01),
+.LOCK_HZ(1e5),
+.AMPLITUDE_SLOPE(4.0),
+.KNEE_V(0.1),
+.DRAIN_OFFSET_A(0.01),
+.DRAIN_SLOPE(0.09),
+.CORE_POWER_W(0.009),
+.PREDRIVER_POWER_W(0.05),
+.PIN_DBM(-6),
+.OUT_PHASE_RAD(1.2)
