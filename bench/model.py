@@ -32,11 +32,13 @@ PHASE_SPREAD_LIMIT_RAD = 0.01
 
 # start-up and lock before the first segment's windows, as in the pa bench
 FIRST_SETTLE = 20e-9
-SETTLE = 10e-9
+# the output settles within 4 ns of a drain step, the tank phase with about 5 ns after a carrier step
+DRAIN_SETTLE = 5e-9
+CARRIER_SETTLE = 15e-9
 # phase limit the windows must allow, well above the integrator's phase error
 WANTED_LIMIT_RAD = 0.05
 LEAST_WINDOWS = 3
-MOST_WINDOWS = 10
+MOST_WINDOWS = 16
 
 VVDR = re.compile(r"^vvdr\s+vdr\s+0\s+\{vdr\}\s*$", re.IGNORECASE | re.MULTILINE)
 MODEL_LINE = re.compile(r"^model code (\d+) done (\d) fail (\d) pout_dbm (\S+) phase_spread_rad (\S+)$")
@@ -76,7 +78,7 @@ def schedule(fc, f_free):
     plan = [(f"vdr_{vdr:.2f}", vdr, fc) for vdr in DRAIN_STEPS] + [("step", DRAIN_STEPS[-1], fc + DELTA_HZ)]
     for index, (label, vdr, carrier) in enumerate(plan):
         measured = windows(abs(f_free - carrier), carrier) * WINDOW_CYCLES / carrier
-        settle = FIRST_SETTLE if index == 0 else SETTLE
+        settle = FIRST_SETTLE if index == 0 else DRAIN_SETTLE if carrier == plan[index - 1][2] else CARRIER_SETTLE
         # whole 10 ps, so the run's breakpoints fall on the segment ends
         stop = math.ceil((time + settle + measured) * 1e11 - 1e-6) / 1e11
         segments.append(Segment(label, vdr, carrier, time, stop, stop - time - settle))
@@ -117,7 +119,10 @@ def measure_segment(bench, segment, plots, f_free, volts):
     start = segment.stop - cycles / carrier
     tank_phasor = phasor(time, tank, carrier, cycles, segment.stop)
     out_phasor = phasor(time, signals["out"], carrier, cycles, segment.stop)
-    rfin_phasor = phasor(time, signals["rfin"], carrier, cycles, segment.stop)
+
+    # the tank phase is read over the last window only, where a carrier step has settled best
+    settled_tank = phasor(time, tank, carrier, WINDOW_CYCLES, segment.stop)
+    settled_rfin = phasor(time, signals["rfin"], carrier, WINDOW_CYCLES, segment.stop)
     supplies = {name: -mean_over(time, signals[f"i({source})"], start, segment.stop)
                 for name, source in (("vdd", "vvdd"), ("vpd", "vvpd"), ("vdr", "vvdr"))}
     result = {
@@ -126,7 +131,7 @@ def measure_segment(bench, segment, plots, f_free, volts):
         "p_vpd_w": supplies["vpd"] * volts["vpd"],
         "i_vdr_a": supplies["vdr"],
         "p_vdr_w": supplies["vdr"] * segment.vdr,
-        "tank_phase_rad": cmath.phase(tank_phasor / rfin_phasor),
+        "tank_phase_rad": cmath.phase(settled_tank / settled_rfin),
         "out_phase_rad": cmath.phase(out_phasor / tank_phasor),
     }
     result["pdc_w"] = result["p_vdd_w"] + result["p_vpd_w"] + result["p_vdr_w"]

@@ -184,6 +184,13 @@ def test_segments_follow_each_other_and_step_the_carrier_last():
         assert segment.stop - segment.measured > segment.start
 
 
+def test_carrier_step_settles_longer_than_a_drain_step():
+    segments = schedule(FC, FC + 2e6)
+    drain_settle = segments[1].stop - segments[1].start - segments[1].measured
+    carrier_settle = segments[3].stop - segments[3].start - segments[3].measured
+    assert carrier_settle > drain_settle > 0
+
+
 def test_segments_grow_when_the_tank_runs_near_the_carrier():
     near = schedule(FC, FC + 0.5e6)
     far = schedule(FC, FC + 3e6)

@@ -14,6 +14,7 @@ includes the blocks through the netlist that signoff supplies and the top level 
 | rest | deck and post script | rest_current | whole IP at 0.9 V drain, 30 ns with PA_EN low and 30 ns with PA_EN high and the tank stopped |
 | core_tank | deck | core_f_high (configuration antil_core) | the extracted core alone with its coils and both pre-driver chains as load, code 0 |
 | trim | command | centre_error, failed_channels | code 0, each bit alone and codes 63, 15, 21, 31 and 42 in one ngspice session of 16 ns each, every code after its own operating point, then the logic's full-window search over the 301 channels in Icarus on the summed table |
+| model | command | model_agreement | code 0, each bit alone and codes 63, 21 and 42 in one ngspice session of 16 ns each, then the code nearest the carrier in the summed table alone, then one locked run with the output enabled in which the drain supply steps from 0.8 to 0.85 and 0.9 V and the carrier then steps by 15 MHz (96 to 150 ns), then the calibration logic around the fitted real-number model in Icarus |
 | system | command | function_typical, function | bisection of the stored code in free-running runs, then one co-simulation of the logic through d_cosim from a warm start on the short window to lock, 0.78 us |
 | logic | command | logic_reset | the Icarus bench of the logic, reset case |
 | flow | command | logic_setup_slack, logic_hold_slack, logic_violations | ORFS on ihp-sg13g2, then OpenSTA at the slow and fast library corners with 5% derate |
@@ -29,6 +30,28 @@ this sum on the transistors, so the sum carries a curvature term that makes it m
 transient does not serve, because each bit's bias node settles through 50 kohm into its units (about 68 ns for
 bit 5). Channels on which the logic raised FAIL are counted in failed_channels, and their error is still
 included in the centre error.
+
+The model bench fits the parameters of the real-number model at each corner and compares the model's output
+power with the transistors'. The tuning parameters come from the same summed table as in the trim bench, fitted
+at code 63 and checked at codes 21 and 42. The locked run is cut into four segments, and each segment must prove
+lock on its own windows, so a segment that slips gives no figure and the bench fails. The first segment starts
+the IP and waits 20 ns as the pa bench does. The output amplitude settles within 4 ns of a drain step, so the
+two drain steps wait 5 ns. After the carrier step the tank phase settles with a time constant of about 5 ns, so
+that segment waits 15 ns and its phase is read over the last lock window only. Each segment's lock windows are
+as many as the pa bench's run length asks for the distance between the free-running frequency and the carrier,
+from three to sixteen. These lengths were set from the window-by-window output amplitude and tank phase of the
+model bench at typical and slow_hot (extracted driver core, other blocks schematic).
+
+The output peak is fitted as a line in the drain supply through the 0.8 and 0.9 V points, and the model is
+judged at 0.85 V. The one-sided lock range is solved from the change of the tank phase against RFIN when the
+carrier steps from fc to fc + 15 MHz at 0.9 V, with the free-running frequency of the chosen code in calibration
+state. On the transistors the phase falls when the carrier rises (-0.48 rad at typical and -0.49 rad at
+slow_hot), which is the sign of Adler's equation with the phase taken as the tank's less the carrier's. The
+free-running frequency of the locked IP differs from the calibration state's, because the output stage is on and
+the prescaler off, but 1 MHz of error moves the fitted range by about 1%. The bench writes
+antil_model_parameters.svh, model_curves.csv and tuning_table.csv into its run folder. The Icarus bench
+calibrates with the full window at the carrier from a 26 MHz reference, enables the output at 0.85 V, and fails
+when the phase of OUT against the carrier moves by more than 0.01 rad over 200 ns after 300 ns of settling.
 
 Lock is shown only on a live tank. A free-running frequency needs a differential tank amplitude of at least 0.3 V
 in both halves of its window, with the second half holding 90% of the first. A locked run needs the tank's
