@@ -14,7 +14,7 @@ includes the blocks through the netlist that signoff supplies and the top level 
 | rest | deck and post script | rest_current | whole IP at 0.9 V drain, 30 ns with PA_EN low and 30 ns with PA_EN high and the tank stopped |
 | core_tank | deck | core_f_high (configuration antil_core) | the extracted core alone with its coils and both pre-driver chains as load, code 0 |
 | trim | command | centre_error, failed_channels | code 0, each bit alone and codes 63, 15, 21, 31 and 42 in one ngspice session of 16 ns each, every code after its own operating point, then the logic's full-window search over the 301 channels in Icarus on the summed table |
-| model | command | model_agreement | code 0, each bit alone and codes 63, 21 and 42 in one ngspice session of 16 ns each, then the code nearest the carrier in the summed table alone, then one locked run with the output enabled in which the drain supply steps from 0.8 to 0.85 and 0.9 V and the carrier then steps by 15 MHz (96 to 150 ns), then the calibration logic around the fitted real-number model in Icarus |
+| model | command | model_agreement | code 0, each bit alone and codes 63, 21 and 42 in one ngspice session of 16 ns each, then the code nearest the carrier in the summed table alone, then one locked run with the output enabled in which the drain supply steps from 0.8 to 0.85 and 0.9 V and the carrier then steps by 15 MHz (96 to 262 ns), then the calibration logic around the fitted real-number model in Icarus |
 | system | command | function_typical, function | bisection of the stored code in free-running runs, then one co-simulation of the logic through d_cosim from a warm start on the short window to lock, 0.78 us |
 | logic | command | logic_reset | the Icarus bench of the logic, reset case |
 | flow | command | logic_setup_slack, logic_hold_slack, logic_violations | ORFS on ihp-sg13g2, then OpenSTA at the slow and fast library corners with 5% derate |
@@ -45,13 +45,16 @@ model bench at typical and slow_hot (extracted driver core, other blocks schemat
 The output peak is fitted as a line in the drain supply through the 0.8 and 0.9 V points, and the model is
 judged at 0.85 V. The one-sided lock range is solved from the change of the tank phase against RFIN when the
 carrier steps from fc to fc + 15 MHz at 0.9 V, with the free-running frequency of the chosen code in calibration
-state. On the transistors the phase falls when the carrier rises (-0.48 rad at typical and -0.49 rad at
-slow_hot), which is the sign of Adler's equation with the phase taken as the tank's less the carrier's. The
+state. On the transistors the phase falls when the carrier rises (by 0.47 to 0.49 rad over the four
+corners), which is the sign of Adler's equation with the phase taken as the tank's less the carrier's. The
 free-running frequency of the locked IP differs from the calibration state's, because the output stage is on and
 the prescaler off, but 1 MHz of error moves the fitted range by about 1%. The bench writes
 antil_model_parameters.svh, model_curves.csv and tuning_table.csv into its run folder. The Icarus bench
 calibrates with the full window at the carrier from a 26 MHz reference, enables the output at 0.85 V, and fails
 when the phase of OUT against the carrier moves by more than 0.01 rad over 200 ns after 300 ns of settling.
+A run of this bench alone took 148 s of CPU at slow_hot, 186 s at typical, 192 s at slow_cold and 253 s at
+fast_cold (`signoff sim` at each corner, measured with /usr/bin/time). The fast_cold run is the longest because
+its code runs 0.1 MHz from the carrier, which takes the most lock windows.
 
 Lock is shown only on a live tank. A free-running frequency needs a differential tank amplitude of at least 0.3 V
 in both halves of its window, with the second half holding 90% of the first. A locked run needs the tank's
