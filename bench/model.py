@@ -15,7 +15,7 @@ from bench.antil_runs import ROOT, TANK_FLOOR_V, Bench, nearest_code
 from bench.trim import BITS, bit_shares, fitted_curvature, summed_table, worst_deviation
 from measure.fundamental import dbm, phasor
 from measure.lock import WINDOW_CYCLES, is_locked
-from measure.model_fit import Fit, amplitude_line, current_line, lock_from_phases, parameters_text, wrapped
+from measure.model_fit import LOAD_OHM, Fit, amplitude_line, current_line, lock_from_phases, parameters_text, wrapped
 from measure.rawfile import read_raw, vector
 from measure.waveform import MeasureError, mean_over
 
@@ -126,7 +126,7 @@ def measure_segment(bench, segment, plots, f_free, volts):
     supplies = {name: -mean_over(time, signals[f"i({source})"], start, segment.stop)
                 for name, source in (("vdd", "vvdd"), ("vpd", "vvpd"), ("vdr", "vvdr"))}
     result = {
-        "pout_w": abs(out_phasor) ** 2 / 100.0,
+        "pout_w": abs(out_phasor) ** 2 / (2 * LOAD_OHM),
         "p_vdd_w": supplies["vdd"] * volts["vdd"],
         "p_vpd_w": supplies["vpd"] * volts["vpd"],
         "i_vdr_a": supplies["vdr"],
@@ -185,13 +185,13 @@ def main():
     volts = {"vdd": bench.vdd, "vpd": float(os.environ["SIGNOFF_VPD"])}
     corner_fixture = bench.fixture
 
-    # tuning table
+    # tuning table, at the drain supply of the lock fit
     bench.fixture = drain_fixture(bench.folder, corner_fixture, "fixture_free", f"vvdr vdr 0 {FREE_VDR}")
     codes = [0, *BITS, FIT_CODE, *CHECKS]
     measured = bench.free_run(codes, tag="table")
     curvature = fitted_curvature(measured, FIT_CODE)
     table = summed_table(measured, curvature)
-    base, shares = bit_shares(measured, curvature)
+    _, shares = bit_shares(measured, curvature)
     for weight in BITS:
         print(f"bit {weight.bit_length() - 1} step: {(measured[0] - measured[weight]) / 1e6:.4g} MHz from code 0")
     for code in CHECKS:
