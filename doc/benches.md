@@ -52,8 +52,9 @@ the prescaler off, but 1 MHz of error moves the fitted range by about 1%. The be
 antil_model_parameters.svh, model_curves.csv and tuning_table.csv into its run folder. The Icarus bench
 calibrates with the full window at the carrier from a 26 MHz reference, enables the output at 0.85 V, and fails
 when the phase of OUT against the carrier moves by more than 0.01 rad over 200 ns after 300 ns of settling.
-A run of this bench alone took 148 s of CPU at slow_hot, 167 s at typical, 192 s at slow_cold and 253 s at
-fast_cold (`signoff sim` at each corner, measured with /usr/bin/time). The fast_cold run is the longest because
+One run of this bench took 148 s of CPU at slow_hot, 167 s at typical, 192 s at slow_cold and 253 s at
+fast_cold (`signoff sim` of this bench at one corner, measured with /usr/bin/time, with at most one other such
+run sharing the machine). The fast_cold run is the longest because
 its code runs 0.1 MHz from the carrier, which takes the most lock windows.
 
 Lock is shown only on a live tank. A free-running frequency needs a differential tank amplitude of at least 0.3 V
