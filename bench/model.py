@@ -29,6 +29,8 @@ DELTA_HZ = 15e6
 FREE_VDR = 0.9
 RAMP = 0.5e-9
 PHASE_SPREAD_LIMIT_RAD = 0.01
+# a tank nearer the carrier than this needs a long run to tell lock from free running
+LEAST_DISTANCE_HZ = 3e6
 
 # start-up and lock before the first segment's windows, as in the pa bench
 FIRST_SETTLE = 20e-9
@@ -160,6 +162,14 @@ def parse_model_output(text):
     return code, pout, spread
 
 
+def committed_parameters(corner):
+    """The parameters that the logic bench reads for this corner, or None when there are none."""
+    path = os.path.join(ROOT, "model", "parameters", f"{corner}.svh")
+    if not os.path.isfile(path):
+        return None
+    return {name: float(value) for name, value in re.findall(r"\.(\w+)\(([^)]+)\)", open(path).read())}
+
+
 def run_model(folder, fc):
     """The calibration logic around the fitted model in Icarus: code, output power and phase spread."""
     binary = os.path.join(folder, "model_tb.vvp")
@@ -203,6 +213,12 @@ def main():
     # code for the carrier, and its own free run
     code = nearest_code(dict(enumerate(table)), fc)
     f_free = bench.free_run([code], tag="carrier_code")[code]
+    if abs(f_free - fc) < LEAST_DISTANCE_HZ:
+        other = min(63, max(0, code + (1 if f_free > fc else -1)))
+        print(f"code {code} runs {(f_free - fc) / 1e6:+.3f} MHz from the carrier, so code {other} on the other "
+              f"side is used")
+        code = other
+        f_free = bench.free_run([code], tag="carrier_other")[code]
     print(f"code = {code}")
     print(f"f_free_ghz = {f_free / 1e9:.6g}")
 
@@ -276,6 +292,15 @@ def main():
         for entry in range(64):
             known = f"{simulated[entry] / 1e9:.6f}" if entry in simulated else ""
             handle.write(f"{entry},{table[entry] / 1e9:.6f},{int(entry in simulated)},{known}\n")
+
+    # how far the copy that the logic bench reads has moved from this fit
+    committed = committed_parameters(corner)
+    if committed is None:
+        print(f"model/parameters has no copy for {corner}")
+    else:
+        print(f"committed copy: code 0 off by {(committed['F_CODE0'] - parameters['F_CODE0']) / 1e6:+.3g} MHz, "
+              f"lock range by {100 * (committed['LOCK_HZ'] / parameters['LOCK_HZ'] - 1):+.3g}%, "
+              f"output amplitude by {100 * (committed['AMPLITUDE_SLOPE'] / parameters['AMPLITUDE_SLOPE'] - 1):+.3g}%")
 
     # the model around the calibration logic
     model_code, model_pout, spread = run_model(bench.folder, fc)

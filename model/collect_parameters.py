@@ -23,12 +23,12 @@ def main():
         if not os.path.isfile(path):
             sys.exit(f"{path} is missing; the model bench has not run at {corner}")
         texts[corner] = open(path).read()
-        if f"at {corner}" not in texts[corner].splitlines()[0]:
+        if corner not in texts[corner].splitlines()[0].split():
             sys.exit(f"{path} does not say it was fitted at {corner}")
     os.makedirs(target, exist_ok=True)
     for corner, text in texts.items():
         with open(os.path.join(target, f"{corner}.svh"), "w") as handle:
-            handle.write(f"// copied by model/collect_parameters.py from {os.path.join(source, corner)}\n{text}")
+            handle.write(f"// copied by model/collect_parameters.py from the model bench's spec/model/{corner}\n{text}")
         print(f"{corner}: {os.path.join(target, corner + '.svh')}")
 
 
