@@ -183,3 +183,25 @@ def test_missing_included_limits_fail(case):
     result, _ = generate(case)
     assert result.returncode != 0
     assert "rows.limits.toml" in result.stderr
+
+
+# table inside a document
+
+def test_table_replaces_only_the_marked_section(case):
+    document = case / "sheet.md"
+    document.write_text("# Sheet\n\nabove\n<!-- rows: begin -->\nstale\n<!-- rows: end -->\nbelow\n")
+    result, _ = generate(case, "--into", str(document), "--run", "the run on commit abc")
+    assert result.returncode == 0, result.stderr
+    text = document.read_text()
+    assert text.startswith("# Sheet\n\nabove\n<!-- rows: begin -->\n")
+    assert text.endswith("<!-- rows: end -->\nbelow\n")
+    assert "stale" not in text and "the run on commit abc" in text
+    assert "| pout |" in text or "| Row |" in text
+
+
+def test_document_without_markers_fails(case):
+    document = case / "sheet.md"
+    document.write_text("# Sheet\n<!-- rows: begin -->\nno end marker\n")
+    result, _ = generate(case, "--into", str(document))
+    assert result.returncode != 0
+    assert document.read_text() == "# Sheet\n<!-- rows: begin -->\nno end marker\n"
