@@ -103,16 +103,16 @@ slowest run here.
 | flow | 1 | 2.6 min on 4 cores | |
 | tail ratio fault, startup | 1 | 1.6 min | slow_cold |
 | rest | 2 | 1.3 min | 0.7 min, fast_cold |
-| logic | 1, four parameter sets in sequence | 8.9 min | |
-| logic compare fault, logic | 1, four parameter sets in sequence | 8.5 min | |
+| logic | 1, four parameter sets in sequence | 9.1 min | |
+| logic compare fault, logic | 1, four parameter sets in sequence | 7.9 min | |
 | antil_core configuration | DRC, LVS, extraction and core_tank | about 0.5 min | |
 
-The two logic rows were not part of that CI run. They are the user plus system time of `python3 bench/logic.py` with
-SIGNOFF_DIR set, in a clean copy of the project and in a copy carrying the planted comparison fault, run side by side
-on one core each with the made-up parameter sets of the tests in place of model/parameters. They add about
-17 CPU minutes to the whole-CI line. Each parameter set costs about 2.2 CPU minutes, almost all of it in its 301
-full-window searches, because the model takes one step of about 15 us of CPU for every PSCLK edge and a search holds
-about 17,600 of them.
+The two logic rows were not part of that CI run. They are the user plus system time of `signoff sim
+signoff/antil.toml logic` and of `python3 bench/logic.py` with SIGNOFF_DIR set in a copy carrying the planted
+comparison fault, run side by side on one core each with the fitted parameter sets in model/parameters. They add
+about 17 CPU minutes to the whole-CI line. Each parameter set costs about 2.2 CPU minutes, almost all of it in its
+301 full-window searches, because the model takes one step of about 15 us of CPU for every PSCLK edge and a search
+holds about 17,600 of them.
 
 Every bench that includes the driver core simulates its extraction, which costs about half again the schematic's
 time. KLU is used in every transient but the start-up deck's, whose .noise analysis it would break.
