@@ -26,8 +26,9 @@ module antil_model #(
   parameter real PREDRIVER_POWER_W = 0.0,
   parameter real PIN_DBM = -6.0,
 
-  parameter real STEP_NS = 0.05,
-  parameter real OUTPUT_NS = 1.0
+  parameter real STEP_NS = 0.1,
+  parameter real OUTPUT_NS = 1.0,
+  parameter real IDLE_NS = 1.0e3
 ) (
   input  logic [5:0] B,
   input  logic       OSC_EN,
@@ -46,6 +47,8 @@ module antil_model #(
   localparam real PI = 3.14159265358979323846;
   localparam real LOAD_OHM = 50.0;
   localparam real PRESCALE_HALF = 8.0;
+  // delays round to the femtosecond, so a step meant to end on an edge can
+  // end a hair before it
   localparam real EDGE_CYCLES = 1.0e-4;
 
   real  tuning [0:63];
@@ -85,29 +88,6 @@ module antil_model #(
     return 100.0 * (pout_w(vdr) - 1.0e-3 * 10.0 ** (PIN_DBM / 10.0)) / pdc_w(vdr);
   endfunction
 
-  function automatic real wrap(real angle);
-    return angle - 2.0 * PI * $floor((angle + PI) / (2.0 * PI));
-  endfunction
-
-  // delays round to the femtosecond, so a step that should end on an edge
-  // can end a hair before it
-  function automatic real half_periods;
-    return $floor(oscillator / PRESCALE_HALF + EDGE_CYCLES);
-  endfunction
-
-  function automatic bit running;
-    return OSC_EN === 1'b1 && !$isunknown(B);
-  endfunction
-
-  function automatic bit injected;
-    return running() && INJ_EN === 1'b1 && RFIN_HZ > 0.0;
-  endfunction
-
-  // adler: d(phi)/dt = 2 pi (f_free - f_inj) - 2 pi f_lock sin(phi)
-  function automatic real slip(real phi, real free);
-    return 2.0 * PI * (free - RFIN_HZ - LOCK_HZ * $sin(phi));
-  endfunction
-
   initial begin
     if (!(F_CODE0 > 0.0) || !(LOCK_HZ > 0.0) || !(AMPLITUDE_SLOPE > 0.0))
       $fatal(1, "antil_model needs fitted parameters from the model bench");
@@ -118,20 +98,31 @@ module antil_model #(
   always @(B or OSC_EN or INJ_EN or PA_EN or PS_EN or RFIN_HZ or RFIN_PHASE or VDR)
     wake = ~wake;
 
-  // phases in cycles, advanced from one event to the next
-  // without injection the step ends exactly on the next prescaler edge, so
-  // the count of a window is exact. with injection the phase is integrated
-  // in fixed steps and an edge lands up to one step late
+  // phases in cycles, advanced one step at a time
+  // without injection a step ends exactly on the next prescaler edge, so the
+  // count of a window is exact. with injection the phase is integrated in
+  // fixed steps and an edge lands up to one step late. an input that changes
+  // inside a step takes effect at its end, and only an idle wait ends early.
+  // a step without injection takes no math system function, because each
+  // call costs Icarus more than the rest of the step
   initial begin
-    real last;
-    real span;
-    real step;
-    real free;
-    real phi;
-    real k1, k2, k3, k4;
+    real    last;
+    real    span;
+    real    step;
+    real    free;
+    real    phi;
+    real    cycles;
+    real    detune, pull;
+    real    k1, k2, k3, k4;
+    longint half;
+    bit     run;
+    bit     inject;
+    bit     count;
+    bit     to_edge;
 
     oscillator = 0.0;
     carrier = 0.0;
+    half = 0;
     PSCLK = 1'b0;
     OUT_AMPLITUDE = 0.0;
     OUT_PHASE = 0.0;
@@ -139,30 +130,44 @@ module antil_model #(
     #0;
 
     forever begin
-      free = running() ? tuning[B] : 0.0;
-      if (injected())
+      run = OSC_EN === 1'b1 && ^B !== 1'bx;
+      inject = run && INJ_EN === 1'b1 && RFIN_HZ > 0.0;
+      count = run && PS_EN === 1'b1;
+      free = run ? tuning[B] : 0.0;
+      to_edge = 1'b0;
+      if (inject)
         step = STEP_NS;
-      else if (running() && PS_EN === 1'b1)
-        step = (((half_periods() + 1.0) * PRESCALE_HALF - oscillator) / free) * 1.0e9;
-      else
-        step = 1.0e3;
-      if (running() && (PA_EN === 1'b1 || INJ_EN === 1'b1) && step > OUTPUT_NS)
+      else if (count) begin
+        step = ((half + 1) * PRESCALE_HALF - oscillator) / free * 1.0e9;
+        to_edge = 1'b1;
+      end else
+        step = IDLE_NS;
+      if (run && (PA_EN === 1'b1 || INJ_EN === 1'b1) && step > OUTPUT_NS) begin
         step = OUTPUT_NS;
+        to_edge = 1'b0;
+      end
 
       last = $realtime;
-      fork
+      if (step < IDLE_NS)
         #(step);
-        @(wake);
-      join_any
-      disable fork;
+      else begin
+        fork
+          #(step);
+          @(wake);
+        join_any
+        disable fork;
+      end
       span = ($realtime - last) * 1.0e-9;
 
-      if (injected()) begin
+      if (inject) begin
+        // adler: d(phi)/dt = 2 pi (f_free - f_inj) - 2 pi f_lock sin(phi)
         phi = 2.0 * PI * (oscillator - carrier) - RFIN_PHASE;
-        k1 = slip(phi, free);
-        k2 = slip(phi + 0.5 * span * k1, free);
-        k3 = slip(phi + 0.5 * span * k2, free);
-        k4 = slip(phi + span * k3, free);
+        detune = 2.0 * PI * (free - RFIN_HZ);
+        pull = 2.0 * PI * LOCK_HZ;
+        k1 = detune - pull * $sin(phi);
+        k2 = detune - pull * $sin(phi + 0.5 * span * k1);
+        k3 = detune - pull * $sin(phi + 0.5 * span * k2);
+        k4 = detune - pull * $sin(phi + span * k3);
         phi += span * (k1 + 2.0 * k2 + 2.0 * k3 + k4) / 6.0;
         carrier += RFIN_HZ * span;
         oscillator = carrier + (phi + RFIN_PHASE) / (2.0 * PI);
@@ -173,9 +178,18 @@ module antil_model #(
         OUT_HZ = free;
       end
 
-      PSCLK = running() && PS_EN === 1'b1 && (int'(half_periods()) % 2 == 1);
-      OUT_AMPLITUDE = running() && PA_EN === 1'b1 ? amplitude_v(VDR) : 0.0;
-      OUT_PHASE = wrap(2.0 * PI * (oscillator - carrier) - RFIN_PHASE + OUT_PHASE_RAD);
+      // half periods passed, floor(x) taken as the rounded x - 0.5
+      if (to_edge) begin
+        half += 1;
+        oscillator = half * PRESCALE_HALF;
+      end else
+        half = longint'(oscillator / PRESCALE_HALF + EDGE_CYCLES - 0.5);
+
+      run = OSC_EN === 1'b1 && ^B !== 1'bx;
+      PSCLK = run && PS_EN === 1'b1 && half[0];
+      OUT_AMPLITUDE = run && PA_EN === 1'b1 ? amplitude_v(VDR) : 0.0;
+      cycles = oscillator - carrier + (OUT_PHASE_RAD - RFIN_PHASE) / (2.0 * PI);
+      OUT_PHASE = 2.0 * PI * (cycles - longint'(cycles));
     end
   end
 
