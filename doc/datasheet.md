@@ -3,12 +3,26 @@
 ANTIL is a differential Class-E power amplifier for 1.85 to 1.91 GHz on IHP SG13G2, driven by an injection-locked
 LC oscillator that is locked by the transceiver's carrier. At power-up the calibration logic sets the oscillator's
 6-bit capacitor bank so that its free-running frequency lies close to the carrier given in TARGET. The output is
-single-ended into 50 ohm through an on-chip lumped hybrid balun.
+single-ended into 50 ohm through an on-chip lumped hybrid balun. Output power follows the square of the drain
+supply VDR, which the radio sets between 0.8 and 0.9 V.
 
 The figures here are simulated in ngspice with the kit's corner models. The driver core is its extracted layout,
 and the other blocks are schematics with junction areas and estimated wire loads. Coils are lumped models, an
 inductance in series with its loss at 1.88 GHz (Q 12 in the tank, Q 15 for chokes and balun), with no
-self-resonance.
+self-resonance. Figures marked as from the model come from the real-number model described below.
+
+## Blocks
+
+| Block | Source | Function |
+|---|---|---|
+| antil_core | spice/antil_core.sp, layout/antil_core.tcl | cross-coupled lv pair, injection pair, tail mirrors, 6-bit bank of cap_cmim units, drawn in Magic |
+| coil | spice/coil.sp | lumped coil with its series loss |
+| predriver | spice/predriver.sp | lv inverter chain, self-biased hv stage, PA_EN level shift, hv NAND and final inverter, one a side |
+| pa_stage | spice/pa_stage.sp | 440 um sg13_hv switches with a 400 um cross-coupled assisting pair |
+| output_network | spice/output_network.sp | 2 nH drain chokes, lattice hybrid balun and DC block into 50 ohm |
+| prescaler | spice/prescaler.sp | TSPC divide-by-16 with PS_EN |
+| antil_cal | rtl/antil_cal.sv | calibration logic on sg13g2_stdcell |
+| antil_model | model/antil_model.sv | real-number model of the analog blocks |
 
 ## Pins
 
@@ -23,6 +37,26 @@ self-resonance.
 | B5 to B0 | in | VDD CMOS | bank code, 1 switches a bit in and lowers the frequency |
 | OSC_EN, INJ_EN, PA_EN, PS_EN | in | VDD CMOS | oscillator tail, injection tail, output stage, prescaler |
 | PSCLK | out | VDD CMOS | oscillator divided by 16 |
+
+## Operating sequence
+
+1. The supplies and IBIAS come up with RST_N low. Every output of the logic is low, so the oscillator, prescaler,
+   injection and output stage are off and B is 0.
+2. RST_N is released. The logic enables the oscillator and prescaler, waits 6 reference cycles for the tank to
+   start (14.8 ns from rest at slow_cold), and searches the bank code against TARGET with injection and the output
+   stage off. The pre-driver keeps switching, so the tank sees the same load as while transmitting.
+3. DONE rises. PS_EN falls and INJ_EN and PA_EN rise together. The carrier must be present at RFIN by then. The
+   driver pulls into lock within a few tens of nanoseconds, and OUT carries the carrier.
+4. The radio sets the output power with VDR. Output power rises by about 1 dB from 0.8 to 0.9 V (table below).
+5. A new carrier needs a new code. The radio writes TARGET and gives RECAL a rising edge, or resets the logic.
+   A radio that stored the code of an earlier calibration at the same carrier can set WARM and STORED to shorten
+   the search to its last step.
+6. With FAIL high, INJ_EN and PA_EN stay low and the output stage stays off. FAIL is raised when a window saw no
+   PSCLK edge or when the final count lies 9 or more counts from TARGET (a carrier outside the tuning range).
+
+Note that PA_EN must never be high while the oscillator is stopped. In that state the switch gates rest high and
+the drains draw 97 to 355 mA (rest current, below). The logic never enters it, because OSC_EN stays high after
+reset and FAIL holds PA_EN low when PSCLK stops.
 
 ## Calibration logic
 
@@ -41,13 +75,12 @@ self-resonance.
 | DONE | out | 1 | calibration ended |
 | FAIL | out | 1 | a window saw no PSCLK edge, or the final count is 9 or more from TARGET |
 
-After reset the logic waits 6 reference cycles with the oscillator and prescaler enabled and INJ_EN and PA_EN low.
-Each bit from 5 down to 0 is then set, counted over 256 reference cycles after 2 cycles of settling, and kept when
-the count is at least TARGET minus 2; 3 cycles bring the count across from the PSCLK domain. With the full window
-the final code is counted once more. A final count 9 or more from TARGET starts the full search after a WARM start
-and raises FAIL otherwise. A die inside the centre error limit of 12 MHz (7.4 counts) can read 8 counts from TARGET
-because of the window's quantisation, so 8 counts still pass. At the end PS_EN falls and INJ_EN, PA_EN and DONE
-rise. With FAIL, INJ_EN and PA_EN stay low.
+Each bit from 5 down to 0 is set, counted over 256 reference cycles after 2 cycles of settling, and kept when the
+count is at least TARGET minus 2. The offset makes the search round to the nearest code. 3 cycles bring the count
+across from the PSCLK domain through a two-flop synchroniser. With the full window the final code is counted once
+more. A final count 9 or more from TARGET starts the full search after a WARM start and raises FAIL otherwise.
+A die inside the centre error limit of 12 MHz (7.4 counts) can read 8 counts from TARGET because of the window's
+quantisation, so 8 counts still pass.
 
 | Sequence | Reference cycles | Time |
 |---|---|---|
@@ -55,8 +88,69 @@ rise. With FAIL, INJ_EN and PA_EN stay low.
 | WARM, full window | 529 | 20.3 us |
 | WARM, short window | 16 | 0.62 us |
 
-A code is valid only for the carrier in TARGET. A channel change needs a new calibration, started by RECAL or by
-reset. The cycle counts are from the logic bench in Icarus (tests/antil_cal_tb.sv).
+The cycle counts are from the unit bench of the logic in Icarus (tests/antil_cal_tb.sv). The logic is
+synthesised and routed on sg13g2_stdcell by flow/run_flow.sh, with PSCLK constrained at 150 MHz and CLK_REF at
+26 MHz. The routed block is shown below (metal layers and placement boundary).
+
+![Routed calibration logic](plots/antil_cal_routed.png)
+
+## Real-number model
+
+model/antil_model.sv is a real-number SystemVerilog model of the analog blocks for chip simulations. It follows
+the pins of antil, with the carrier and the output given as frequency, phase and amplitude.
+
+| Port | Direction | Type | Function |
+|---|---|---|---|
+| B | in | logic [5:0] | bank code |
+| OSC_EN, INJ_EN, PA_EN, PS_EN | in | logic | enables |
+| RFIN_HZ | in | real | carrier frequency in Hz, 0 for no carrier |
+| RFIN_PHASE | in | real | carrier phase in rad |
+| VDR | in | real | drain supply in V |
+| PSCLK | out | logic | oscillator divided by 16, low while PS_EN or OSC_EN is low |
+| OUT_AMPLITUDE | out | real | peak output voltage into 50 ohm, 0 while PA_EN is low |
+| OUT_PHASE | out | real | output phase against the carrier in rad, constant when locked |
+| OUT_HZ | out | real | instantaneous oscillator frequency |
+
+The free-running frequency of code c is F_CODE0 / sqrt(1 + s + CURVATURE s^2), where s is the sum of the
+capacitance shares of the set bits. With injection the phase phi of the oscillator against the carrier obeys
+Adler's equation, d(phi)/dt = 2 pi (f_free - f_inj) - 2 pi LOCK_HZ sin(phi), integrated in 0.1 ns steps. It locks
+at sin(phi) = (f_free - f_inj) / LOCK_HZ and slips outside that range. Without injection PSCLK edges fall exactly
+at every eighth oscillator cycle, so a count window of the logic holds the right count. The output peak is
+AMPLITUDE_SLOPE (VDR - KNEE_V), so output power goes as the square of the drain supply less a fitted loss. The
+functions pout_w(vdr), pdc_w(vdr) and pae_pct(vdr) give output power, DC power of all supplies and PAE while
+transmitting.
+
+| Parameter | Fitted from |
+|---|---|
+| F_CODE0, SHARE0 to SHARE5, CURVATURE | code 0 and each bit alone, curvature met at code 63, checked at codes 21 and 42 |
+| LOCK_HZ | the tank phase against RFIN before and after a 15 MHz step of the carrier while locked |
+| AMPLITUDE_SLOPE, KNEE_V, OUT_PHASE_RAD | output fundamental at 0.8 and 0.9 V drain while locked |
+| DRAIN_OFFSET_A, DRAIN_SLOPE, CORE_POWER_W, PREDRIVER_POWER_W | supply currents at 0.8 and 0.9 V drain |
+| PIN_DBM | available carrier power of the fit, -6 dBm |
+
+A testbench hands the parameters as `antil_model #(`include "typical.svh") model (...)`. The model bench
+(bench/model.py) fits them at each corner on the transistors, and model/parameters/ holds copies for the four
+corners, made by `make model-parameters` from its runs. The model reads no file.
+
+An input that changes takes effect at the end of the model's current step, the next prescaler edge (at most
+4.4 ns) while it counts, 1 ns while the output or injection is enabled and 0.1 ns while injected. An idle model
+wakes on any input change. The model has no start-up transient (its oscillator runs as soon as OSC_EN is high), no amplitude dynamics and no
+dependence of the lock range on carrier level. Its lock range and power hold at -6 dBm, and its supply figures
+hold only while transmitting.
+
+<!-- model: begin -->
+<!-- model: end -->
+
+## Characteristics
+
+Every figure below comes from one whole `.ci/run` in a fresh clone, at 0.8 V drain and -6 dBm unless stated. The
+driver core is its extracted layout and the other blocks are schematics. Rows of the specification that are missed
+are marked, and each stands in signoff/pending.
+
+<!-- rows: begin -->
+<!-- rows: end -->
+
+## Plots
 
 ## Bank and layout
 
@@ -70,64 +164,6 @@ to keep the extracted steps binary. The core measures 1.74e5 um2 (signoff run of
 clean, LVS matched).
 
 ![Driver core layout](plots/core_layout.png)
-
-Step of each bit alone from code 0, extracted core with the other blocks as schematics, trim bench at slow_cold on
-the nominal sample:
-
-| Bit | 0 | 1 | 2 | 3 | 4 | 5 |
-|---|---|---|---|---|---|---|
-| Step from code 0 (MHz) | 10.3 | 20.54 | 40.32 | 79.13 | 150.1 | 271.5 |
-
-Taken as capacitance (1/f^2), each bit's step is 1.99 to 2.02 times the bit below.
-
-## Characteristics
-
-Every figure below comes from one whole `.ci/run` in a fresh clone, at 0.8 V drain and -6 dBm unless stated. The
-driver core is its extracted layout and the other blocks are schematics. Rows of the specification that are missed
-are marked, and each stands in signoff/pending.
-
-| Figure | typical | slow_cold | slow_hot | fast_cold | Specification |
-|---|---|---|---|---|---|
-| Output power at 1.85 / 1.91 GHz (dBm) | 14.10 / 14.08 | 13.85 / 13.79 | 10.84 / 10.41 (missed) | 14.86 / 14.89 | at least 13 |
-| PAE at 1.85 / 1.91 GHz (%) | 20.47 / 20.20 (missed) | 23.72 / 23.37 (missed) | 15.13 / 14.08 (missed) | 18.32 / 18.12 (missed) | at least 25 |
-| VDD / VPD / VDR power at 1.85 GHz (mW) | 8.7 / 51.8 / 63.7 | 7.0 / 35.2 / 59.0 | 6.9 / 30.1 / 41.6 | 10.7 / 75.8 / 79.2 | |
-| Output power at 0.9 V drain, 1.85 / 1.91 GHz (dBm) | 15.10 / 15.08 | | | 15.99 / 16.03 | |
-| DC power at 0.9 V drain, 1.85 / 1.91 GHz (mW) | 138.4 / 139.8 | | | 180.6 / 184.0 | at most 150 at typical |
-| Peak drain-source / drain-gate at 0.9 V drain (V) | | | | 2.77 / 2.95 | at most 3.3 at fast_cold |
-| Free-running, code 0 (GHz), nominal and 8 samples | 2.132 to 2.133 | 2.061 to 2.063 | 2.058 to 2.059 | 2.214 to 2.216 | at least 1.95 |
-| Free-running, code 63 (GHz), nominal and 8 samples | 1.672 to 1.673 | 1.602 | 1.600 to 1.601 | 1.752 to 1.753 | at most 1.81 |
-| Idle output, PA_EN low (dBm) | -53.8 | -57.7 | -55.5 | -52.6 | at most -30 |
-| Lock range at 1.88 GHz, proven lower bound (MHz) | 68.73 | 68.73 | 68.73 | 68.73 | at least 60 |
-| Lock range at 1.88 GHz, -12 dBm, proven lower bound (MHz) | 42.34 | 42.34 | 42.35 | 45.34 | stretch, at least 30 |
-| Centre error, worst of 301 channels (MHz) | | 5.94 to 6.41 over 8 samples | | | at most 12 at slow_cold |
-| Channels that raised FAIL, of 301 | | 0 in each of 8 samples | | | none (project row) |
-| Start-up from rest (ns) | | 14.83 | | | at most 200 at slow_cold |
-| Settled tank amplitude, differential (V) | | 0.717 | | | at least 0.3 (project row) |
-| Locked after a warm start of the logic | locked | locked | locked | locked | locked |
-| Output power at OUT in that run (dBm) | 13.86 | 12.99 | 9.30 | 16.03 | at least 0 for lock |
-| Peak lv terminal voltage, calibration state (V) | | | | 1.385 | at most 1.5 at fast_cold (project row) |
-| Peak lv terminal voltage, locked (V) | 1.328 | 1.381 | 1.302 | 1.409 | at most 1.5 at fast_cold (project row) |
-| VDR current at rest, PA_EN low / tank stopped, 0.9 V drain (mA) | | | under 0.001 / 97.3 | under 0.001 / 355.5 (missed) | at most 1 (project row) |
-
-The lock range is the sum of the edges that one locked run a side proves, each less the detector's bound (about
-1.6 MHz over the 36 ns that each run observes). The runs are placed 36 MHz from the free-running frequency
-(27 MHz at -12 dBm) and step 3 MHz inwards only when they slip, so the figure is a lower bound set by that
-placement. At -6 dBm every corner locked at the first placement on both sides.
-
-The lv stress figure is the largest voltage between any two terminals of a driver-core device, bulk included, over
-the whole run. Both pairs sit in isolated p-wells, so the drain-to-bulk voltage of the cross-coupled pair no
-longer sets it.
-
-The first lv stage of the pre-driver swings 89% of VDD and the self-biased hv stage 96% of VPD after the tank
-starts at slow_cold (startup bench).
-
-With PA_EN low the switch gates are held at VSS. With PA_EN high and the tank stopped, the self-biased hv stage
-rests at its trip point, the switch gates rise to VPD and the drains draw 97 to 355 mA through the chokes. The
-calibration logic never asks for that state (OSC_EN stays high after reset, and FAIL holds PA_EN low when PSCLK
-stops), but a fault that stops the oscillator while transmitting would. Output paths that rest safely were
-tried and stopped transmitting at slow_hot (doc/pa_sweep.md and doc/failures.md).
-
-![Drain and gate waveforms](plots/pa_waveforms.png)
 
 ## Corner crossings
 
