@@ -44,17 +44,20 @@ The lock range is the sum of the two edges that one locked run a side proves, ea
 it shows where the runs were placed (36 MHz a side) and not the edge of lock. The first cut's output path is in
 the product after three recorded attempts on output power and PAE. pout and pae stay open with the analysis in
 doc/failures.md and doc/pa_sweep.md, and the rest current is open because the level shifts that rested safely did
-not transmit at slow_hot. The real-number model and the logic bench around it are not built yet. signoff/pending
-lists each open item.
+not transmit at slow_hot. signoff/pending lists each open item. The datasheet (doc/datasheet.md) gives every row at
+every corner with its margin, the real-number model and the operating sequence.
 
 ## Set-up and tests
 
     python3 -m pip install pytest numpy matplotlib
     make test
 
-`make` compiles the calibration logic for co-simulation, checks that Yosys maps it, and draws the driver core from
-layout/antil_core.tcl in Magic into build/layout. `make test` builds the same and runs the unit tests of the
-measurements and the bench code, and the logic bench in Icarus.
+`make` compiles the calibration logic for co-simulation, checks that Yosys maps it, compiles the real-number model,
+and draws the driver core from layout/antil_core.tcl in Magic into build/layout. `make test` builds the same and
+runs the unit tests of the measurements, the bench code, the plot generators and the model, and the unit bench of
+the logic in Icarus. The logic bench around the model (bench/logic.py) reads the fitted parameters in
+model/parameters, which `make model-parameters SIGNOFF_OUT=build/signoff` copies from a sign-off run of the model
+bench.
 
 `make signoff` runs every configuration in signoff/. CI runs `.ci/run`, which installs what it uses, builds, runs
 `make test`, then `signoff run` on each configuration, and prints signoff/pending. Longer work stays outside CI:
@@ -87,10 +90,11 @@ everything that failed is on the pending list.
 |---|---|
 | spice/ | one block a file, and antil.sp, the top level that the benches include |
 | rtl/ | antil_cal.sv and its co-simulation wrapper |
+| model/ | antil_model.sv, the real-number model, and the fitted parameters of each corner in parameters/ |
 | bench/ | ngspice decks and command benches, one for each transistor row |
-| measure/ | fundamental power, frequency, lock detection and raw-file reading |
+| measure/ | fundamental power, frequency, lock detection, the model's fit and raw-file reading |
 | flow/ | ORFS configuration, SDC and the flow script of the calibration logic |
 | layout/ | the Magic script of the driver core |
 | signoff/ | the configurations, the locked limits and the pending list |
-| tests/ | unit tests, the logic bench, test cases and the planted faults |
-| doc/ | datasheet, design review, failures, bench times, output path studies and corner crossings |
+| tests/ | unit tests, the unit bench of the logic, test cases and the planted faults |
+| doc/ | datasheet, design review, failures, bench times, output path studies, corner crossings, plots and their generators |

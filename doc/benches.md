@@ -9,12 +9,12 @@ includes the blocks through the netlist that signoff supplies and the top level 
 |---|---|---|---|
 | tuning | deck and post script | tuning_low, tuning_high, idle, lv_stress_tuning | whole IP in calibration state, codes 0 and 63, 20 ns each |
 | startup | deck and post script | startup | driver, pre-driver and their loads from rest, a seeded white tank current sized from .noise, 120 ns; also the swing of the first lv stage and of the self-biased hv stage |
-| pa | command | pout, pae, pae_stretch, stress_vds, stress_vdg, dc_power | code search for fc (codes 0 and 63, then neighbours of the interpolated code), then one run locked with the output enabled, 40 ns or longer when the free-running frequency lies within about 1 MHz of the carrier (at most 120 ns) |
-| lock | command | lock_range, lock_range_stretch, lv_stress_lock | code search, then one run a side at 36 MHz from the free-running frequency (27 MHz at -12 dBm), stepping 3 MHz inwards only when a run slips, 90 ns each |
+| pa | command | pout, pae, pae_stretch, stress_vds, stress_vdg, dc_power | code search for fc (codes 0 and 63, then the two codes around the interpolated one until two adjacent codes enclose fc), then one run locked with the output enabled, 40 ns or longer when the free-running frequency lies within about 1 MHz of the carrier (at most 120 ns) |
+| lock | command | lock_range, lock_range_stretch, lv_stress_lock | code search, then one run a side at 36 MHz from the free-running frequency (20.7 MHz at -12 dBm), stepping 3 MHz inwards only when a run slips, 90 ns each |
 | rest | deck and post script | rest_current | whole IP at 0.9 V drain, 30 ns with PA_EN low and 30 ns with PA_EN high and the tank stopped |
 | core_tank | deck | core_f_high (configuration antil_core) | the extracted core alone with its coils and both pre-driver chains as load, code 0 |
 | trim | command | centre_error, failed_channels | code 0, each bit alone and codes 63, 15, 21, 31 and 42 in one ngspice session of 16 ns each, every code after its own operating point, then the logic's full-window search over the 301 channels in Icarus on the summed table |
-| model | command | model_agreement | code 0, each bit alone and codes 63, 21 and 42 in one ngspice session of 16 ns each, then the code nearest the carrier in the summed table alone, then one locked run with the output enabled in which the drain supply steps from 0.8 to 0.85 and 0.9 V and the carrier then steps by 15 MHz (96 to 262 ns), then the calibration logic around the fitted real-number model in Icarus |
+| model | command | model_agreement | code 0, each bit alone and codes 63, 21 and 42 in one ngspice session of 16 ns each, then the code nearest the carrier in the summed table alone (its neighbour on the other side of the carrier when it runs within 3 MHz of it), then one locked run with the output enabled in which the drain supply steps from 0.8 to 0.85 and 0.9 V and the carrier then steps by 15 MHz (about 96 ns), then the calibration logic around the fitted real-number model in Icarus |
 | system | command | function_typical, function | bisection of the stored code in free-running runs, then one co-simulation of the logic through d_cosim from a warm start on the short window to lock, 0.78 us |
 | logic | command | logic_bench, logic_reset | the logic around the real-number model in Icarus, once for each corner's parameter set: the full-window search on every channel with lock after DONE, warm starts on the short and the full window, RECAL, PSCLK stuck low and high, carriers beyond both ends of the tuning range, and the reset case at typical |
 | flow | command | logic_setup_slack, logic_hold_slack, logic_violations | ORFS on ihp-sg13g2, then OpenSTA at the slow and fast library corners with 5% derate |
@@ -40,7 +40,9 @@ two drain steps wait 5 ns. After the carrier step the tank phase settles with a 
 that segment waits 15 ns and its phase is read over the last lock window only. Each segment's lock windows are
 as many as the pa bench's run length asks for the distance between the free-running frequency and the carrier,
 from three to sixteen. These lengths were set from the window-by-window output amplitude and tank phase of the
-model bench at typical and slow_hot (extracted driver core, other blocks schematic).
+model bench at typical and slow_hot (extracted driver core, other blocks schematic). A code running within 3 MHz of
+the carrier would need the most windows, and within 0.075 MHz no run could tell lock from free running, so its
+neighbour on the other side of the carrier is used instead. The locked run is then about 96 ns at every corner.
 
 The output peak is fitted as a line in the drain supply through the 0.8 and 0.9 V points, and the model is
 judged at 0.85 V. The one-sided lock range is solved from the change of the tank phase against RFIN when the
@@ -52,10 +54,9 @@ the prescaler off, but 1 MHz of error moves the fitted range by about 1%. The be
 antil_model_parameters.svh, model_curves.csv and tuning_table.csv into its run folder. The Icarus bench
 calibrates with the full window at the carrier from a 26 MHz reference, enables the output at 0.85 V, and fails
 when the phase of OUT against the carrier moves by more than 0.01 rad over 200 ns after 300 ns of settling.
-One run of this bench took 148 s of CPU at slow_hot, 167 s at typical, 192 s at slow_cold and 253 s at
-fast_cold (`signoff sim` of this bench at one corner, measured with /usr/bin/time, with at most one other such
-run sharing the machine). The fast_cold run is the longest because
-its code runs 0.1 MHz from the carrier, which takes the most lock windows.
+The model's output power is compared with the middle segment of the locked run, at 0.85 V, which lies between
+the two fitted points. model/parameters holds a copy of each corner's fit for the logic bench, because benches
+share no results at run time, and the model bench prints how far that copy lies from its own fit.
 
 Lock is shown only on a live tank. A free-running frequency needs a differential tank amplitude of at least 0.3 V
 in both halves of its window, with the second half holding 90% of the first. A locked run needs the tank's

@@ -111,6 +111,7 @@ peaked at 12.2 dBm and 15.5% PAE over 40 to 48 ns and fell to 2.2 dBm by 80 ns. 
 | The co-simulation stopped with "timestep too small" at 0.7 us at slow_hot, on the supply of the bench's kit buffers. | Trapezoidal integration at a dac_bridge edge into a kit buffer. | The co-simulation deck ran with gear integration. With the 6-cycle start wait and a 0.78 us run, trapezoidal integration ran through at all four corners (system bench, 1.88 GHz, schematic), so gear was dropped. |
 | A second transient in one ngspice session saw no logic. | d_cosim does not restart its Icarus process after a reset, and reports zero ports on the second run. | The system bench bisects in its own sessions and runs the co-simulation once in a session of its own. |
 | The logic bench could not show lock on one channel (made-up typical parameter set, 1900.2 MHz), whose code ran free 58 Hz from the carrier. | The beat at that distance moves the phase by under 1 mrad in microseconds, so a steady phase proves nothing there. | Below about 4 kHz of distance the carrier's phase is stepped by 1 rad, and the output must return to its phase against the carrier. |
+| The logic bench took 9.1 CPU minutes for its four parameter sets, about 15 us of CPU for each PSCLK edge of the model. | Every step of the model called helper functions and Icarus's math system functions ($floor, $isunknown, $sin), each of which costs more than the step's own arithmetic. | The step loop counts prescaler half periods as an integer, wraps the output phase with a cast, and integrates Adler's equation in 0.1 ns steps instead of 50 ps. The bench then took 3.3 CPU minutes (`python3 bench/logic.py`, fitted sets) with the same figures. |
 | After RECAL the logic bench counted 2359 reference cycles instead of 1837. | The testbench left WARM high with an unsuitable stored code from the case before, and the logic samples WARM again on RECAL. | The testbench clears WARM and SHORT_WIN before RECAL, as the radio must when it wants a full search. |
 
 ## Flow
