@@ -2,6 +2,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 BUILD := build
 FLOW_OUT ?= $(BUILD)/flow
+RUN ?= the sign-off output in $(SIGNOFF_OUT)
 FLOW_GDS = $(FLOW_OUT)/results/ihp-sg13g2/antil_cal/base/6_final.gds
 SIGNOFF_OUT ?= $(BUILD)/signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -59,7 +60,7 @@ model-parameters:
 	$(PYTHON) model/collect_parameters.py $(SIGNOFF_OUT)/antil
 
 datasheet-files:
-	$(PYTHON) doc/rows.py $(SIGNOFF_OUT) doc/rows.md
+	$(PYTHON) doc/rows.py $(SIGNOFF_OUT) --into doc/datasheet.md --run "$(RUN)"
 	$(PYTHON) doc/plots/plot_lock_power.py $(SIGNOFF_OUT)/antil doc/plots/lock_power.png
 	$(PYTHON) doc/plots/plot_tuning_corners.py $(SIGNOFF_OUT)/antil doc/plots/tuning_corners.png
 	$(PYTHON) doc/plots/plot_power_vdr.py $(SIGNOFF_OUT)/antil doc/plots/power_vdr.png

@@ -1,6 +1,7 @@
 """Writes rows.md, every row of the sign-off configurations at every corner, point and sample where it was run.
 
     python3 doc/rows.py build/signoff [doc/rows.md] [--config signoff/antil.toml --config signoff/antil_core.toml]
+    python3 doc/rows.py build/signoff --into doc/datasheet.md --run "the run that made build/signoff"
 """
 
 import argparse

@@ -1,10 +1,12 @@
-"""Writes pa_waveforms.png from the pa.raw files of two pa bench runs.
+"""Writes pa_waveforms.png from the pa.raw files of two pa bench runs, titled by their run folders.
 
-    python3 doc/plots/plot_pa_waveforms.py SLOW_HOT/pa.raw FAST_COLD/pa.raw
+    python3 doc/plots/plot_pa_waveforms.py build/signoff/antil/spec/pa/RUN/pa.raw build/signoff/antil/spec/pa/RUN/pa.raw
 """
 
 import os
+import re
 import sys
+from pathlib import Path
 
 import matplotlib
 
@@ -19,11 +21,21 @@ SHOWN = 1.2e-9
 TRACES = (("xdut.dp", "drain dp"), ("xdut.gp", "switch gate gp"), ("xdut.xpa.assist_p", "assisting gate on dp"))
 
 
+def title(path):
+    """slow_hot_fc_1910000000.0_pin_dbm_-6_vdr_0.8 reads as slow_hot, 1.91 GHz, 0.8 V."""
+    match = re.fullmatch(r"(\w+?)_fc_([0-9.e+]+)_pin_dbm_(-?[0-9.]+)_vdr_([0-9.]+)", Path(path).parent.name)
+    if not match:
+        sys.exit(f"{path}: not in a pa run folder")
+    corner, fc, _, vdr = match.groups()
+    return f"{corner}, {float(fc) / 1e9:.2f} GHz, {float(vdr)} V"
+
+
 def main():
     if len(sys.argv) != 3:
-        sys.exit("usage: plot_pa_waveforms.py SLOW_HOT_RAW FAST_COLD_RAW")
+        sys.exit("usage: plot_pa_waveforms.py RAW RAW")
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.4), dpi=80, sharey=True)
-    for axis, path, corner in zip(axes, sys.argv[1:], ("slow_hot, 0.8 V", "fast_cold, 0.8 V")):
+    for axis, path in zip(axes, sys.argv[1:]):
+        corner = title(path)
         plots = read_raw(path)
         time = plots["time"]
         window = time >= time[-1] - SHOWN
@@ -33,7 +45,7 @@ def main():
         axis.set_xlabel("time (ps)")
         axis.grid(True, linewidth=0.3)
     axes[0].set_ylabel("voltage (V)")
-    figure.suptitle("pa bench, driver core extracted, 1.85 GHz, end of the run", fontsize=9)
+    figure.suptitle("pa bench, driver core extracted, end of the run", fontsize=9)
     axes[0].legend(loc="upper right", fontsize=7)
     figure.tight_layout()
     figure.savefig("doc/plots/pa_waveforms.png")

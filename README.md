@@ -19,9 +19,10 @@ RFIN -50R-> antil_core -- tp/tn --> predriver x2 --gp/gn--> pa_stage --dp/dn--> 
 
 ## Results
 
-The figures come from one whole `.ci/run` (`signoff run signoff/antil.toml`) in a fresh clone. The driver core is
-simulated from its extracted layout and the other blocks from their schematics, so every row below is on the
-extracted core. Typical is tt, 1.2 V, 27 C, 2.5 V pre-driver, 0.8 V drain and -6 dBm. The worst case is the worst
+The figures come from one whole `.ci/run` on commit a38730d in a fresh clone. The driver core is simulated from its
+extracted layout and the other blocks from their schematics, so every transistor row below is on the extracted core.
+The model row compares the real-number model with those transistors, and the logic rows come from Icarus and the
+routed logic. Typical is tt, 1.2 V, 27 C, 2.5 V pre-driver, 0.8 V drain and -6 dBm. The worst case is the worst
 over the corners, band edges and mismatch samples that the row names, and the datasheet gives every corner.
 
 | Row | Specification | Typical | Worst case | Status |
@@ -31,17 +32,22 @@ over the corners, band edges and mismatch samples that the row names, and the da
 | DC power at 0.9 V drain | at most 150 mW at typical | 139.8 mW | | met |
 | Peak drain-source, drain-gate at 0.9 V | at most 3.3 V at fast_cold | | 2.77 V, 2.95 V | met |
 | Lock range, proven lower bound | at least 60 MHz | 68.73 MHz | 68.73 MHz | met |
-| Lock range at -12 dBm | stretch, at least 30 MHz | 42.34 MHz | 42.34 MHz | met |
+| Lock range at -12 dBm, proven lower bound | stretch, at least 30 MHz | 38.16 MHz | 38.16 MHz | met |
 | Free-running frequency, whole bank in | at most 1.81 GHz | 1.673 GHz | 1.753 GHz, fast_cold, 8 samples | met |
 | Free-running frequency, bank out | at least 1.95 GHz | 2.132 GHz | 2.058 GHz, slow_hot, 8 samples | met |
 | Idle output | at most -30 dBm | -53.8 dBm | -52.6 dBm, fast_cold | met |
 | Centre error | at most 12 MHz at slow_cold | | 6.41 MHz, worst of 8 samples | met |
 | Start-up from rest | at most 200 ns at slow_cold | | 14.83 ns | met |
 | Whole IP locks after calibration | locked | locked | locked at every corner | met |
+| Model against transistors, output power at 0.85 V drain | within 1 dB | 0.004 dB | 0.020 dB, slow_hot | met |
+| Logic bench failures around the model | none | | 0 over four parameter sets | met |
+| Unknown outputs after reset | none | 0 | | met |
+| Routed logic, worst setup and hold slack, 5% derate | at least 0 ns | | 3.15 ns, 0.103 ns | met |
+| Routed logic, routing and design-rule violations | none | | 0 | met |
 | Drain current at rest (project row) | at most 1 mA | | 355.5 mA, fast_cold, tank stopped | unmet, pending |
 
 The lock range is the sum of the two edges that one locked run a side proves, each less the detector's bound, so
-it shows where the runs were placed (36 MHz a side) and not the edge of lock. The first cut's output path is in
+it shows where the runs were placed (36 MHz a side, 20.7 MHz at -12 dBm) and not the edge of lock. The first cut's output path is in
 the product after three recorded attempts on output power and PAE. pout and pae stay open with the analysis in
 doc/failures.md and doc/pa_sweep.md, and the rest current is open because the level shifts that rested safely did
 not transmit at slow_hot. signoff/pending lists each open item. The datasheet (doc/datasheet.md) gives every row at
@@ -65,10 +71,12 @@ bench.
 and load, and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges.
 
 The datasheet's generated files come from finished runs. `make flow-plot` draws the routed logic from the flow's
-final GDS into doc/plots/antil_cal_routed.png. `make datasheet-files SIGNOFF_OUT=build/signoff` reads the sign-off
-output of every configuration and writes doc/rows.md, each row at every corner, point and sample with its margin,
-and the plots of lock range against input power, of the model bench's tuning tables and of output power and PAE
-against drain supply. A missing figure is listed as missing, and a missing or garbled input stops the target.
+final GDS into doc/plots/antil_cal_routed.png. `make datasheet-files SIGNOFF_OUT=build/signoff RUN="..."` reads the
+sign-off output of every configuration and rewrites the datasheet's table of rows, each row at every corner, point
+and sample with its margin and the run named in RUN. It also draws the plots of lock range against input power, of
+the model bench's tuning tables and of output power and PAE against drain supply. A missing figure is listed as
+missing, and a missing or garbled input stops the target. doc/plots/plot_pa_waveforms.py draws the drain and gate
+waveforms from two pa runs.
 
 One bench at one corner and point, while designing:
 

@@ -81,39 +81,36 @@ and a carrier nearer an end code is served by it.
 
 ## Times
 
-whole CI: 191 CPU minutes, 40 minutes wall on 8 cores
+whole CI: 123 CPU minutes, 25 minutes wall on 8 cores
 
-That line is the user plus system time of one whole `.ci/run` in a fresh clone with an empty HOME, measured with
-`/usr/bin/time` (11391 s user, 92 s system, 39 min 56 s wall), on the commit before these documents were updated.
-For part of that run two pa runs of the width sweep shared the machine. On a 2-core machine of the same speed the
-run would take about 100 minutes of wall time, inside CI's 120, but a 2-core machine half as fast would not finish
-in time. The table gives the
-wall time of each bench's runs in that CI run, one ngspice thread a run, so a run's wall time is at least its CPU
-time. The [[bench]] minutes in signoff/antil.toml are the time-outs of one run, set at about three times the
-slowest run here.
+That line is the user plus system time of one whole `.ci/run` on commit a38730d in a fresh clone with an empty
+HOME, measured with `/usr/bin/time` (7294 s user, 81 s system, 25 min 22 s wall), with nothing else running on the
+machine. The plan's CI budget is about 180 CPU minutes and never more than 200. On a 2-core machine of the same
+speed the run would take about 65 minutes of wall time, inside CI's 120. The table gives the wall time of each
+bench's runs in that CI run, from the first to the last file written in each run folder. Every run uses one
+ngspice thread, so a run's wall time is at least its CPU time. The [[bench]] minutes in signoff/antil.toml are the
+time-outs of one run, each at least three times the slowest run here, because a 2-core machine or a loaded one
+runs slower.
 
 | Bench | Runs | Sum of run times | Slowest run |
 |---|---|---|---|
-| system | 4 | 55.6 min | 17.9 min, fast_cold |
-| lock | 8 | 47.7 min | 8.2 min, slow_cold at -12 dBm |
-| trim | 8 samples | 26.7 min | 3.5 min, slow_cold sample 1 |
-| pa | 12 | 25.9 min | 2.6 min, typical at 1.91 GHz |
-| bank bit 4 fault, trim | 8 samples | 23.7 min | 3.1 min |
-| tuning | 36 | 22.2 min | 0.8 min, fast_cold |
-| startup | 1 | 3.0 min | slow_cold |
-| flow | 1 | 2.6 min on 4 cores | |
-| tail ratio fault, startup | 1 | 1.6 min | slow_cold |
-| rest | 2 | 1.3 min | 0.7 min, fast_cold |
-| logic | 1, four parameter sets in sequence | 9.1 min | |
-| logic compare fault, logic | 1, four parameter sets in sequence | 7.9 min | |
+| system | 4 | 35.8 min | 11.4 min, fast_cold |
+| lock | 8 | 15.4 min | 2.1 min, fast_cold at -12 dBm |
+| bank bit 4 fault, trim | 8 samples | 13.8 min | 1.8 min |
+| trim | 8 samples | 13.1 min | 1.7 min, slow_cold sample 7 |
+| tuning | 36 | 11.9 min | 0.4 min, fast_cold sample 3 |
+| pa | 12 | 11.5 min | 1.3 min, typical at 1.91 GHz and 0.8 V |
+| model | 4 | 9.3 min | 2.6 min, fast_cold |
+| logic | 1, four parameter sets in sequence | 2.9 min | |
+| logic compare fault, logic | 1, four parameter sets in sequence | 2.5 min | |
+| startup | 1 | 1.9 min | slow_cold |
+| flow | 1 | 1.8 min, up to 4 threads | |
+| tail ratio fault, startup | 1 | 1.1 min | slow_cold |
+| rest | 2 | 0.9 min | 0.5 min, fast_cold |
 | antil_core configuration | DRC, LVS, extraction and core_tank | about 0.5 min | |
 
-The two logic rows were not part of that CI run. They are the user plus system time of `signoff sim
-signoff/antil.toml logic` and of `python3 bench/logic.py` with SIGNOFF_DIR set in a copy carrying the planted
-comparison fault, run side by side on one core each with the fitted parameter sets in model/parameters. They add
-about 17 CPU minutes to the whole-CI line. Each parameter set costs about 2.2 CPU minutes, almost all of it in its
-301 full-window searches, because the model takes one step of about 15 us of CPU for every PSCLK edge and a search
-holds about 17,600 of them.
+The logic bench spends almost all of its time in the 301 full-window searches of each parameter set. Without
+injection the model steps from one PSCLK edge to the next, and a search holds about 17,600 of them.
 
 Every bench that includes the driver core simulates its extraction, which costs about half again the schematic's
 time. KLU is used in every transient but the start-up deck's, whose .noise analysis it would break.

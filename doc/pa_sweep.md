@@ -53,11 +53,7 @@ VPD for the first 30 ns after the operating point, so the 40 ns run measures dra
 chokes (104 to 138 mW of VDR). The pa bench's slow_hot deck at 1.88 GHz, rerun by hand in ngspice with its transient extended to 80 ns, peaked at 12.2 dBm and 15.5% PAE over
 40 to 48 ns and then fell to 2.2 dBm by 80 ns as the duty of the shift kept moving.
 
-![Drain, switch gate and assisting gate at slow_hot and fast_cold](plots/pa_waveforms.png)
-
-The plot shows the last 1.2 ns of the pa runs at 1.88 GHz and 0.8 V drain at slow_hot and fast_cold, made by
-`python3 doc/plots/plot_pa_waveforms.py` from their pa.raw files. At slow_hot the switch gate has not yet settled
-to a full swing at 40 ns.
+No waveform of this point is kept. The datasheet's waveform plot is of the first cut's output path in the product.
 
 ## Load and balun
 
