@@ -47,8 +47,8 @@ over the corners, band edges and mismatch samples that the row names, and the da
 | Drain current at rest (project row) | at most 1 mA | | 355.5 mA, fast_cold, tank stopped | unmet, pending |
 
 The lock range is the sum of the two edges that one locked run a side proves, each less the detector's bound, so
-it shows where the runs were placed (36 MHz a side, 20.7 MHz at -12 dBm) and not the edge of lock. The first cut's output path is in
-the product after three recorded attempts on output power and PAE. pout and pae stay open with the analysis in
+it shows where the runs were placed (36 MHz a side, 20.7 MHz at -12 dBm) and not the edge of lock. The first
+cut's output path is in the product after three recorded attempts on output power and PAE. pout and pae stay open with the analysis in
 doc/failures.md and doc/pa_sweep.md, and the rest current is open because the level shifts that rested safely did
 not transmit at slow_hot. signoff/pending lists each open item. The datasheet (doc/datasheet.md) gives every row at
 every corner with its margin, the real-number model and the operating sequence.
