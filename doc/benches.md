@@ -88,10 +88,9 @@ HOME, measured with `/usr/bin/time` (7294 s user, 81 s system, 25 min 22 s wall)
 machine. The plan's CI budget is about 180 CPU minutes and never more than 200. On a 2-core machine of the same
 speed the run would take about 65 minutes of wall time by the sum of the run times below, inside CI's 120. The
 table gives the wall time of each bench's runs in that CI run, from the first to the last file written in each run
-folder. Every run uses one
-ngspice thread, so a run's wall time is at least its CPU time. The [[bench]] minutes in signoff/antil.toml are the
-time-outs of one run, each at least three times the slowest run here, because a 2-core machine or a loaded one
-runs slower.
+folder. Every run uses one ngspice thread, so a run's wall time is at least its CPU time. The [[bench]] minutes
+in signoff/antil.toml are the time-outs of one run, each at least three times the slowest run here, because a
+2-core machine or a loaded one runs slower.
 
 | Bench | Runs | Sum of run times | Slowest run |
 |---|---|---|---|
