@@ -65,9 +65,10 @@ class Bench:
             copy.write(text)
 
     def devices(self, instance, models):
-        """Kit devices of one block instance of antil, with their terminals as the runs save them."""
+        """Kit devices of one block instance of antil (of the whole IP for None), with their terminals as the runs save them."""
         text = "\n".join([open(self.netlist).read(), open(os.path.join(ROOT, "spice", "antil.sp")).read()] + DUT)
-        return devices(text, ["xdut", instance], models, top_instance(text, "antil", "xdut"))
+        path = ["xdut"] if instance is None else ["xdut", instance]
+        return devices(text, path, models, top_instance(text, "antil", "xdut"))
 
     def carrier(self, frequency_hz):
         emf = math.sqrt(0.4 * 10 ** (self.pin_dbm / 10))

@@ -2,6 +2,7 @@ antil_core free-running at code 0 with its coils and the pre-driver chains as lo
 
 .include $ROOT/spice/coil.sp
 .include $ROOT/spice/predriver.sp
+.include $ROOT/spice/pa_enable.sp
 .include $ROOT/spice/pa_stage.sp
 .include $ROOT/spice/prescaler.sp
 
@@ -29,11 +30,12 @@ xlp tp vdd coil l=1.6n q=12
 xln tn vdd coil l=1.6n q=12
 
 * next stages
-xpdp tp gp tapp pa_en vdd vpd 0 predriver
-xpdn tn gn tapn pa_en vdd vpd 0 predriver
+xpdp tp gp tapp osc_en run_hv park_hv enable_hv vdd vpd 0 predriver
+xpdn tn gn tapn osc_en run_hv park_hv enable_hv vdd vpd 0 predriver
+xen tapp tapn osc_en pa_en enable_hv enable_hv_b run_hv park_hv vdd vpd 0 pa_enable
 xplp tapp vdd 0 prescaler_load
 xpln tapn vdd 0 prescaler_load
-xpa gp gn vdr vdr pa_en vdd 0 pa_stage
+xpa gp gn vdr vdr enable_hv enable_hv_b vdd 0 pa_stage
 
 * a small tank offset at the operating point leaves a coil current that starts the oscillation
 .ic v(tp)={vdd+0.01} v(tn)={vdd-0.01}

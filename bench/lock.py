@@ -14,6 +14,7 @@ from bench.antil_runs import TANK_FLOOR_V, Bench, search_code
 from measure.lock import is_locked, lock_range, proven_edge
 from measure.netlist import peak_terminal_voltage
 from measure.rawfile import vector
+from measure.waveform import headroom
 
 STOP = 90e-9
 LOCK_FROM = 50e-9
@@ -32,9 +33,10 @@ def first_detuning(pin_dbm):
 
 
 class Runs:
-    def __init__(self, bench, code, f_free, saves, core):
-        self.bench, self.code, self.f_free, self.saves, self.core = bench, code, f_free, saves, core
+    def __init__(self, bench, code, f_free, saves, lv_devices):
+        self.bench, self.code, self.f_free, self.saves, self.lv_devices = bench, code, f_free, saves, lv_devices
         self.stress = (0.0, None)
+        self.detector_margin = None
 
     def run(self, name, detuning_hz):
         carrier = self.f_free + detuning_hz
@@ -44,7 +46,10 @@ class Runs:
         lock = is_locked(time, tank, vector(plots, "rfin"), carrier, LOCK_FROM, TANK_FLOOR_V, self.f_free)
         print(f"run {name}: carrier {carrier / 1e9:.6f} GHz, drift {lock.drift:+.4f} rad, "
               f"limit {lock.limit:.3f} rad, bound {lock.bound_hz / 1e6:.3f} MHz, locked {int(lock.locked)}")
-        self.stress = max(self.stress, peak_terminal_voltage(plots, self.core), key=lambda item: item[0])
+        self.stress = max(self.stress, peak_terminal_voltage(plots, self.lv_devices), key=lambda item: item[0])
+        if lock.locked:
+            margin = headroom(time, vector(plots, "xdut.xen.sense"), self.bench.vdd / 2, LOCK_FROM, STOP)
+            self.detector_margin = margin if self.detector_margin is None else min(self.detector_margin, margin)
         return lock
 
     def edge(self, side, label):
@@ -60,10 +65,11 @@ class Runs:
 def main():
     bench = Bench()
     code, f_free = search_code(bench, bench.fc)
-    core = bench.devices("xcore", LV_MODELS)
-    nodes = sorted({node for _, terminals in core for node in terminals if node != "0"})
-    saves = ["v(xdut.tp)", "v(xdut.tn)", "v(rfin)"] + [f"v({node})" for node in nodes if node not in ("xdut.tp", "xdut.tn", "rfin")]
-    runs = Runs(bench, code, f_free, saves, core)
+    lv_devices = bench.devices(None, LV_MODELS)
+    nodes = sorted({node for _, terminals in lv_devices for node in terminals if node != "0"})
+    fixed = ["xdut.tp", "xdut.tn", "rfin", "xdut.xen.sense"]
+    saves = [f"v({node})" for node in fixed] + [f"v({node})" for node in nodes if node not in fixed]
+    runs = Runs(bench, code, f_free, saves, lv_devices)
 
     upper = runs.edge(1, "upper")
     lower = runs.edge(-1, "lower")
@@ -73,6 +79,8 @@ def main():
     print(f"lower_edge_mhz = {lower / 1e6:.4g}" if lower is not None else "lower edge: no run locked")
     print(f"lv_peak_v = {runs.stress[0]:.4g}")
     print(f"worst lv device: {runs.stress[1]}")
+    if runs.detector_margin is not None:
+        print(f"detector_margin_v = {runs.detector_margin:.4g}")
     print(f"ngspice_runs = {bench.runs}")
     print(f"lock_range_mhz = {lock_range(upper, lower) / 1e6:.4g}")
 

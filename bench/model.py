@@ -42,7 +42,7 @@ WANTED_LIMIT_RAD = 0.05
 LEAST_WINDOWS = 3
 MOST_WINDOWS = 16
 
-VVDR = re.compile(r"^vvdr\s+vdr\s+0\s+\{vdr\}\s*$", re.IGNORECASE | re.MULTILINE)
+VVDR = re.compile(r"^vvdr\s+vdr_board\s+0\s+\{vdr\}\s*$", re.IGNORECASE | re.MULTILINE)
 MODEL_LINE = re.compile(r"^model code (\d+) done (\d) fail (\d) pout_dbm (\S+) phase_spread_rad (\S+)$")
 
 
@@ -53,7 +53,7 @@ def drain_fixture(folder, fixture, name, source):
     except OSError as error:
         raise MeasureError(f"cannot read the fixture: {error}") from error
     if len(VVDR.findall(text)) != 1:
-        raise MeasureError("the drain supply line 'vvdr vdr 0 {vdr}' is not in the fixture exactly once")
+        raise MeasureError("the drain supply line 'vvdr vdr_board 0 {vdr}' is not in the fixture exactly once")
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(VVDR.sub(source, text))
@@ -93,7 +93,7 @@ def drain_source(segments):
     for before, after in zip(segments, segments[1:]):
         if after.vdr != before.vdr:
             points += [(before.stop, before.vdr), (before.stop + RAMP, after.vdr)]
-    return "vvdr vdr 0 pwl(" + " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points) + ")"
+    return "vvdr vdr_board 0 pwl(" + " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points) + ")"
 
 
 def cut(time, values, stop):
@@ -196,7 +196,7 @@ def main():
     corner_fixture = bench.fixture
 
     # tuning table, at the drain supply of the lock fit
-    bench.fixture = drain_fixture(bench.folder, corner_fixture, "fixture_free", f"vvdr vdr 0 {FREE_VDR}")
+    bench.fixture = drain_fixture(bench.folder, corner_fixture, "fixture_free", f"vvdr vdr_board 0 {FREE_VDR}")
     codes = [0, *BITS, FIT_CODE, *CHECKS]
     measured = bench.free_run(codes, tag="table")
     curvature = fitted_curvature(measured, FIT_CODE)

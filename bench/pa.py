@@ -10,10 +10,10 @@ import numpy as np
 
 from bench.antil_runs import TANK_FLOOR_V, Bench, search_code
 from measure.frequency import amplitude
-from measure.fundamental import dbm, fundamental_power_w
+from measure.fundamental import dbm, fundamental_power_w, ripple_pct
 from measure.lock import LOCK_DRIFT_RAD, WINDOW_CYCLES, is_locked
 from measure.rawfile import vector
-from measure.waveform import MeasureError, mean_over
+from measure.waveform import MeasureError, headroom, mean_over
 
 STOP = 40e-9
 LONGEST = 120e-9
@@ -37,7 +37,8 @@ def main():
     bench = Bench()
     code, f_free = search_code(bench, bench.fc)
     stop = run_length(f_free, bench.fc)
-    saves = ["v(xdut.tp)", "v(xdut.tn)", "v(rfin)", "v(out)", "i(vvdd)", "i(vvpd)", "i(vvdr)"]
+    saves = ["v(xdut.tp)", "v(xdut.tn)", "v(rfin)", "v(out)", "i(vvdd)", "i(vvpd)", "i(vvdr)",
+             "v(vdd)", "v(vpd)", "v(vdr)", "v(xdut.xen.sense)"]
     switches = bench.devices("xpa", HV_MODELS)
     nodes = sorted({node for _, terminals in switches for node in terminals if node != "0"})
     plots = bench.operate("pa", code, bench.fc, stop, saves + [f"v({node})" for node in nodes])
@@ -78,6 +79,14 @@ def main():
     print(f"gate_swing_pct = {100 * gate_swing / float(os.environ['SIGNOFF_VPD']):.4g}")
     print(f"vds_peak_v = {vds:.4g}")
     print(f"vdg_peak_v = {vdg:.4g}")
+
+    # rails at the carrier, inside the package pins
+    cycles = round(MEASURED * bench.fc)
+    ripples = {rail: ripple_pct(time, vector(plots, rail), bench.fc, cycles, stop) for rail in ("vdd", "vpd", "vdr")}
+    for rail, ripple in ripples.items():
+        print(f"ripple_{rail}_pct = {ripple:.4g}")
+    print(f"ripple_pct = {max(ripples.values()):.4g}")
+    print(f"detector_margin_v = {headroom(time, vector(plots, 'xdut.xen.sense'), bench.vdd / 2, LOCK_FROM, stop):.4g}")
     print(f"ngspice_runs = {bench.runs}")
 
 

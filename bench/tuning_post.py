@@ -18,7 +18,7 @@ LV_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     netlist = open(os.path.join(folder, "cells.spice")).read() + open(os.path.join(folder, "run.sp")).read()
-    core = devices(netlist, ["xdut", "xcore"], LV_MODELS, top_instance(netlist, "antil", "xdut"))
+    lv_devices = devices(netlist, ["xdut"], LV_MODELS, top_instance(netlist, "antil", "xdut"))
     figures = {}
     idle = []
     stress = []
@@ -28,7 +28,7 @@ def main():
         tank = vector(plots, "xdut.tp") - vector(plots, "xdut.tn")
         figures[name] = free_running(time, tank, SETTLED, TANK_FLOOR_V)[0] / 1e9
         idle.append(total_power_w(time, vector(plots, "out"), SETTLED, time[-1]))
-        stress.append(peak_terminal_voltage(plots, core))
+        stress.append(peak_terminal_voltage(plots, lv_devices))
     figures["pout_idle_dbm"] = dbm(max(idle))
     peak, device = max(stress)
     figures["lv_peak_v"] = peak

@@ -41,3 +41,15 @@ def total_power_w(time, value, start, stop, load_ohm=50.0):
     check_window(time, start, stop)
     grid, samples = resample(time, value, start, stop, 8192)
     return float(np.mean(samples**2)) / load_ohm
+
+
+def ripple_pct(time, value, frequency, cycles=None, end=None):
+    """Peak of a rail's component at `frequency`, in percent of its mean over the same whole cycles."""
+    start, stop = whole_cycles(time, frequency, cycles, end)
+    count = round((stop - start) * frequency)
+    _, samples = resample(time, value, start, stop, count * SAMPLES_PER_CYCLE)
+    level = float(np.mean(samples))
+    peak = abs(phasor(time, value, frequency, cycles, end))
+    if not level > peak:
+        raise MeasureError("a rail must sit above VSS by more than its ripple")
+    return 100.0 * peak / level

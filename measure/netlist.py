@@ -36,7 +36,7 @@ def instance_nodes(line):
 
 
 def devices(text, path, models, top_nets=None):
-    """Terminals of kit devices whose model is in `models`, inside the instance path (e.g. ['xdut', 'xcore']).
+    """Terminals of kit devices whose model is in `models`, inside the instance path (e.g. ['xdut', 'xcore']) and below it.
 
     path[0] is an instance at the top level whose nets are named by top_nets (its port -> net map);
     returns [(device name, [terminal node names as saved by ngspice])].
@@ -65,14 +65,28 @@ def devices(text, path, models, top_nets=None):
             raise MeasureError(f"{instance}: {len(nodes)} nodes for {len(child_ports)} ports")
         resolved = {port: net_name(node, ports, mapping, prefix) for port, node in zip(child_ports, nodes)}
         mapping, cell, prefix = resolved, child, f"{prefix}.{name}"
+    result = collect(blocks, cell, mapping, prefix, models)
+    if not result:
+        raise MeasureError(f"no device of {sorted(models)} in {cell}")
+    return result
+
+
+def collect(blocks, cell, mapping, prefix, models):
+    """Kit devices of `cell` and of every project cell below it."""
     ports, body = blocks[cell]
     result = []
     for line in body:
+        if not line.split()[0].startswith("x"):
+            continue
         instance, nodes, model = instance_nodes(line)
-        if model in models and instance.startswith("x"):
-            result.append((f"{prefix}.{instance}", [net_name(node, ports, mapping, prefix) for node in nodes]))
-    if not result:
-        raise MeasureError(f"no device of {sorted(models)} in {cell}")
+        terminals = [net_name(node, ports, mapping, prefix) for node in nodes]
+        if model in models:
+            result.append((f"{prefix}.{instance}", terminals))
+        elif model in blocks:
+            child_ports = blocks[model][0]
+            if len(child_ports) != len(nodes):
+                raise MeasureError(f"{prefix}.{instance}: {len(nodes)} nodes for {len(child_ports)} ports")
+            result += collect(blocks, model, dict(zip(child_ports, terminals)), f"{prefix}.{instance}", models)
     return result
 
 

@@ -1,12 +1,14 @@
-"""Reader for ngspice binary raw files of real (transient) plots."""
+"""Reader for ngspice binary raw files of real plots: transients and DC sweeps."""
 
 import numpy as np
 
 from .waveform import MeasureError, check_waveform
 
 
-def read_raw(path):
-    """Return {name: array} of the last plot in an ngspice binary raw file, names in lower case."""
+def read_raw(path, scale="time"):
+    """Return {name: array} of the last plot in an ngspice binary raw file, names in lower case.
+
+    scale is the plot's first vector: time for a transient, v(v-sweep) for a DC sweep of a source."""
     try:
         data = open(path, "rb").read()
     except OSError as error:
@@ -49,10 +51,11 @@ def read_raw(path):
         offset = stop
     if not plots:
         raise MeasureError(f"{path}: no binary plot")
-    if "time" not in plots:
-        raise MeasureError(f"{path}: not a transient plot")
-    plots["time"] = np.abs(plots["time"])
-    check_waveform(plots["time"], *[value for name, value in plots.items() if name != "time"])
+    if next(iter(plots)) != scale:
+        kind = "transient" if scale == "time" else f"sweep of {scale}"
+        raise MeasureError(f"{path}: not a {kind} plot")
+    plots[scale] = np.abs(plots[scale]) if scale == "time" else plots[scale]
+    check_waveform(plots[scale], *[value for name, value in plots.items() if name != scale])
     return plots
 
 

@@ -74,3 +74,14 @@ def mean_over(time, value, start, stop, points=4096):
     check_window(time, start, stop)
     _, samples = resample(time, value, start, stop, points)
     return float(np.mean(samples))
+
+
+def headroom(time, value, limit, start, stop):
+    """How far a waveform stays below `limit` between start and stop (negative once it reaches it)."""
+    check_waveform(time, value)
+    check_window(time, start, stop)
+    time = np.asarray(time)
+    window = np.asarray(value)[(time >= start) & (time <= stop)]
+    if window.size < 2:
+        raise MeasureError("too few points in the window")
+    return limit - float(window.max())

@@ -6,15 +6,19 @@ xcore tp tn rfin ibias b5 b4 b3 b2 b1 b0 osc_en inj_en vdd vss antil_core
 xlp tp vdd coil l=1.6n q=12
 xln tn vdd coil l=1.6n q=12
 
-* pre-driver chains
-xpdp tp gp tapp pa_en vdd vpd vss predriver
-xpdn tn gn tapn pa_en vdd vpd vss predriver
+* pre-driver chains and their enables
+xpdp tp gp tapp osc_en run_hv park_hv enable_hv vdd vpd vss predriver
+xpdn tn gn tapn osc_en run_hv park_hv enable_hv vdd vpd vss predriver
+xen tapp tapn osc_en pa_en enable_hv enable_hv_b run_hv park_hv vdd vpd vss pa_enable
 
 * prescaler on one side, its equal load on the other
 xps tapp psclk ps_en vdd vss prescaler
 xpl tapn vdd vss prescaler_load
 
 * output stage and network
-xpa gp gn dp dn pa_en vdd vss pa_stage
+xpa gp gn dp dn enable_hv enable_hv_b vdd vss pa_stage
 xon dp dn out vdr vss output_network
+
+* supply decoupling
+xdec vdd vpd vdr vss decoupling
 .ends antil

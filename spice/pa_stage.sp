@@ -1,4 +1,4 @@
-.subckt pa_stage gp gn dp dn pa_en vdd vss
+.subckt pa_stage gp gn dp dn enable_hv enable_hv_b vdd vss
 * driven switches
 xm_switch_p dp gp vss vss sg13_hv_nmos w=440u l=0.45u ng=110    ; 3.9 ohm at typical, sets the output power at 0.8 V
 xm_switch_n dn gn vss vss sg13_hv_nmos w=440u l=0.45u ng=110
@@ -13,10 +13,10 @@ xr_bias_n assist_n bias vss rppd w=1u l=4u b=0
 
 * assisting bias, vss while disabled
 * The bias is VDD, not a divided level, because the drains swing only to about 2 VDR and the assisting gates need all of it.
-xm_bias_n1 enable_b pa_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xm_bias_p1 enable_b pa_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xm_bias_n2 bias enable_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xm_bias_p2 bias enable_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+* It is passed from VDD by the hv enable, so it falls with either supply.
+xm_bias_pass vdd enable_hv bias vss sg13_hv_nmos w=10u l=0.45u ng=3
+xm_bias_off bias enable_hv_b vss vss sg13_hv_nmos w=10u l=0.45u ng=3
+xr_bias_rest bias vss vss rppd w=0.5u l=96u b=0       ; 50 kohm holds it at VSS with VPD absent
 
 * shunt trim
 xc_trim_p dp vss cap_cmim w=20u l=20u     ; 0.6 pF a side

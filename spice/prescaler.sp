@@ -15,6 +15,14 @@ xmn4 q clk c vss sg13_lv_nmos w={wc} l=0.13u ng=1
 xmn5 c y vss vss sg13_lv_nmos w={wn} l=0.13u ng=1
 
 xmn6 q stop vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1    ; only holds q, kept small for the q load
+
+* dynamic nodes
+* Clock feedthrough pushed these nodes 0.3 V past the rails at fast_cold, 1.6 V across a device.
+* About 5 fF each holds them to 1.45 V and still divides 2.4 GHz at slow_hot.
+xc_a a vss cap_cmim w=1.8u l=1.8u
+xc_x x vss cap_cmim w=1.8u l=1.8u
+xc_y y vss cap_cmim w=1.8u l=1.8u
+xc_b b vss cap_cmim w=1.8u l=1.8u
 .ends prescaler_toggle
 
 * input buffer and enable gate, shared with the load copy

@@ -4,11 +4,11 @@ import numpy as np
 import pytest
 
 from measure.frequency import amplitude, first_reach, free_running, frequency, startup_time
-from measure.fundamental import fundamental_power_dbm, fundamental_power_w, total_power_w
+from measure.fundamental import fundamental_power_dbm, fundamental_power_w, ripple_pct, total_power_w
 from measure.lock import is_locked, lock_range, phase_drift, proven_edge, relative_phase, worst_drift
 from measure.netlist import devices, peak_terminal_voltage, top_instance
 from measure.rawfile import read_raw, vector
-from measure.waveform import MeasureError, mean_over, read_wrdata
+from measure.waveform import MeasureError, headroom, mean_over, read_wrdata
 
 CARRIER = 1.88e9
 
@@ -73,6 +73,51 @@ def test_missing_file_fails(tmp_path):
     garbled.write_text("0 1 2\n1 2\n")
     with pytest.raises(MeasureError):
         read_wrdata(garbled, ["out"])
+
+
+# rail ripple
+
+def test_ripple_of_a_rail_with_a_known_carrier():
+    time, value = carrier_wave(0.045)
+    assert ripple_pct(time, 0.9 + value, CARRIER) == pytest.approx(5.0, rel=1e-3)
+    assert ripple_pct(time, 1.8 + value, CARRIER) == pytest.approx(2.5, rel=1e-3)
+
+
+def test_ripple_ignores_the_second_harmonic():
+    time, value = carrier_wave(0.1, 2 * CARRIER, cycles=80)
+    assert ripple_pct(time, 0.9 + value, CARRIER) < 0.01
+
+
+def test_ripple_of_a_rail_at_vss_or_garbled_fails():
+    time, value = carrier_wave(0.045)
+    with pytest.raises(MeasureError):
+        ripple_pct(time, value, CARRIER)
+    garbled = 0.9 + value
+    garbled[5] = np.nan
+    with pytest.raises(MeasureError):
+        ripple_pct(time, garbled, CARRIER)
+
+
+# detector headroom
+
+def test_headroom_below_a_limit():
+    time = np.linspace(0.0, 10e-9, 101)
+    value = np.linspace(0.0, 0.2, 101)
+    assert headroom(time, value, 0.6, 0.0, 5e-9) == pytest.approx(0.5, abs=1e-9)
+    assert headroom(time, value[::-1], 0.6, 0.0, 5e-9) == pytest.approx(0.4, abs=1e-9)
+
+
+def test_headroom_goes_negative_past_the_limit():
+    time = np.linspace(0.0, 10e-9, 101)
+    assert headroom(time, np.full(101, 0.7), 0.6, 0.0, 10e-9) == pytest.approx(-0.1)
+
+
+def test_headroom_window_outside_the_data_fails():
+    time = np.linspace(0.0, 10e-9, 101)
+    with pytest.raises(MeasureError):
+        headroom(time, np.zeros(101), 0.6, 5e-9, 20e-9)
+    with pytest.raises(MeasureError):
+        headroom(time, np.zeros(101), 0.6, 8e-9, 2e-9)
 
 
 def test_wrdata_file_round_trip():
@@ -360,6 +405,18 @@ def test_cut_or_missing_raw_file_fails(tmp_path):
         read_raw(tmp_path / "text.raw")
 
 
+def test_sweep_is_read_by_its_scale_and_a_sweep_is_not_a_transient(tmp_path):
+    table = np.array([[0.0, 1e-6], [0.1, 3e-6], [0.2, 2e-6], [0.3, 5e-6]])
+    write_raw(tmp_path / "sweep.raw", ["v(v-sweep)", "i(vvdr)"], table)
+    plots = read_raw(tmp_path / "sweep.raw", scale="v(v-sweep)")
+    assert vector(plots, "i(vvdr)")[3] == 5e-6
+    with pytest.raises(MeasureError, match="not a transient"):
+        read_raw(tmp_path / "sweep.raw")
+    write_raw(tmp_path / "tran.raw", ["time", "v(a)"], table)
+    with pytest.raises(MeasureError, match="not a sweep"):
+        read_raw(tmp_path / "tran.raw", scale="v(v-sweep)")
+
+
 # device terminals
 
 CORE_CASE = """.subckt core tp tn vdd vss
@@ -381,6 +438,35 @@ def test_device_terminals_are_resolved_through_the_hierarchy():
         ("xdut.xc.xm1", ["n1", "n2", "xdut.xc.tail", "0"]),
         ("xdut.xc.xm2", ["n2", "n1", "xdut.xc.tail", "0"]),
     ]
+
+
+NESTED_CASE = """.subckt stage in out vdd vss
+xmn out in vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmp out in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xw out vss cparasitic c=1f
+.ends stage
+.subckt chain a z vdd vss
+xs1 a mid vdd vss stage
+xs2 mid z vdd vss stage
+xmh z a vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+.ends chain
+xdut n1 n2 vdd 0 chain
+"""
+
+
+def test_devices_below_nested_cells_are_found():
+    found = devices(NESTED_CASE, ["xdut"], {"sg13_lv_nmos", "sg13_lv_pmos"}, top_instance(NESTED_CASE, "chain", "xdut"))
+    assert found == [
+        ("xdut.xs1.xmn", ["xdut.mid", "n1", "0", "0"]),
+        ("xdut.xs1.xmp", ["xdut.mid", "n1", "vdd", "vdd"]),
+        ("xdut.xs2.xmn", ["n2", "xdut.mid", "0", "0"]),
+        ("xdut.xs2.xmp", ["n2", "xdut.mid", "vdd", "vdd"]),
+    ]
+
+
+def test_a_cell_without_the_model_fails():
+    with pytest.raises(MeasureError):
+        devices(NESTED_CASE, ["xdut", "xs1"], {"sg13_hv_nmos"}, top_instance(NESTED_CASE, "chain", "xdut"))
 
 
 def test_peak_terminal_voltage_picks_the_worst_device_in_both_orders():

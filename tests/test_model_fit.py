@@ -200,24 +200,24 @@ def test_segments_grow_when_the_tank_runs_near_the_carrier():
 def test_drain_source_steps_between_segments():
     source = drain_source(schedule(FC, FC + 2e6))
     values = source[source.index("(") + 1:-1].split()
-    assert source.startswith("vvdr vdr 0 pwl(")
+    assert source.startswith("vvdr vdr_board 0 pwl(")
     assert [float(value) for value in values[1::2]] == [0.8, 0.8, 0.85, 0.85, 0.9]
 
 
 def test_drain_fixture_replaces_the_supply_line(tmp_path):
     fixture = tmp_path / "fixture.sp"
-    fixture.write_text("vvdd vdd 0 {vdd}\nvvdr vdr 0 {vdr}\nvdig dvdd 0 {vdd}\n")
-    path = drain_fixture(str(tmp_path), str(fixture), "copy", "vvdr vdr 0 0.9")
-    assert open(path).read() == "vvdd vdd 0 {vdd}\nvvdr vdr 0 0.9\nvdig dvdd 0 {vdd}\n"
+    fixture.write_text("vvdd vdd 0 {vdd}\nvvdr vdr_board 0 {vdr}\nvdig dvdd 0 {vdd}\n")
+    path = drain_fixture(str(tmp_path), str(fixture), "copy", "vvdr vdr_board 0 0.9")
+    assert open(path).read() == "vvdd vdd 0 {vdd}\nvvdr vdr_board 0 0.9\nvdig dvdd 0 {vdd}\n"
 
 
 def test_drain_fixture_fails_without_the_supply_line(tmp_path):
     fixture = tmp_path / "fixture.sp"
-    fixture.write_text("vvdd vdd 0 {vdd}\nvvdr vdr 0 0.8\n")
+    fixture.write_text("vvdd vdd 0 {vdd}\nvvdr vdr_board 0 0.8\n")
     with pytest.raises(MeasureError):
-        drain_fixture(str(tmp_path), str(fixture), "copy", "vvdr vdr 0 0.9")
+        drain_fixture(str(tmp_path), str(fixture), "copy", "vvdr vdr_board 0 0.9")
     with pytest.raises(MeasureError):
-        drain_fixture(str(tmp_path), str(tmp_path / "missing.sp"), "copy", "vvdr vdr 0 0.9")
+        drain_fixture(str(tmp_path), str(tmp_path / "missing.sp"), "copy", "vvdr vdr_board 0 0.9")
 
 
 def test_cut_ends_on_the_stop_time():

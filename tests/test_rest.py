@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from bench import rest_post
+from bench import rest
 from measure.waveform import MeasureError
 
 
@@ -13,39 +13,87 @@ def ramp(first_ma, last_ma, stop=30e-9, points=301):
 
 def test_known_mean_current():
     time, current = ramp(1.0, 4.0)
-    assert rest_post.drain_current_ma(time, current, 15e-9, 30e-9) == pytest.approx(3.25, rel=1e-3)
+    assert rest.supply_current(time, current, 15e-9, 30e-9) == pytest.approx(3.25e-3, rel=1e-3)
 
 
 def test_sign_follows_the_supply():
     time, current = ramp(-2.0, -2.0)
-    assert rest_post.drain_current_ma(time, current, 15e-9, 30e-9) == pytest.approx(-2.0, rel=1e-3)
+    assert rest.supply_current(time, current, 15e-9, 30e-9) == pytest.approx(-2.0e-3, rel=1e-3)
 
 
-def test_window_outside_the_run_fails():
+def test_window_outside_the_run_or_reversed_fails():
     time, current = ramp(1.0, 1.0)
     with pytest.raises(MeasureError):
-        rest_post.drain_current_ma(time, current, 15e-9, 40e-9)
-
-
-def test_reversed_window_fails():
-    time, current = ramp(1.0, 1.0)
+        rest.supply_current(time, current, 15e-9, 40e-9)
     with pytest.raises(MeasureError):
-        rest_post.drain_current_ma(time, current, 30e-9, 15e-9)
+        rest.supply_current(time, current, 30e-9, 15e-9)
 
 
-@pytest.mark.parametrize("order", [("disabled", "stopped"), ("stopped", "disabled")])
-def test_worst_state_in_both_orders(order):
-    values = {"disabled": 0.02, "stopped": 0.7}
-    currents = {state: values[state] for state in order}
-    assert rest_post.worst(currents) == ("stopped", 0.7)
+def gate_pulse(high_from, high_to, stop=200e-9, points=2001, level=2.5):
+    time = np.linspace(0.0, stop, points)
+    return time, np.where((time >= high_from) & (time < high_to), level, 0.0)
 
 
-def test_no_state_fails():
+def test_gate_settle_from_the_event():
+    time, gate = gate_pulse(20e-9, 60e-9)
+    quiet = np.zeros_like(time)
+    assert rest.gate_settle(time, [gate, quiet], 25e-9) == pytest.approx(35e-9, abs=0.2e-9)
+    assert rest.gate_settle(time, [quiet, gate], 25e-9) == pytest.approx(35e-9, abs=0.2e-9)
+
+
+def test_gate_settle_takes_the_later_gate_in_both_orders():
+    time, early = gate_pulse(20e-9, 40e-9)
+    _, late = gate_pulse(20e-9, 90e-9)
+    assert rest.gate_settle(time, [early, late], 25e-9) == pytest.approx(65e-9, abs=0.2e-9)
+    assert rest.gate_settle(time, [late, early], 25e-9) == pytest.approx(65e-9, abs=0.2e-9)
+
+
+def test_quiet_gates_settle_at_once():
+    time, _ = gate_pulse(0, 0)
+    assert rest.gate_settle(time, [np.full(time.size, 0.05)], 25e-9) == 0.0
+
+
+def test_gate_high_at_the_end_fails():
+    time, gate = gate_pulse(20e-9, 1.0)
     with pytest.raises(MeasureError):
-        rest_post.worst({})
+        rest.gate_settle(time, [gate], 25e-9)
 
 
-def test_missing_raw_file_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+def test_gate_settle_with_a_garbled_gate_fails():
+    time, gate = gate_pulse(20e-9, 60e-9)
     with pytest.raises(MeasureError):
-        rest_post.main()
+        rest.gate_settle(time, [gate[:-3]], 25e-9)
+
+
+def test_falling_crossing_of_a_known_ramp():
+    time = np.linspace(0.0, 40e-9, 401)
+    vdd = np.clip(1.32 - (time - 25e-9) / 10e-9 * 1.32, 0.0, 1.32)
+    assert rest.falling_crossing(time, vdd, 0.7) == pytest.approx(25e-9 + (0.62 / 1.32) * 10e-9, abs=0.05e-9)
+
+
+def test_rising_wave_has_no_falling_crossing():
+    time = np.linspace(0.0, 40e-9, 401)
+    with pytest.raises(MeasureError):
+        rest.falling_crossing(time, time / 40e-9 * 1.32, 0.7)
+
+
+@pytest.mark.parametrize("order", [("no_bias", "osc_falls"), ("osc_falls", "no_bias")])
+def test_worst_case_in_both_orders(order):
+    values = {"no_bias": 0.02e-3, "osc_falls": 0.7e-3}
+    assert rest.worst({name: values[name] for name in order}) == ("osc_falls", 0.7e-3)
+
+
+def test_no_case_fails():
+    with pytest.raises(MeasureError):
+        rest.worst({})
+
+
+def test_fixture_drives_high_pins_from_the_logic_supply(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/nowhere")
+    case = rest.Case("trial", ("pa_en",), 30e-9, vpd=False, falling_pins=("osc_en",))
+    text = open(rest.fixture(case, str(tmp_path))).read()
+    assert "rpin_pa_en dvdd pa_en 1k" in text
+    assert "rpin_b5 0 b5 1k" in text
+    assert "vpin_osc_en sosc_en 0 pwl(" in text
+    assert "vvpd vpd_board 0 0" in text
+    assert "xpkg_vdr vdr_board vdr package" in text
