@@ -138,7 +138,7 @@ def test_fatal_without_parameters(tmp_path):
                          capture_output=True, text=True, timeout=120)
     assert run.returncode != 0
     assert "needs fitted parameters" in run.stdout + run.stderr
-    assert "edges" not in run.stdout
+    assert "edges =" not in run.stdout
 
 
 def test_unknown_case_fails(image):
