@@ -5,9 +5,10 @@ FLOW_OUT ?= $(BUILD)/flow
 RUN ?= the sign-off output in $(SIGNOFF_OUT)
 FLOW_GDS = $(FLOW_OUT)/results/ihp-sg13g2/antil_cal/base/6_final.gds
 SIGNOFF_OUT ?= $(BUILD)/signoff
+JOBS ?= 8
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl lint model layout flow flow-plot test signoff crossings pa-sweep datasheet-files model-parameters clean
+.PHONY: all rtl lint model layout flow flow-plot test signoff crossings lock-edges pa-sweep datasheet-files model-parameters clean
 
 all: rtl lint model layout
 
@@ -48,6 +49,9 @@ test: all
 crossings:
 	$(PYTHON) bench/crossings.py
 
+lock-edges: layout
+	$(PYTHON) bench/lock_edges_record.py -j $(JOBS)
+
 signoff: all
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
@@ -61,7 +65,7 @@ model-parameters:
 
 datasheet-files:
 	$(PYTHON) doc/rows.py $(SIGNOFF_OUT) --into doc/datasheet.md --run "$(RUN)"
-	$(PYTHON) doc/plots/plot_lock_power.py $(SIGNOFF_OUT)/antil doc/plots/lock_power.png
+	$(PYTHON) doc/plots/plot_lock_power.py $(SIGNOFF_OUT)/antil doc/lock_edges.csv doc/plots/lock_power.png
 	$(PYTHON) doc/plots/plot_tuning_corners.py $(SIGNOFF_OUT)/antil doc/plots/tuning_corners.png
 	$(PYTHON) doc/plots/plot_power_vdr.py $(SIGNOFF_OUT)/antil doc/plots/power_vdr.png
 

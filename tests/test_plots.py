@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from bench.lock_edges_record import Point, failed, write_edges
+
 ROOT = Path(__file__).resolve().parents[1]
 PLOTS = ROOT / "doc" / "plots"
 MODEL_OUT = ROOT / "tests" / "cases" / "model_out"
@@ -177,15 +179,62 @@ def lock_tree(root, points):
         shutil.copy(LOCK_LOG, folder / "command.log")
 
 
+def edges_csv(path, skip=(), failing=()):
+    points = []
+    for corner in CORNERS:
+        for power in (-6.0, -12.0):
+            if (corner, power) in skip:
+                continue
+            if (corner, power) in failing:
+                points.append(failed(corner, power, "upper edge no slip in 10 runs up to 83.6 MHz"))
+            else:
+                points.append(Point(corner, power, 29, 1.881017, 38.6, 39.4, 36.1, 37.0, "ok"))
+    write_edges(path, points)
+    return path
+
+
+def plot_lock(tmp_path, csv_path):
+    png = tmp_path / "lock.png"
+    result = subprocess.run([sys.executable, str(PLOTS / "plot_lock_power.py"), str(tmp_path), str(csv_path), str(png)],
+                            capture_output=True, text=True)
+    return result, png
+
+
 def test_lock_runs_at_every_corner_and_power(tmp_path):
     lock_tree(tmp_path, [(corner, power) for corner in CORNERS for power in (-6, -12)])
     found = lock_plot.read_lock_runs(tmp_path)
     assert sorted(found) == sorted((corner, float(power)) for corner in CORNERS for power in (-6, -12))
-    png = tmp_path / "lock.png"
-    result = subprocess.run([sys.executable, str(PLOTS / "plot_lock_power.py"), str(tmp_path), str(png)],
-                            capture_output=True, text=True)
+    result, png = plot_lock(tmp_path, edges_csv(tmp_path / "lock_edges.csv", failing=[("slow_hot", -12.0)]))
     assert result.returncode == 0, result.stderr
     assert png.exists()
+
+
+def test_lock_edges_of_every_point_are_read_failures_included(tmp_path):
+    points = lock_plot.read_edge_points(edges_csv(tmp_path / "lock_edges.csv", failing=[("slow_hot", -12.0)]))
+    assert len(points) == 8
+    assert not points["slow_hot", -12].ok
+    assert points["typical", -6].total() == pytest.approx((74.7, 76.4))
+
+
+@pytest.mark.parametrize("old, new", [("38.6000,39.4000", "38.6000,3x.4000"), ("38.6000,39.4000", "38.6000"),
+                                      ("upper_low_mhz", "upper_mhz")])
+def test_lock_plot_fails_on_a_garbled_edges_file(tmp_path, old, new):
+    lock_tree(tmp_path, [(corner, power) for corner in CORNERS for power in (-6, -12)])
+    path = edges_csv(tmp_path / "lock_edges.csv")
+    path.write_text(path.read_text().replace(old, new, 1))
+    result, png = plot_lock(tmp_path, path)
+    assert result.returncode != 0
+    assert "lock_edges.csv" in result.stderr
+    assert not png.exists()
+
+
+def test_lock_plot_fails_on_a_missing_edge_point_or_file(tmp_path):
+    lock_tree(tmp_path, [(corner, power) for corner in CORNERS for power in (-6, -12)])
+    result, png = plot_lock(tmp_path, edges_csv(tmp_path / "lock_edges.csv", skip=[("fast_cold", -6.0)]))
+    assert result.returncode != 0 and "fast_cold at -6 dBm" in result.stderr
+    result, png = plot_lock(tmp_path, tmp_path / "none.csv")
+    assert result.returncode != 0 and "none.csv" in result.stderr
+    assert not png.exists()
 
 
 def test_lock_runs_missing_a_power_fail(tmp_path):
