@@ -8,6 +8,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
+from bench.cosim import check_log, run_watched
 from measure.frequency import free_running
 from measure.netlist import devices, top_instance
 from measure.rawfile import read_raw, vector
@@ -84,15 +85,20 @@ class Bench:
             handle.write("\n".join(lines) + "\n")
         self.run_deck(name)
 
-    def run_deck(self, name):
+    def run_deck(self, name, cosim=False):
         deck = os.path.join(self.folder, f"{name}.sp")
         log = os.path.join(self.folder, f"{name}.log")
-        with open(log, "w") as handle:
-            result = subprocess.run(["ngspice", "-b", deck], cwd=self.folder, stdout=handle,
-                                    stderr=subprocess.STDOUT, timeout=3600)
+        if cosim:
+            returncode = run_watched(deck, self.folder, log)
+        else:
+            with open(log, "w") as handle:
+                returncode = subprocess.run(["ngspice", "-b", deck], cwd=self.folder, stdout=handle,
+                                            stderr=subprocess.STDOUT, timeout=3600).returncode
         self.runs += 1
         text = open(log, errors="replace").read()
-        if result.returncode != 0 or "simulation interrupted" in text.lower() or "error:" in text.lower():
+        if cosim:
+            check_log(text, f"{name}.log")
+        if returncode != 0 or "simulation interrupted" in text.lower() or "error:" in text.lower():
             raise MeasureError(f"ngspice failed in {name}, see {log}")
 
     def free_run(self, codes, stop=16e-9, tag="free"):

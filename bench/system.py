@@ -8,6 +8,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import numpy as np
 
 from bench.antil_runs import ROOT, STEP, TANK_FLOOR_V, Bench, expand
+from bench.cosim import model_line, place_logic
 from measure.fundamental import fundamental_power_dbm
 from measure.lock import is_locked
 from measure.rawfile import read_raw, vector
@@ -40,19 +41,19 @@ def bisect_stored(bench):
 
 def main():
     bench = Bench()
-    if not os.path.exists(VVP):
-        raise MeasureError(f"{VVP} is missing; run make first")
+    logic = place_logic(VVP, bench.folder)
     stored = bisect_stored(bench)
 
     deck = os.path.join(bench.folder, "system.sp")
-    text = expand(os.path.join(ROOT, "bench", "system.sp")).replace("$VVP", VVP)
+    text = expand(os.path.join(ROOT, "bench", "system.sp"))
     saves = " ".join(f"v({pin})" for pin in PINS + ["xdut.tp", "xdut.tn", "rfin", "out"])
     with open(deck, "w") as handle:
         handle.write(text)
+        handle.write(model_line("calibration", logic) + "\n")
         handle.write(f".include {bench.header}\n.include {bench.netlist}\n")
         handle.write(f".param stored={stored}\n.options klu\n")
         handle.write(f".control\nset filetype=binary\nsave {saves}\ntran {STEP} {STOP:.4g}\nwrite system.raw\n.endc\n.end\n")
-    bench.run_deck("system")
+    bench.run_deck("system", cosim=True)
 
     plots = read_raw(os.path.join(bench.folder, "system.raw"))
     time = plots["time"]

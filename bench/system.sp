@@ -42,12 +42,12 @@ vs5 ls5 0 {vdd*s5}
 
 * logic through d_cosim, one input and one output vector in port order
 * in_low equals in_high, because an unknown between thresholds reads as an extra clock edge
+* system.py writes the model calibration, naming the logic by its copy in the run folder
 aref [clk_ref rst_n psclk_logic lt10 lt9 lt8 lt7 lt6 lt5 lt4 lt3 lt2 lt1 lt0 dvdd dvdd ls5 ls4 ls3 ls2 ls1 0 0]
 + [d_clk d_rst d_ps d_t10 d_t9 d_t8 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_short d_warm d_s5 d_s4 d_s3 d_s2 d_s1 d_s0 d_recal] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 acal [d_clk d_rst d_ps d_t10 d_t9 d_t8 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_short d_warm d_s5 d_s4 d_s3 d_s2 d_s1 d_s0 d_recal]
 + [d_b5 d_b4 d_b3 d_b2 d_b1 d_b0 d_osc d_ps_en d_inj d_pa d_done d_fail] calibration
-.model calibration d_cosim simulation="ivlng" sim_args=["$VVP"]
 aout [d_b5 d_b4 d_b3 d_b2 d_b1 d_b0 d_osc d_ps_en d_inj d_pa d_done d_fail]
 + [lb5 lb4 lb3 lb2 lb1 lb0 losc lps lin lpa ldone lfail] to_pins
 .model to_pins dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
