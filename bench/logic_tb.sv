@@ -11,6 +11,7 @@ module logic_tb;
   localparam int  CHANNELS = 301;
   localparam real CENTRE_LIMIT_HZ = 12.0e6;
   localparam real DRAIN_V = 0.8;
+  localparam real CARRIER_DBM = -6.0;
 
   // reference cycles of each sequence, counted from the synchronised reset release to DONE
   localparam int  LIMIT = 6000;
@@ -52,6 +53,7 @@ module logic_tb;
 
   real carrier_hz = 0.0;
   real carrier_phase = 0.0;
+  real carrier_dbm = CARRIER_DBM;
   real drain_v = DRAIN_V;
   real out_amplitude;
   real out_phase;
@@ -79,7 +81,7 @@ module logic_tb;
 `include "antil_parameters.svh"
   ) model (
     .B(B), .OSC_EN(OSC_EN), .INJ_EN(INJ_EN), .PA_EN(PA_EN), .PS_EN(PS_EN),
-    .RFIN_HZ(carrier_hz), .RFIN_PHASE(carrier_phase), .VDR(drain_v),
+    .RFIN_HZ(carrier_hz), .RFIN_PHASE(carrier_phase), .RFIN_DBM(carrier_dbm), .VDR(drain_v),
     .PSCLK(PSCLK), .OUT_AMPLITUDE(out_amplitude), .OUT_PHASE(out_phase), .OUT_HZ(out_hz)
   );
 

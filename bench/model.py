@@ -170,7 +170,7 @@ def committed_parameters(corner):
     return {name: float(value) for name, value in re.findall(r"\.(\w+)\(([^)]+)\)", open(path).read())}
 
 
-def run_model(folder, fc):
+def run_model(folder, fc, pin_dbm=DEFAULT_PIN_DBM):
     """The calibration logic around the fitted model in Icarus: code, output power and phase spread."""
     binary = os.path.join(folder, "model_tb.vvp")
     compiled = subprocess.run(["iverilog", "-g2012", "-I", folder, "-o", binary,
@@ -179,7 +179,8 @@ def run_model(folder, fc):
                               capture_output=True, text=True, timeout=120)
     if compiled.returncode != 0:
         raise MeasureError(f"the model bench did not compile: {compiled.stdout[-500:]}{compiled.stderr[-500:]}")
-    result = subprocess.run(["vvp", "-n", binary, f"+carrier_hz={fc:.9g}", f"+vdr={MODEL_VDR}"],
+    result = subprocess.run(["vvp", "-n", binary, f"+carrier_hz={fc:.9g}", f"+vdr={MODEL_VDR}",
+                             f"+rfin_dbm={pin_dbm:.6g}"],
                             capture_output=True, text=True, timeout=600)
     if result.returncode != 0:
         raise MeasureError(f"the model bench failed: {result.stdout[-500:]}{result.stderr[-500:]}")
@@ -303,7 +304,7 @@ def main():
               f"output amplitude by {100 * (committed['AMPLITUDE_SLOPE'] / parameters['AMPLITUDE_SLOPE'] - 1):+.3g}%")
 
     # the model around the calibration logic
-    model_code, model_pout, spread = run_model(bench.folder, fc)
+    model_code, model_pout, spread = run_model(bench.folder, fc, bench.pin_dbm)
     transistor_pout = dbm(middle["pout_w"])
     print(f"model_code = {model_code}")
     print(f"transistor_code = {code}")

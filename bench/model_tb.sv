@@ -15,6 +15,7 @@ module model_tb;
   logic        psclk;
   real         carrier_hz;
   real         vdr;
+  real         rfin_dbm;
   real         out_amplitude, out_phase, out_hz;
   real         first_phase, offset, lowest, highest, pout_dbm;
   bit          timed_out = 1'b0;
@@ -30,7 +31,7 @@ module model_tb;
 `include "antil_model_parameters.svh"
   ) model (
     .B(code), .OSC_EN(osc_en), .INJ_EN(inj_en), .PA_EN(pa_en), .PS_EN(ps_en),
-    .RFIN_HZ(carrier_hz), .RFIN_PHASE(0.0), .VDR(vdr),
+    .RFIN_HZ(carrier_hz), .RFIN_PHASE(0.0), .RFIN_DBM(rfin_dbm), .VDR(vdr),
     .PSCLK(psclk), .OUT_AMPLITUDE(out_amplitude), .OUT_PHASE(out_phase), .OUT_HZ(out_hz)
   );
 
@@ -44,6 +45,7 @@ module model_tb;
   initial begin
     if (!$value$plusargs("carrier_hz=%f", carrier_hz)) $fatal(1, "no +carrier_hz= given");
     if (!$value$plusargs("vdr=%f", vdr)) $fatal(1, "no +vdr= given");
+    if (!$value$plusargs("rfin_dbm=%f", rfin_dbm)) $fatal(1, "no +rfin_dbm= given");
     target = $rtoi(carrier_hz * 256.0 / (16.0 * REFERENCE_HZ) + 0.5);
     #100 rst_n = 1'b1;
 

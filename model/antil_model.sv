@@ -11,8 +11,9 @@ module antil_model #(
   parameter real SHARE5 = 0.0,
   parameter real CURVATURE = 0.0,
 
-  // one-sided Adler lock range at the fitted carrier level
+  // one-sided lock range at PIN_DBM, scaled by the carrier amplitude ** LOCK_EXPONENT
   parameter real LOCK_HZ = 0.0,
+  parameter real LOCK_EXPONENT = 1.0,
 
   // output peak into 50 ohm = AMPLITUDE_SLOPE (VDR - KNEE_V)
   parameter real AMPLITUDE_SLOPE = 0.0,
@@ -37,6 +38,7 @@ module antil_model #(
   input  logic       PS_EN,
   input  real        RFIN_HZ,
   input  real        RFIN_PHASE,
+  input  real        RFIN_DBM,
   input  real        VDR,
   output logic       PSCLK,
   output real        OUT_AMPLITUDE,
@@ -51,9 +53,24 @@ module antil_model #(
   // end a hair before it
   localparam real EDGE_CYCLES = 1.0e-4;
 
+  // input ranges
+  // the output is fitted at 0.8 and 0.9 V and the lock exponent at -12 and
+  // -6 dBm, so both ranges stop a little beyond their fitted points
+  localparam real VDR_MAX = 0.95;
+  localparam real RFIN_MIN_DBM = -13.0;
+  localparam real RFIN_MAX_DBM = -5.0;
+  // a tenth beyond an end code is outside the tank's bandwidth (8% at Q 12)
+  localparam real CARRIER_MARGIN = 0.1;
+  // checked 1 fs after a change, once inputs set together have all settled
+  localparam real CHECK_NS = 1.0e-6;
+
   real  tuning [0:63];
   real  oscillator;
   real  carrier;
+  real  lock_hz = LOCK_HZ;
+  real  lowest_hz;
+  real  highest_hz;
+  bit   warned = 1'b0;
   logic wake = 1'b0;
 
   function automatic real share(int code);
@@ -85,14 +102,69 @@ module antil_model #(
   endfunction
 
   function automatic real pae_pct(real vdr);
-    return 100.0 * (pout_w(vdr) - 1.0e-3 * 10.0 ** (PIN_DBM / 10.0)) / pdc_w(vdr);
+    return 100.0 * (pout_w(vdr) - 1.0e-3 * 10.0 ** (RFIN_DBM / 10.0)) / pdc_w(vdr);
   endfunction
 
   initial begin
     if (!(F_CODE0 > 0.0) || !(LOCK_HZ > 0.0) || !(AMPLITUDE_SLOPE > 0.0))
       $fatal(1, "antil_model needs fitted parameters from the model bench");
+    // infinity minus itself is not a number
+    if (!(LOCK_EXPONENT > 0.0) || LOCK_EXPONENT - LOCK_EXPONENT != 0.0)
+      $fatal(1, "antil_model: LOCK_EXPONENT %g is not a positive finite exponent", LOCK_EXPONENT);
+    if (!(PIN_DBM >= RFIN_MIN_DBM && PIN_DBM <= RFIN_MAX_DBM))
+      $fatal(1, "antil_model: PIN_DBM %g lies outside %0.0f to %0.0f dBm", PIN_DBM, RFIN_MIN_DBM, RFIN_MAX_DBM);
     for (int code = 0; code < 64; code++)
       tuning[code] = F_CODE0 / $sqrt(1.0 + share(code) + CURVATURE * share(code) ** 2);
+    lowest_hz = tuning[0];
+    highest_hz = tuning[0];
+    for (int code = 1; code < 64; code++) begin
+      if (tuning[code] < lowest_hz) lowest_hz = tuning[code];
+      if (tuning[code] > highest_hz) highest_hz = tuning[code];
+    end
+  end
+
+  // input checks
+  task automatic check_inputs;
+    if (VDR != VDR)
+      $fatal(1, "antil_model: VDR is not a number");
+    if (VDR < 0.0)
+      $fatal(1, "antil_model: VDR of %g V is negative, and the drain supply runs from 0 V (off) to %0.2f V", VDR,
+             VDR_MAX);
+    if (VDR > VDR_MAX)
+      $fatal(1, "antil_model: VDR of %g V lies above %0.2f V, the output stage's fit at 0.8 and 0.9 V plus 50 mV",
+             VDR, VDR_MAX);
+
+    if (RFIN_HZ != RFIN_HZ)
+      $fatal(1, "antil_model: RFIN_HZ is not a number (0 means no carrier)");
+    if (RFIN_HZ < 0.0)
+      $fatal(1, "antil_model: RFIN_HZ of %g Hz is negative (0 means no carrier)", RFIN_HZ);
+    if (RFIN_HZ > 0.0 && (RFIN_HZ < (1.0 - CARRIER_MARGIN) * lowest_hz ||
+                          RFIN_HZ > (1.0 + CARRIER_MARGIN) * highest_hz))
+      $fatal(1, "antil_model: a carrier at %g Hz lies more than %0.0f%% beyond the tuning range of %.4f to %.4f GHz",
+             RFIN_HZ, 100.0 * CARRIER_MARGIN, lowest_hz / 1.0e9, highest_hz / 1.0e9);
+
+    // level only with a carrier
+    if (RFIN_HZ > 0.0) begin
+      if (!(RFIN_DBM >= RFIN_MIN_DBM && RFIN_DBM <= RFIN_MAX_DBM))
+        $fatal(1, {"antil_model: RFIN_DBM of %g dBm lies outside %0.0f to %0.0f dBm, ",
+                   "the lock fit at -12 and -6 dBm plus 1 dB"}, RFIN_DBM, RFIN_MIN_DBM, RFIN_MAX_DBM);
+      lock_hz = LOCK_HZ * 10.0 ** (LOCK_EXPONENT * (RFIN_DBM - PIN_DBM) / 20.0);
+    end
+
+    if (PA_EN === 1'b1 && OSC_EN !== 1'b1 && !warned) begin
+      warned = 1'b1;
+      $warning({"antil_model: PA_EN is high while OSC_EN is low, ",
+                "so the activity detector keeps the output stage off and OUT stays at 0 V"});
+    end
+  endtask
+
+  initial begin
+    #(CHECK_NS);
+    forever begin
+      check_inputs();
+      @(VDR or RFIN_HZ or RFIN_DBM or PA_EN or OSC_EN);
+      #(CHECK_NS);
+    end
   end
 
   always @(B or OSC_EN or INJ_EN or PA_EN or PS_EN or RFIN_HZ or RFIN_PHASE or VDR)
@@ -163,7 +235,7 @@ module antil_model #(
         // adler: d(phi)/dt = 2 pi (f_free - f_inj) - 2 pi f_lock sin(phi)
         phi = 2.0 * PI * (oscillator - carrier) - RFIN_PHASE;
         detune = 2.0 * PI * (free - RFIN_HZ);
-        pull = 2.0 * PI * LOCK_HZ;
+        pull = 2.0 * PI * lock_hz;
         k1 = detune - pull * $sin(phi);
         k2 = detune - pull * $sin(phi + 0.5 * span * k1);
         k3 = detune - pull * $sin(phi + 0.5 * span * k2);
@@ -171,7 +243,7 @@ module antil_model #(
         phi += span * (k1 + 2.0 * k2 + 2.0 * k3 + k4) / 6.0;
         carrier += RFIN_HZ * span;
         oscillator = carrier + (phi + RFIN_PHASE) / (2.0 * PI);
-        OUT_HZ = free - LOCK_HZ * $sin(phi);
+        OUT_HZ = free - lock_hz * $sin(phi);
       end else begin
         oscillator += free * span;
         carrier += RFIN_HZ * span;

@@ -11,6 +11,7 @@ module antil_model_tb;
   logic       ps_en = 1'b0;
   real        carrier_hz = 0.0;
   real        carrier_phase = 0.0;
+  real        carrier_dbm = -6.0;
   real        drain_v = 0.8;
   wire        psclk;
   real        amplitude;
@@ -25,7 +26,7 @@ module antil_model_tb;
   ) model (
 `endif
     .B(code), .OSC_EN(osc_en), .INJ_EN(inj_en), .PA_EN(pa_en), .PS_EN(ps_en),
-    .RFIN_HZ(carrier_hz), .RFIN_PHASE(carrier_phase), .VDR(drain_v),
+    .RFIN_HZ(carrier_hz), .RFIN_PHASE(carrier_phase), .RFIN_DBM(carrier_dbm), .VDR(drain_v),
     .PSCLK(psclk), .OUT_AMPLITUDE(amplitude), .OUT_PHASE(phase), .OUT_HZ(frequency)
   );
 
@@ -35,6 +36,7 @@ module antil_model_tb;
   real   detuning = 0.0;
   real   window_ns = 1000.0;
   real   settle_ns = 200.0;
+  real   step_vdr = -1.0;
   int    edges = 0;
   bit    counting = 1'b0;
   real   unwrapped = 0.0;
@@ -56,6 +58,9 @@ module antil_model_tb;
     void'($value$plusargs("detuning=%f", detuning));
     void'($value$plusargs("window=%f", window_ns));
     void'($value$plusargs("vdr=%f", drain_v));
+    void'($value$plusargs("dbm=%f", carrier_dbm));
+    void'($value$plusargs("carrier=%f", carrier_hz));
+    void'($value$plusargs("step_vdr=%f", step_vdr));
     code = value_code;
     #1;
 
@@ -102,6 +107,25 @@ module antil_model_tb;
       osc_en = 1'b0;
       #20;
       $display("amplitude_stopped = %.9f", amplitude);
+      osc_en = 1'b1;
+      #20;
+      osc_en = 1'b0;
+      #20;
+      $display("amplitude_stopped_again = %.9f", amplitude);
+
+    // inputs as given, then a later drain step when asked
+    end else if (test_case == "inputs") begin
+      osc_en = 1'b1;
+      inj_en = carrier_hz > 0.0;
+      pa_en = 1'b1;
+      #50;
+      if (step_vdr >= 0.0) begin
+        drain_v = step_vdr;
+        #50;
+      end
+      $display("amplitude = %.9f", amplitude);
+      $display("lock_hz = %.6f", model.lock_hz);
+      $display("ran = 1");
 
     end else
       $fatal(1, "unknown case '%s'", test_case);
