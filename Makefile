@@ -5,6 +5,7 @@ FLOW_OUT ?= $(BUILD)/flow
 RUN ?= the sign-off output in $(SIGNOFF_OUT)
 FLOW_GDS = $(FLOW_OUT)/results/ihp-sg13g2/antil_cal/base/6_final.gds
 SIGNOFF_OUT ?= $(BUILD)/signoff
+LOCK_EDGES ?= doc/lock_edges.csv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all rtl lint model layout flow flow-plot test signoff crossings pa-sweep datasheet-files model-parameters clean
@@ -57,7 +58,7 @@ pa-sweep:
 	cat $(BUILD)/pa_sweep.md
 
 model-parameters:
-	$(PYTHON) model/collect_parameters.py $(SIGNOFF_OUT)/antil
+	$(PYTHON) model/collect_parameters.py $(SIGNOFF_OUT)/antil --lock-edges $(LOCK_EDGES)
 
 datasheet-files:
 	$(PYTHON) doc/rows.py $(SIGNOFF_OUT) --into doc/datasheet.md --run "$(RUN)"

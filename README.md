@@ -63,7 +63,7 @@ and draws the driver core from layout/antil_core.tcl in Magic into build/layout.
 runs the unit tests of the measurements, the bench code, the plot generators and the model, and the unit bench of
 the logic in Icarus. The logic bench around the model (bench/logic.py) reads the fitted parameters in
 model/parameters, which `make model-parameters SIGNOFF_OUT=build/signoff` copies from a sign-off run of the model
-bench.
+bench, with a lock exponent for each corner fitted from the lock edges in doc/lock_edges.csv.
 
 `make signoff` runs every configuration in signoff/. CI runs `.ci/run`, which installs what it uses, builds, runs
 `make test`, then `signoff run` on each configuration, and prints signoff/pending. Longer work stays outside CI:

@@ -105,6 +105,7 @@ the pins of antil, with the carrier and the output given as frequency, phase and
 | OSC_EN, INJ_EN, PA_EN, PS_EN | in | logic | enables |
 | RFIN_HZ | in | real | carrier frequency in Hz, 0 for no carrier |
 | RFIN_PHASE | in | real | carrier phase in rad |
+| RFIN_DBM | in | real | available carrier power in dBm from 50 ohm |
 | VDR | in | real | drain supply in V |
 | PSCLK | out | logic | oscillator divided by 16, low while PS_EN or OSC_EN is low |
 | OUT_AMPLITUDE | out | real | peak output voltage into 50 ohm, 0 while PA_EN is low |
@@ -114,11 +115,12 @@ the pins of antil, with the carrier and the output given as frequency, phase and
 The free-running frequency of code c is F_CODE0 / sqrt(1 + s + CURVATURE s^2), where s is the sum of the
 capacitance shares of the set bits. With injection the phase phi of the oscillator against the carrier obeys
 Adler's equation, d(phi)/dt = 2 pi (f_free - f_inj) - 2 pi LOCK_HZ sin(phi), integrated in 0.1 ns steps. It locks
-at sin(phi) = (f_free - f_inj) / LOCK_HZ and slips outside that range. Without injection PSCLK edges fall exactly
-at every eighth oscillator cycle, so a count window of the logic holds the right count. The output peak is
-AMPLITUDE_SLOPE (VDR - KNEE_V), so output power goes as the square of the drain supply less a fitted loss. The
-functions pout_w(vdr), pdc_w(vdr) and pae_pct(vdr) give output power, DC power of all supplies and PAE while
-transmitting.
+at sin(phi) = (f_free - f_inj) / LOCK_HZ and slips outside that range. LOCK_HZ holds at PIN_DBM and is scaled by
+10^(LOCK_EXPONENT (RFIN_DBM - PIN_DBM) / 20), the carrier amplitude to the power LOCK_EXPONENT. Without injection
+PSCLK edges fall exactly at every eighth oscillator cycle, so a count window of the logic holds the right count.
+The output peak is AMPLITUDE_SLOPE (VDR - KNEE_V), so output power goes as the square of the drain supply less a
+fitted loss. The functions pout_w(vdr), pdc_w(vdr) and pae_pct(vdr) give output power, DC power of all supplies and
+PAE while transmitting.
 
 | Parameter | Fitted from |
 |---|---|
@@ -127,16 +129,27 @@ transmitting.
 | AMPLITUDE_SLOPE, KNEE_V, OUT_PHASE_RAD | output fundamental at 0.8 and 0.9 V drain while locked |
 | DRAIN_OFFSET_A, DRAIN_SLOPE, CORE_POWER_W, PREDRIVER_POWER_W | supply currents at 0.8 and 0.9 V drain |
 | PIN_DBM | available carrier power of the fit, -6 dBm |
+| LOCK_EXPONENT | total lock range at -6 and -12 dBm in doc/lock_edges.csv, each edge at the middle of its bracket |
 
 A testbench hands the parameters as `antil_model #(`include "typical.svh") model (...)`. The model bench
 (bench/model.py) fits them at each corner on the transistors, and model/parameters/ holds copies for the four
-corners, made by `make model-parameters` from its runs. The model reads no file.
+corners, made by `make model-parameters` from its runs and the lock edges. The tool writes nothing unless every
+input reads, and it fails on a corner whose lock edge failed rather than fit an exponent without it. The copies in
+model/parameters were made before the lock edges were recorded, so they carry no LOCK_EXPONENT and the model uses
+its default of 1, Adler's linear law. The model reads no file.
+
+The model stops with $fatal on an input outside the span that its parameters were fitted over, with a small margin.
+
+| Input | Range |
+|---|---|
+| VDR | 0 to 0.95 V |
+| RFIN_HZ | 0, or 0.9 times the lowest to 1.1 times the highest free-running frequency of the bank |
+| RFIN_DBM | -13 to -5 dBm, read only while RFIN_HZ is above 0 |
 
 An input that changes takes effect at the end of the model's current step, the next prescaler edge (at most
 4.4 ns) while it counts, 1 ns while the output or injection is enabled and 0.1 ns while injected. An idle model
-wakes on any input change. The model has no start-up transient (its oscillator runs as soon as OSC_EN is high), no amplitude dynamics and no
-dependence of the lock range on carrier level. Its lock range and power hold at -6 dBm, and its supply figures
-hold only while transmitting.
+wakes on any input change. The model has no start-up transient (its oscillator runs as soon as OSC_EN is high) and
+no amplitude dynamics. Its output power holds at -6 dBm, and its supply figures hold only while transmitting.
 
 The model bench fitted these parameters in the whole CI run on commit a38730d, on the transistors with the driver
 core extracted. Output power is compared at 0.85 V drain, between the two fitted points. The model's calibration
