@@ -18,7 +18,8 @@ RUN_SECONDS = 900
 SHOWN_MISSES = 20
 
 CLOSING = re.compile(r"^closing (\S+): (\d+) checks, (\d+) failed, worst centre error (\d+\.\d+) MHz "
-                     r"at (\d+\.\d+) MHz, full search (\d+) cycles$", re.MULTILINE)
+                     r"at (\d+\.\d+) MHz, full search (\d+) cycles, longest calibration (\d+\.\d+) us$",
+                     re.MULTILINE)
 RESET = re.compile(r"^reset: (\d+) unknown output bits$", re.MULTILINE)
 
 
@@ -41,7 +42,7 @@ def parse(output, corner, reset):
     closings = CLOSING.findall(output)
     if len(closings) != 1:
         raise BenchError(f"{corner}: {len(closings)} closing lines, not one")
-    name, checks, failed, centre, carrier, cycles = closings[0]
+    name, checks, failed, centre, carrier, cycles, longest = closings[0]
     if name != corner:
         raise BenchError(f"{corner}: the closing line names the set {name}")
     if int(checks) == 0:
@@ -58,6 +59,7 @@ def parse(output, corner, reset):
         "centre_error_mhz": float(centre),
         "worst_carrier_mhz": float(carrier),
         "search_cycles": int(cycles),
+        "longest_calibration_us": float(longest),
         "reset_unknowns": int(resets[0]) if reset else None,
     }
 
@@ -84,12 +86,19 @@ def run_set(corner, parameters, folder):
         log.write(run.stdout + run.stderr)
     if run.returncode != 0 or "$finish called" not in run.stdout:
         raise BenchError(f"{corner}: vvp stopped with code {run.returncode}\n{run.stdout[-2000:]}{run.stderr}")
+    for line in run.stdout.splitlines():
+        if line.startswith("case "):
+            print(f"{corner}: {line}")
     misses = [line for line in run.stdout.splitlines() if line.startswith("FAIL ")]
     for line in misses[:SHOWN_MISSES]:
         print(line)
     if len(misses) > SHOWN_MISSES:
         print(f"{corner}: {len(misses) - SHOWN_MISSES} more failed checks in {log_path}")
     return parse(run.stdout, corner, reset)
+
+
+def longest_calibration_us(results):
+    return max(result["longest_calibration_us"] for result in results.values())
 
 
 def main():
@@ -109,7 +118,9 @@ def main():
         print(f"checks_{corner} = {result['checks']}")
         print(f"centre_error_mhz_{corner} = {result['centre_error_mhz']:.3f}")
         print(f"search_cycles_{corner} = {result['search_cycles']}")
+        print(f"longest_calibration_us_{corner} = {result['longest_calibration_us']:.3f}")
     print(f"failures = {sum(result['failures'] for result in results.values())}")
+    print(f"longest_calibration_us = {longest_calibration_us(results):.3f}")
     print(f"reset_unknowns = {results[RESET_CORNER]['reset_unknowns']}")
 
 

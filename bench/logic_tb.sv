@@ -19,9 +19,13 @@ module logic_tb;
   localparam int  FULL_STEP = 2 + 256 + 3;
   localparam int  SHORT_STEP = 2 + 4 + 3;
   localparam int  FULL_SEARCH = START_WAIT + 7 * FULL_STEP + 1;
+  localparam int  SHORT_SEARCH = START_WAIT + 6 * SHORT_STEP + 1;
   localparam int  WARM_SHORT = START_WAIT + SHORT_STEP + 1;
   localparam int  WARM_RETRY = START_WAIT + 9 * FULL_STEP + 1;
   localparam int  STOPPED = START_WAIT + FULL_STEP + 1;
+  // RECAL latency through its synchroniser and edge register
+  localparam int  RECAL_LEAD = 2;
+  localparam int  RECAL_HOLD = 10;
 
   // the recount trips at 9 counts, so a carrier nearer than that to an end
   // code is served by that code. 12 counts clears the trip point by more than
@@ -39,6 +43,13 @@ module logic_tb;
   localparam real SPAN_LIMIT_NS = 400.0;
   localparam real PHASE_STEP = 1.0;
   localparam real SAMPLE_NS = 1.0;
+  // slip check
+  localparam real SLIP_SPAN_NS = 100.0;
+  localparam real SLIP_SETTLE_NS = 50.0;
+
+  // outside the band, inside every die's tuning range
+  localparam real BELOW_BAND_HZ = 1.82e9;
+  localparam real ABOVE_BAND_HZ = 1.94e9;
 
   logic        CLK_REF = 1'b0;
   logic        RST_N = 1'b1;
@@ -66,9 +77,15 @@ module logic_tb;
   real   worst_error_hz = 0.0;
   real   worst_carrier_hz = 0.0;
   int    longest_search = 0;
+  real   released_ns = 0.0;
+  real   done_ns = 0.0;
+  real   longest_ns = 0.0;
+  string longest_name = "none";
   int    codes [0:CHANNELS-1];
 
   always #(REF_HALF) CLK_REF = ~CLK_REF;
+
+  always @(posedge DONE) done_ns = $realtime;
 
   antil_cal logic_dut (
     .CLK_REF(CLK_REF), .RST_N(RST_N), .PSCLK(PSCLK), .TARGET(TARGET),
@@ -120,6 +137,16 @@ module logic_tb;
     carrier_phase = 0.0;
     repeat (3) @(negedge CLK_REF);
     RST_N = 1'b1;
+    released_ns = $realtime;
+  endtask
+
+  // time from RST_N to DONE
+  task automatic timed(string name);
+    real span = done_ns - released_ns;
+    if (DONE === 1'b1 && span > 0.0 && span > longest_ns) begin
+      longest_ns = span;
+      longest_name = name;
+    end
   endtask
 
   // a negative first code skips the check of the starting code
@@ -240,6 +267,7 @@ module logic_tb;
       name = $sformatf("channel %0d (%.1f MHz)", channel, channel_hz(channel) / 1.0e6);
       start(channel_hz(channel), 1'b0, 1'b0, 0);
       wait_done(0, cycles, trouble);
+      timed(name);
       codes[channel] = B;
       check(ended(1'b0) && trouble == 0,
             $sformatf("%s: %s, state errors %0d", name, state_text(), trouble));
@@ -269,6 +297,7 @@ module logic_tb;
     name = $sformatf("warm short window, channel %0d, stored %0d", channel, stored);
     start(channel_hz(channel), 1'b1, 1'b1, stored);
     wait_done(stored & 6'b111110, cycles, trouble);
+    timed(name);
     check(ended(1'b0) && trouble == 0 && B[5:1] == stored[5:1],
           $sformatf("%s: %s, state errors %0d", name, state_text(), trouble));
     check(cycles == WARM_SHORT, $sformatf("%s: %0d cycles, not %0d", name, cycles, WARM_SHORT));
@@ -277,6 +306,7 @@ module logic_tb;
     name = $sformatf("warm full window, channel %0d, stored %0d", channel, unsuitable);
     start(channel_hz(channel), 1'b0, 1'b1, unsuitable);
     wait_done(unsuitable & 6'b111110, cycles, trouble);
+    timed(name);
     check(ended(1'b0) && trouble == 0,
           $sformatf("%s: %s, state errors %0d", name, state_text(), trouble));
     check(cycles == WARM_RETRY, $sformatf("%s: %0d cycles, not %0d", name, cycles, WARM_RETRY));
@@ -323,6 +353,7 @@ module logic_tb;
     else force model.PSCLK = 1'b0;
     start(channel_hz(150), 1'b0, 1'b0, 0);
     wait_done(0, cycles, trouble);
+    timed(name);
     check(ended(1'b1) && trouble == 0, $sformatf("%s: %s, state errors %0d", name, state_text(), trouble));
     check(cycles == STOPPED, $sformatf("%s: %0d cycles, not %0d", name, cycles, STOPPED));
     release model.PSCLK;
@@ -337,9 +368,141 @@ module logic_tb;
 
     start(carrier, 1'b0, 1'b0, 0);
     wait_done(0, cycles, trouble);
+    timed(name);
     check(ended(1'b1) && trouble == 0 && B == end_code,
           $sformatf("%s: %s, state errors %0d", name, state_text(), trouble));
     check(cycles == FULL_SEARCH, $sformatf("%s: %0d cycles, not %0d", name, cycles, FULL_SEARCH));
+  endtask
+
+  // output enabled off the carrier
+  task automatic check_unlocked(string name);
+    real detuning = model.free_hz(B) - carrier_hz;
+    real slips;
+
+    #(SLIP_SETTLE_NS);
+    slips = model.oscillator - model.carrier;
+    #(SLIP_SPAN_NS);
+    slips = (model.oscillator - model.carrier) - slips;
+    check(magnitude(detuning) > model.lock_hz && magnitude(slips) >= 1.0 && out_amplitude > 0.0 &&
+          INJ_EN === 1'b1 && PA_EN === 1'b1,
+          $sformatf("%s: %.1f cycles slipped in %.0f ns at %.3f MHz detuning, lock range %.3f MHz, output %.3f V",
+                    name, slips, SLIP_SPAN_NS, detuning / 1.0e6, model.lock_hz / 1.0e6, out_amplitude));
+    $display("case %s: %s, %.3f MHz free-running, %.3f MHz from the carrier, %.1f cycles slipped in %.0f ns",
+             name, state_text(), model.free_hz(B) / 1.0e6, detuning / 1.0e6, slips, SLIP_SPAN_NS);
+  endtask
+
+  // wrong stored code with the short window, which has no recount
+  task automatic short_window_wrong_code(int stored, real carrier);
+    int cycles;
+    int trouble;
+    string name = $sformatf("warm short window, stored %0d, carrier %.1f MHz", stored, carrier / 1.0e6);
+
+    start(carrier, 1'b1, 1'b1, stored);
+    wait_done(stored & 6'b111110, cycles, trouble);
+    timed(name);
+    check(ended(1'b0) && trouble == 0 && B[5:1] == stored[5:1],
+          $sformatf("%s: %s, state errors %0d", name, state_text(), trouble));
+    check(cycles == WARM_SHORT, $sformatf("%s: %0d cycles, not %0d", name, cycles, WARM_SHORT));
+    check_unlocked(name);
+  endtask
+
+  // a RECAL edge before the search ends is lost, so the search keeps its
+  // first TARGET and only a new edge after DONE starts a calibration
+  task automatic recal_during_search(int channel, int other);
+    int cycles;
+    int trouble;
+    bit held = 1'b1;
+    string name = $sformatf("recal during the search, channel %0d then %0d", channel, other);
+
+    start(channel_hz(channel), 1'b0, 1'b0, 0);
+    repeat (FULL_SEARCH / 2) @(posedge CLK_REF);
+    @(negedge CLK_REF);
+    carrier_hz = channel_hz(other);
+    TARGET = target_of(carrier_hz);
+    RECAL = 1'b1;
+    wait_done(-1, cycles, trouble);
+    check(ended(1'b0) && trouble == 0,
+          $sformatf("%s: %s, state errors %0d", name, state_text(), trouble));
+    check(FULL_SEARCH / 2 + cycles == FULL_SEARCH,
+          $sformatf("%s: %0d cycles, not %0d", name, FULL_SEARCH / 2 + cycles, FULL_SEARCH));
+    check(magnitude(model.free_hz(B) - channel_hz(channel)) <= CENTRE_LIMIT_HZ,
+          $sformatf("%s: code %0d runs free at %.3f MHz, not centred on the first channel",
+                    name, B, model.free_hz(B) / 1.0e6));
+    repeat (RECAL_HOLD) begin
+      @(posedge CLK_REF);
+      #1;
+      if (!ended(1'b0)) held = 1'b0;
+    end
+    check(held, $sformatf("%s: DONE did not hold with RECAL high, %s", name, state_text()));
+    check_unlocked(name);
+
+    @(negedge CLK_REF) RECAL = 1'b0;
+    repeat (3) @(negedge CLK_REF);
+    recalibrate(other);
+  endtask
+
+  // RECAL just before DONE
+  task automatic recal_before_done(int lead, bit taken);
+    int cycles;
+    int trouble;
+    int elapsed = FULL_SEARCH + 1 - lead;
+    bit restarted = 1'b0;
+    string name = $sformatf("recal %0d cycles before done", lead);
+
+    start(channel_hz(150), 1'b0, 1'b0, 0);
+    repeat (elapsed) @(posedge CLK_REF);
+    @(negedge CLK_REF) RECAL = 1'b1;
+    wait_done(-1, cycles, trouble);
+    check(ended(1'b0) && trouble == 0 && elapsed + cycles == FULL_SEARCH,
+          $sformatf("%s: %s after %0d cycles, state errors %0d", name, state_text(), elapsed + cycles, trouble));
+    repeat (RECAL_HOLD) begin
+      @(posedge CLK_REF);
+      #1;
+      if (DONE !== 1'b1) restarted = 1'b1;
+    end
+    check(restarted == taken, $sformatf("%s: restarted %b, expected %b", name, restarted, taken));
+    if (restarted) begin
+      wait_done(-1, cycles, trouble);
+      check(ended(1'b0) && trouble == 0, $sformatf("%s: %s, state errors %0d", name, state_text(), trouble));
+      check_centre(name);
+    end
+    $display("case %s: restarted %b", name, restarted);
+    @(negedge CLK_REF) RECAL = 1'b0;
+    repeat (3) @(negedge CLK_REF);
+  endtask
+
+  // short window from reset, result not checked
+  task automatic short_search(int channel);
+    int cycles;
+    int trouble;
+    string name = $sformatf("short window search, channel %0d", channel);
+
+    start(channel_hz(channel), 1'b1, 1'b0, 0);
+    wait_done(0, cycles, trouble);
+    timed(name);
+    check(ended(1'b0) && trouble == 0, $sformatf("%s: %s, state errors %0d", name, state_text(), trouble));
+    check(cycles == SHORT_SEARCH, $sformatf("%s: %0d cycles, not %0d", name, cycles, SHORT_SEARCH));
+    $display("case %s: %s, %.3f MHz free-running, %.3f MHz from the carrier, done after %.3f us",
+             name, state_text(), model.free_hz(B) / 1.0e6, (model.free_hz(B) - carrier_hz) / 1.0e6,
+             (done_ns - released_ns) / 1.0e3);
+  endtask
+
+  // TARGET outside the band
+  task automatic beyond_band(real carrier);
+    int cycles;
+    int trouble;
+    string name = $sformatf("carrier %.1f MHz beyond the band", carrier / 1.0e6);
+
+    start(carrier, 1'b0, 1'b0, 0);
+    wait_done(0, cycles, trouble);
+    timed(name);
+    check(ended(1'b0) && trouble == 0,
+          $sformatf("%s: %s, state errors %0d", name, state_text(), trouble));
+    check(cycles == FULL_SEARCH, $sformatf("%s: %0d cycles, not %0d", name, cycles, FULL_SEARCH));
+    check_centre(name);
+    check_lock(name);
+    $display("case %s: target %0d, %s, %.3f MHz free-running", name, TARGET, state_text(),
+             model.free_hz(B) / 1.0e6);
   endtask
 
   task automatic reset_test;
@@ -376,9 +539,20 @@ module logic_tb;
     recalibrate(150);
     outside(0);
     outside(63);
+    short_search(0);
+    short_search(150);
+    short_search(CHANNELS - 1);
+    short_window_wrong_code(1, 1.88e9);
+    recal_during_search(0, CHANNELS - 1);
+    recal_before_done(RECAL_LEAD + 1, 1'b0);
+    recal_before_done(RECAL_LEAD, 1'b1);
+    beyond_band(BELOW_BAND_HZ);
+    beyond_band(ABOVE_BAND_HZ);
 
-    $display("closing %s: %0d checks, %0d failed, worst centre error %.3f MHz at %.1f MHz, full search %0d cycles",
-             set_name, checks, failures, worst_error_hz / 1.0e6, worst_carrier_hz / 1.0e6, longest_search);
+    $display("case longest calibration: %s, %.3f us", longest_name, longest_ns / 1.0e3);
+    $display({"closing %s: %0d checks, %0d failed, worst centre error %.3f MHz at %.1f MHz, full search %0d cycles, ",
+              "longest calibration %.3f us"}, set_name, checks, failures, worst_error_hz / 1.0e6,
+             worst_carrier_hz / 1.0e6, longest_search, longest_ns / 1.0e3);
     $finish;
   end
 

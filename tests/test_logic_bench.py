@@ -7,9 +7,9 @@ from bench import logic
 CASES = logic.ROOT + "/tests/cases/model_parameters"
 
 
-def closing(corner="typical", checks=1858, failed=0):
+def closing(corner="typical", checks=1858, failed=0, longest="90.673"):
     return (f"closing {corner}: {checks} checks, {failed} failed, worst centre error 5.248 MHz at 1861.4 MHz, "
-            f"full search 1834 cycles\n")
+            f"full search 1834 cycles, longest calibration {longest} us\n")
 
 
 def test_closing_line_is_read():
@@ -20,6 +20,7 @@ def test_closing_line_is_read():
     assert result["centre_error_mhz"] == pytest.approx(5.248)
     assert result["worst_carrier_mhz"] == pytest.approx(1861.4)
     assert result["search_cycles"] == 1834
+    assert result["longest_calibration_us"] == pytest.approx(90.673)
     assert result["reset_unknowns"] == 2
 
 
@@ -39,6 +40,19 @@ def test_garbled_closing_line_fails():
     garbled = closing().replace("checks,", "checks;")
     with pytest.raises(logic.BenchError):
         logic.parse(garbled, "slow_cold", reset=False)
+
+
+def test_closing_line_without_calibration_time_fails():
+    for garbled in (closing().replace(", longest calibration 90.673 us", ""), closing(longest="nan"),
+                    closing(longest="90,673")):
+        with pytest.raises(logic.BenchError):
+            logic.parse(garbled, "typical", reset=False)
+
+
+def test_longest_calibration_is_the_longest_set():
+    short, long = {"longest_calibration_us": 2.404}, {"longest_calibration_us": 90.673}
+    assert logic.longest_calibration_us({"typical": short, "slow_cold": long}) == 90.673
+    assert logic.longest_calibration_us({"typical": long, "slow_cold": short}) == 90.673
 
 
 def test_second_closing_line_fails():
