@@ -53,6 +53,20 @@ These were met while the core was drawn, and their figures come from its extract
 | The two chokes were 2.6 and 2.17 nH in the first of the three recorded points. | Editing slip. | Both 2.6 nH from the second point on. |
 | A 1.35 pF capacitor at the balun port lowered the drain voltage at turn-on to 0.35 V at slow_hot, but cost about 2.9 dB. | The port capacitor detunes the lattice away from 25 ohm a drain. | Left out of the third point. |
 
+## Supply states, package and decoupling
+
+Figures in this section come from `signoff sim` runs of single benches at one corner on the working tree of the
+supply-state change (driver core extracted, other blocks schematic), not from the whole CI run.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| With the supplies behind the package model and only the drain node and VPD decoupled, slow_hot at 0.8 V and 1.91 GHz fell from 11.16 dBm and 14.61% (ideal supplies) to 10.74 dBm and 13.52%. | The tank's centre taps sit on VDD, so the VDD pin bouncing on its 1 nH moved the free-running frequency and the lock point. A drain capacitance of 300 pF instead of 100 pF gave 10.76 dBm, so the drain node was not the cause. | 50 pF on VDD gave 11.06 dBm and 14.33%. The final decoupling (below) gives 11.12 dBm and 14.49%. |
+| The first activity detector, an edge detector on each tap, kept the output stage on with IBIAS absent at fast_cold, with both switches driven in phase and 110 mA from VDR, until ngspice stopped with a time step too small. | With the tank still, the two pre-driver chains rest at their trip points and ring together on the supply, so each tap had edges although the tank did not swing. | Each pull-down of the sense node is gated by one tap with its source on the other, so only a difference between the taps enables the output stage. The dead-driver case then settles its gates in 22 ns at fast_cold. |
+| With IBIAS absent and OSC_EN high, both pre-driver chains rang together at 737 MHz, with 0.24 V peak to peak on the chip's VDD at fast_cold. | A bare decoupling capacitor and the 1 nH pin form a resonator near 700 MHz with a Q of about 45, and a chain left at its trip point has gain to spare. | Half of the VDD and VPD decoupling sits behind 4.4 ohm of rsil, near the rail's characteristic impedance, which cut the ripple on VDD to 24 mV. The chains still ring in phase with no input, which only the enable keeps off the switches, and this draws about 4.5 mA from VPD and 2.7 mA from VDD in that state. |
+| The rest bench's dead-driver case stopped with a time step too small on a drain node at fast_cold. | Trapezoidal integration while a dying ring switches one side of the output stage. | Gear integration in the rest bench only, with a 50 ps step limit. |
+| With every lv device read, lv stress in calibration reached 1.59 V at fast_cold, on the prescaler's first stage, against 1.5 V. | Clock feedthrough pushed the TSPC stages' dynamic nodes about 0.3 V past the rails. | About 5 fF of cap_cmim on each dynamic node, which held a scratch deck of the prescaler to 1.45 V at fast_cold and still divided 2.4 GHz at slow_hot and slow_cold. The tuning bench then read 1.495 V at fast_cold. Larger capacitors on the first stage stopped its division at 2.2 GHz at slow_hot. |
+| The package and decoupling changed the output stage at fast_cold with 0.9 V and 1.85 GHz: 16.02 dBm, 22.19%, 179.1 mW of DC power and stress peaks of 2.32 V drain-source and 2.83 V drain-gate. | The drain decoupling holds VDR, so the drains overshoot less than with the landed design's ideal supply, whose whole CI run read 2.77 and 2.95 V at this point. | Recorded here. dc_power is limited at typical, and the stress rows stay met. |
+
 ## Recorded points on pout and pae
 
 Each point is the whole IP through the pa bench at 1.88 GHz and -6 dBm, schematic, with the drain supply given.
