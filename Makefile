@@ -6,8 +6,10 @@ RUN ?= the sign-off output in $(SIGNOFF_OUT)
 FLOW_GDS = $(FLOW_OUT)/results/ihp-sg13g2/antil_cal/base/6_final.gds
 SIGNOFF_OUT ?= $(BUILD)/signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PINS_CORNERS ?= typical
+PINS_COMMAND = signoff sim bench/pins.toml pins --corner $(PINS_CORNERS) -j 1 --out $(BUILD)/pins
 
-.PHONY: all rtl lint model layout flow flow-plot test signoff crossings pa-sweep datasheet-files model-parameters clean
+.PHONY: all rtl lint model layout flow flow-plot test signoff crossings pa-sweep pins datasheet-files model-parameters clean
 
 all: rtl lint model layout
 
@@ -55,6 +57,10 @@ pa-sweep:
 	mkdir -p $(BUILD)
 	$(PYTHON) bench/pa_sweep.py > $(BUILD)/pa_sweep.md
 	cat $(BUILD)/pa_sweep.md
+
+pins: layout
+	$(PINS_COMMAND)
+	$(PYTHON) doc/pins.py $(BUILD)/pins --corner $(PINS_CORNERS) --command "$(PINS_COMMAND)" --into doc/pins.md
 
 model-parameters:
 	$(PYTHON) model/collect_parameters.py $(SIGNOFF_OUT)/antil

@@ -69,6 +69,8 @@ bench.
 `make test`, then `signoff run` on each configuration, and prints signoff/pending. Longer work stays outside CI:
 `make flow` runs the logic through OpenROAD-flow-scripts on its own, `make pa-sweep` sweeps the output stage's width
 and load, and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges.
+`make pins` measures the loads and drives at the pins of antil (RFIN, the logic inputs, PSCLK and IBIAS) at
+typical, or at the corners listed in PINS_CORNERS, and writes them into doc/pins.md.
 
 The datasheet's generated files come from finished runs. `make flow-plot` draws the routed logic from the flow's
 final GDS into doc/plots/antil_cal_routed.png. `make datasheet-files SIGNOFF_OUT=build/signoff RUN="..."` reads the
