@@ -8,8 +8,10 @@ SIGNOFF_OUT ?= $(BUILD)/signoff
 JOBS ?= $(shell nproc)
 LOCK_EDGES ?= doc/lock_edges.csv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PINS_CORNERS ?= typical,fast_cold,slow_hot
+PINS_COMMAND = signoff sim bench/pins.toml pins --corner $(PINS_CORNERS) -j 1 --out $(BUILD)/pins
 
-.PHONY: all rtl lint model layout flow flow-plot test signoff crossings lock-edges pa-sweep datasheet-files model-parameters clean
+.PHONY: all rtl lint model layout flow flow-plot test signoff crossings lock-edges pa-sweep pins datasheet-files model-parameters clean
 
 all: rtl lint model layout
 
@@ -60,6 +62,10 @@ pa-sweep:
 	mkdir -p $(BUILD)
 	$(PYTHON) bench/pa_sweep.py > $(BUILD)/pa_sweep.md
 	cat $(BUILD)/pa_sweep.md
+
+pins: layout
+	$(PINS_COMMAND)
+	$(PYTHON) doc/pins.py $(BUILD)/pins --corner $(PINS_CORNERS) --command "$(PINS_COMMAND)" --into doc/pins.md
 
 model-parameters:
 	$(PYTHON) model/collect_parameters.py $(SIGNOFF_OUT)/antil --lock-edges $(LOCK_EDGES)
