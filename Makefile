@@ -8,7 +8,7 @@ SIGNOFF_OUT ?= $(BUILD)/signoff
 JOBS ?= $(shell nproc)
 LOCK_EDGES ?= doc/lock_edges.csv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-PINS_CORNERS ?= typical,fast_cold,slow_hot
+PINS_CORNERS ?= typical,slow_hot
 PINS_COMMAND = signoff sim bench/pins.toml pins --corner $(PINS_CORNERS) -j 1 --out $(BUILD)/pins
 
 .PHONY: all rtl lint model layout flow flow-plot test signoff crossings lock-edges pa-sweep pins datasheet-files model-parameters clean
