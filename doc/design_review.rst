@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before any circuit existed by reading and arithmetic, and a second reading of the plan
 against the specification added R1 to R3. The first cut was then reviewed against its own benches and
-measurements (C1 to C11), and the changed plan by reading and arithmetic (A1 to A8). Each finding has a failing
-case, a fix and the test or run that covers it. The last column says whether that test or run exists in the
+measurements (C1 to C11), and the changed plan by reading and arithmetic (A1 to A8). A third round read the
+landed design's netlists, benches and layout script with scratch runs at fast_cold, and tried the IP as an
+integrator would around the model and the logic (S1 to S9), and read the plan for the supply states (P4). Each
+finding has a failing case, a fix and the test or run that covers it. The last column says whether that test or run exists in the
 project yet.
 
 .. list-table::
@@ -227,7 +229,7 @@ project yet.
        stands and draws 97 to 355 mA from VDR with the tank stopped and PA_EN high, which the calibration logic
        never commands (OSC_EN stays high after reset, and FAIL holds PA_EN low when PSCLK stops).
      - project row rest_current on the rest bench at fast_cold and slow_hot.
-     - Yes. The row is unmet and listed in signoff/pending.
+     - Yes. The row is met since the activity detector and fail-safe enable of S3.
    * - A7
      - The pae row binds at fast_cold, where VPD is 2.75 V, and through dc_power at typical with 0.9 V, as much
        as at slow_hot.
@@ -242,4 +244,106 @@ project yet.
      - Drain efficiency and VPD were budgeted together over the width and load sweep with the real chain.
      - `make pa-sweep`, results in the pa sweep document.
      - Yes.
-
+   * - S1
+     - Locked and transmitting at fast_cold and 0.9 V, VDD and the logic pins fall in 2 ns while VPD and VDR stay
+       up. The hv enable latch held the switch gates at VPD for 22 ns (366 mA peak from VDR), then VPD drew 31 mA
+       for as long as VDD was off. With VPD up before VDD the latch settled enabled at slow_hot (151 mA from VDR).
+     - blocker
+     - The latch is gone. The hv enable is pulled toward disabled by a weak VPD-powered pmos, and only an nmos stack
+       whose top gate is VDD itself (then PA_EN, then the activity detector) can override it, so without VDD the
+       output stage reads disabled. OSC_EN reaches the hv stage's park switches the same way.
+     - Project rows vdd_absent_gate, vdd_absent_gate_level, vdd_absent_vdr and vdd_absent_vpd on the rest bench at
+       fast_cold and slow_hot: VDD falling in 10 ns while transmitting, and VPD and VDR up with VDD swept from 0 to
+       0.7 V by .dc, then one transient at the sweep's worst point.
+     - Yes. Every row is met.
+   * - S2
+     - With every enable low the self-biased stages rested at their trip points: 8.5 mA from VPD and 3.3 mA from
+       VDD at fast_cold.
+     - major
+     - OSC_EN parks the chain. An lv pmos pulls the first lv gate to VDD and an lv transmission gate opens its
+       feedback resistor. A VPD-side pmos pulls the hv gate to VPD and an hv transmission gate, driven from the
+       fail-safe run signal, opens the 2.6 kohm feedback resistor (P4).
+     - Project rows off_vdd, off_vpd, off_vdr and off_gate on the rest bench at fast_cold and slow_hot, and
+       calibration_vdr for calibration.
+     - Yes. Every row is met.
+   * - S3
+     - PA_EN high with the tank at rest drew 97 mA at slow_hot and 355 mA at fast_cold from VDR, whether the tank
+       stopped through OSC_EN or never started with IBIAS absent.
+     - blocker
+     - An activity detector on the two taps of the pre-driver gates the enable. Each of its two lv pull-downs is
+       gated by one tap with its source on the other, so only a differential swing pulls the sense node down, and
+       250 kohm with 150 fF releases it about 30 ns after the swing stops. Taps that rest, are parked, or ring
+       together on the supply leave it off (an edge detector that saw such ringing is in the failures document).
+       The assisting bias is passed from VDD by the hv enable and pulled to VSS without it.
+     - Project rows rest_current, dead_gate and dead_vdr on the rest bench at fast_cold and slow_hot, with IBIAS
+       absent and with OSC_EN falling while PA_EN stays high; detector_margin on the pa bench and the detector's
+       margin printed by the lock bench while locked.
+     - Yes. Every row is met, and rest_current left the pending list.
+   * - S4
+     - With ideal supplies the drain node's RF current from the balun's return arm was hidden. Behind 1 nH the VDR
+       pin swung 0.63 to 1.16 V at fast_cold.
+     - major
+     - Every whole-IP bench feeds VDD, VPD and VDR through the package model in bench/package.sp (1 nH and
+       0.1 ohm a pin, 100 nF beyond it). The IP carries 150 pF of cap_cmim on the drain node, 75 pF on VPD and
+       75 pF on VDD, of which 50 pF on each of VPD and VDD sit behind 4.4 ohm to damp the pin resonance. The VDD
+       decoupling was added because the tank's centre taps bouncing on the VDD pin cost 0.4 dB at slow_hot.
+     - Project rows ripple (every corner at 0.8 V) and ripple_full_drain (fast_cold at 0.9 V) on the pa bench,
+       the worst of the three rails' ripple at f0.
+     - Yes. Both rows are met. The change to pout, pae, dc_power and stress is in the failures document.
+   * - S5
+     - Only the core's lv devices had stress rows. The assisting-bias inverter reached 1.44 V drain-gate at
+       fast_cold.
+     - major
+     - The lv stress rows read every lv device of the IP through the netlist (core, pre-driver, detector, enables,
+       prescaler). The assisting-bias inverter is gone, as the bias is passed by an hv device. The prescaler's
+       dynamic nodes reached 1.59 V across a device in calibration at fast_cold and now carry about 5 fF each.
+     - lv_stress_tuning (calibration) and lv_stress_lock (locked) at fast_cold.
+     - Yes. Both rows are met, lv_stress_tuning with a few millivolts to spare over the mismatch samples.
+   * - S6
+     - With SHORT_WIN high there is no recount, so a WARM start from a wrong stored code, or a short-window search
+       that lands far off, enables the output unlocked with FAIL low.
+     - major
+     - The datasheet gives the short window as a test and simulation mode whose result is not checked. The full
+       window keeps its recount.
+     - Logic bench cases with the short window from reset and from a wrong stored code, printed and not judged.
+     - Yes.
+   * - S7
+     - The datasheet had no supply order, no off current, supply currents at typical only, no pin loads or RFIN
+       impedance, no longest calibration time, nothing on a RECAL before DONE or a TARGET outside the band, a VSS
+       level of 1.08 to 1.32 V, and the lock range only as the proven lower bound.
+     - major
+     - The datasheet's integration section, each figure from a named run: the rest bench's states, the model
+       bench's supply fits at 0.8 and 0.9 V at every corner, `make pins` for the pin loads, PSCLK's drive and
+       IBIAS's compliance, the logic bench for the calibration times and the RECAL and TARGET cases, and
+       `make lock-edges` for each edge of the lock range within 1 MHz at every corner at -6 and -12 dBm.
+     - Reading the datasheet against the runs it names.
+     - Yes. The pin loads could not be run at fast_cold, whose operating point did not converge in the pin-load
+       deck.
+   * - S8
+     - The model accepted any input: VDR of 1 kV gave a 1206 V output, a negative carrier was taken for none, the
+       injected level did not change the lock range, and `make model-parameters` overwrote the parameter files
+       from a garbled input.
+     - minor
+     - The model stops with $fatal on VDR, carrier or level out of range, scales its lock range with the injected
+       amplitude by an exponent fitted from the lock edges at -6 and -12 dBm, and `make model-parameters` writes
+       nothing unless every input reads.
+     - tests/test_model.py and tests/test_collect_parameters.py, with out-of-range inputs and garbled and missing
+       inputs to the copy.
+     - Yes.
+   * - S9
+     - From a clone in a folder whose name has a capital letter, the system bench ran with no logic: ngspice
+       lowercases the d_cosim model's arguments, so the compiled logic was not found.
+     - major
+     - The compiled logic is copied into the run folder and named by a relative lower-case name, and the bench
+       fails as soon as the co-simulator's log shows an unopened input, no ports or mismatched port counts.
+     - tests/test_cosim.py runs a d_cosim deck from a folder named Chips/ANTIL and checks the logic's outputs, and
+       the system bench was run from such a folder.
+     - Yes.
+   * - P4
+     - Parking the self-biased hv stage with its gate at VPD puts its 2.6 kohm feedback resistor across VPD, about
+       1 mA a chain against the off state's 20 uA.
+     - major
+     - The parked stage opens its feedback path with an hv transmission gate driven from the fail-safe run signal,
+       which is powered from VPD and reads parked without VDD.
+     - off_vpd and the VDD-absent rows on the rest bench, and the startup bench's hv swing at slow_cold.
+     - Yes.
