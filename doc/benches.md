@@ -9,15 +9,25 @@ includes the blocks through the netlist that signoff supplies and the top level 
 |---|---|---|---|
 | tuning | deck and post script | tuning_low, tuning_high, idle, lv_stress_tuning | whole IP in calibration state, codes 0 and 63, 20 ns each |
 | startup | deck and post script | startup | driver, pre-driver and their loads from rest, a seeded white tank current sized from .noise, 120 ns; also the swing of the first lv stage and of the self-biased hv stage |
-| pa | command | pout, pae, pae_stretch, stress_vds, stress_vdg, dc_power | code search for fc (codes 0 and 63, then the two codes around the interpolated one until two adjacent codes enclose fc), then one run locked with the output enabled, 40 ns or longer when the free-running frequency lies within about 1 MHz of the carrier (at most 120 ns) |
+| pa | command | pout, pae, pae_stretch, stress_vds, stress_vdg, dc_power, ripple, ripple_full_drain, detector_margin | code search for fc (codes 0 and 63, then the two codes around the interpolated one until two adjacent codes enclose fc), then one run locked with the output enabled, 40 ns or longer when the free-running frequency lies within about 1 MHz of the carrier (at most 120 ns) |
 | lock | command | lock_range, lock_range_stretch, lv_stress_lock | code search, then one run a side at 36 MHz from the free-running frequency (20.7 MHz at -12 dBm), stepping 3 MHz inwards only when a run slips, 90 ns each |
-| rest | deck and post script | rest_current | whole IP at 0.9 V drain, 30 ns with PA_EN low and 30 ns with PA_EN high and the tank stopped |
+| rest | command | rest_current, off_vdd, off_vpd, off_vdr, off_gate, calibration_vdr, dead_gate, dead_vdr, vdd_absent_gate, vdd_absent_gate_level, vdd_absent_vdr, vdd_absent_vpd, vpd_absent_vdr | whole IP at 0.9 V drain with every supply through the package model and the pins through 1 kohm, one transient a state: off (30 ns), calibration (30 ns), IBIAS absent with PA_EN high, OSC_EN falling at 25 ns with PA_EN high, VDD falling over 10 ns from 25 ns while transmitting (145 to 155 ns each), VPD absent (30 ns), and VDD swept from 0 to 0.7 V by .dc with VPD and VDR up, then 30 ns at the sweep's worst point |
 | core_tank | deck | core_f_high (configuration antil_core) | the extracted core alone with its coils and both pre-driver chains as load, code 0 |
 | trim | command | centre_error, failed_channels | code 0, each bit alone and codes 63, 15, 21, 31 and 42 in one ngspice session of 16 ns each, every code after its own operating point, then the logic's full-window search over the 301 channels in Icarus on the summed table |
 | model | command | model_agreement | code 0, each bit alone and codes 63, 21 and 42 in one ngspice session of 16 ns each, then the code nearest the carrier in the summed table alone (its neighbour on the other side of the carrier when it runs within 3 MHz of it), then one locked run with the output enabled in which the drain supply steps from 0.8 to 0.85 and 0.9 V and the carrier then steps by 15 MHz (about 96 ns), then the calibration logic around the fitted real-number model in Icarus |
 | system | command | function_typical, function | bisection of the stored code in free-running runs, then one co-simulation of the logic through d_cosim from a warm start on the short window to lock, 0.78 us |
 | logic | command | logic_bench, logic_reset | the logic around the real-number model in Icarus, once for each corner's parameter set: the full-window search on every channel with lock after DONE, warm starts on the short and the full window, RECAL, PSCLK stuck low and high, carriers beyond both ends of the tuning range, and the reset case at typical |
 | flow | command | logic_setup_slack, logic_hold_slack, logic_violations | ORFS on ihp-sg13g2, then OpenSTA at the slow and fast library corners with 5% derate |
+
+The rest bench's currents are the means over the last 20 ns of each run, and a switch gate counts as off at 0.1 V.
+The settling time of the gates runs from the event (IBIAS absent from the start, OSC_EN falling, or VDD falling
+through 0.7 V) to the last time either gate is above 0.1 V, and each run lasts 100 ns and the 20 ns of averaging
+beyond its event. The bench starts the tank with the same 20 mV kick as every other bench, so with IBIAS absent
+the tank rings for a few nanoseconds, the detector enables the output stage briefly, and the case shows it
+released. It integrates with Gear's method and a 50 ps step limit, because the trapezoidal rule stalled on a drain
+node while that ring switched one side of the output stage. The pa bench prints each rail's ripple at f0 as the
+fundamental of the chip-side rail over its mean, and the detector's margin as the least distance of its sense
+node below VDD/2 while locked; the lock bench prints the same margin over its locked runs.
 
 The system bench is a command bench rather than a deck because d_cosim does not start its Icarus process again
 after a reset, so a second transient in the same ngspice session sees no logic.

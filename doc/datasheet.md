@@ -17,10 +17,12 @@ self-resonance. Figures marked as from the model come from the real-number model
 |---|---|---|
 | antil_core | spice/antil_core.sp, layout/antil_core.tcl | cross-coupled lv pair, injection pair, tail mirrors, 6-bit bank of cap_cmim units, drawn in Magic |
 | coil | spice/coil.sp | lumped coil with its series loss |
-| predriver | spice/predriver.sp | lv inverter chain, self-biased hv stage, PA_EN level shift, hv NAND and final inverter, one a side |
+| predriver | spice/predriver.sp | lv inverter chain, self-biased hv stage, hv NAND and final inverter, one a side, parked at the rails while OSC_EN is low |
+| pa_enable | spice/pa_enable.sp | activity detector on the two taps, fail-safe hv enable and run signals that read disabled without VDD |
 | pa_stage | spice/pa_stage.sp | 440 um sg13_hv switches with a 400 um cross-coupled assisting pair |
 | output_network | spice/output_network.sp | 2 nH drain chokes, lattice hybrid balun and DC block into 50 ohm |
 | prescaler | spice/prescaler.sp | TSPC divide-by-16 with PS_EN |
+| decoupling | spice/decoupling.sp | cap_cmim on the drain node (150 pF), VPD and VDD (75 pF each, 50 pF of it behind 4.4 ohm) |
 | antil_cal | rtl/antil_cal.sv | calibration logic on sg13g2_stdcell |
 | antil_model | model/antil_model.sv | real-number model of the analog blocks |
 
@@ -28,7 +30,8 @@ self-resonance. Figures marked as from the model come from the real-number model
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
-| VDD, VSS | supply | 1.08 to 1.32 V | driver core, prescaler, lv pre-driver stages, logic |
+| VDD | supply | 1.08 to 1.32 V | driver core, prescaler, lv pre-driver stages, activity detector, logic |
+| VSS | supply | 0 V | ground of every block |
 | VPD | supply | 2.25 to 2.75 V | hv pre-driver stages |
 | VDR | supply | 0.8 to 0.9 V | Class-E drains through the chokes |
 | IBIAS | in | 100 uA into the diode | bias of both tail mirrors |
@@ -54,9 +57,9 @@ self-resonance. Figures marked as from the model come from the real-number model
 6. With FAIL high, INJ_EN and PA_EN stay low and the output stage stays off. FAIL is raised when a window saw no
    PSCLK edge or when the final count lies 9 or more counts from TARGET (a carrier outside the tuning range).
 
-Note that PA_EN must never be high while the oscillator is stopped. In that state the switch gates rest high and
-the drains draw 97 to 355 mA (rest current, below). The logic never enters it, because OSC_EN stays high after
-reset and FAIL holds PA_EN low when PSCLK stops.
+PA_EN enables the output stage only while the tank swings. An activity detector on the pre-driver's two taps
+holds the enable off until their difference swings, and releases it within about 30 ns of the swing stopping, so
+a stopped or never-started oscillator with PA_EN high leaves the switch gates at VSS (Integration, below).
 
 ## Calibration logic
 
