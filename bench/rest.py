@@ -24,7 +24,7 @@ STEP = "20p"
 # the largest step, so that a ringing tank is followed through the long quiet stretches
 MAX_STEP = "50p"
 PINS = ("b5", "b4", "b3", "b2", "b1", "b0", "osc_en", "inj_en", "pa_en", "ps_en")
-SAVES = ["i(vvdd)", "i(vvpd)", "i(vvdr)", "v(vdd)", "v(xdut.gp)", "v(xdut.gn)"]
+SAVES = ["i(vvdd)", "i(vdig)", "i(vvpd)", "i(vvdr)", "v(vdd)", "v(xdut.gp)", "v(xdut.gn)"]
 
 
 @dataclass
@@ -96,6 +96,12 @@ def supply_current(time, current, start, stop):
     return -mean_over(time, current, start, stop)
 
 
+def vdd_pin_current(plots):
+    """Source current of the VDD pin alone: the board's VDD source less what it passes on to the logic supply,
+    which feeds IBIAS and the pins (vdig runs from the logic supply to the board's VDD)."""
+    return vector(plots, "i(vvdd)") - vector(plots, "i(vdig)")
+
+
 def gate_settle(time, gates, since, level=GATE_OFF_V):
     """Time after `since` until every gate stays at or below `level`, or 0 when none is above it after `since`."""
     check_window(time, since, time[-1])
@@ -143,8 +149,8 @@ def figures(plots, case):
     """Mean supply currents over the last AVERAGED of the run, the gates' settling and their peak there."""
     time = plots["time"]
     start, stop = time[-1] - AVERAGED, time[-1]
-    result = {supply: supply_current(time, vector(plots, f"i(v{supply})"), start, stop)
-              for supply in ("vdd", "vpd", "vdr")}
+    result = {supply: supply_current(time, vector(plots, f"i(v{supply})"), start, stop) for supply in ("vpd", "vdr")}
+    result["vdd"] = supply_current(time, vdd_pin_current(plots), start, stop)
     gates = [vector(plots, "xdut.gp"), vector(plots, "xdut.gn")]
     since = {"no_bias": 0.0, "osc_falls": EVENT}.get(case.name)
     if case.vdd_falls:

@@ -21,6 +21,15 @@ def test_sign_follows_the_supply():
     assert rest.supply_current(time, current, 15e-9, 30e-9) == pytest.approx(-2.0e-3, rel=1e-3)
 
 
+def test_vdd_pin_leaves_out_the_logic_supply():
+    time = np.linspace(0, 10e-9, 11)
+    # 300 uA from the board, 100 uA of it passed on to IBIAS through vdig
+    plots = {"time": time, "i(vvdd)": np.full(11, -300e-6), "i(vdig)": np.full(11, -100e-6)}
+    assert rest.supply_current(time, rest.vdd_pin_current(plots), 0, 10e-9) == pytest.approx(200e-6)
+    with pytest.raises(MeasureError):
+        rest.vdd_pin_current({"time": time, "i(vvdd)": np.full(11, -300e-6)})
+
+
 def test_window_outside_the_run_or_reversed_fails():
     time, current = ramp(1.0, 1.0)
     with pytest.raises(MeasureError):
