@@ -50,6 +50,44 @@ def test_bracket_steps_outwards_from_a_lock_and_inwards_from_a_slip():
     assert asked[:3] == pytest.approx([44e6, 44e6 - STEP_HZ, 44e6 - 2 * STEP_HZ])
 
 
+def test_failed_bisection_run_moves_once_and_still_brackets_the_edge():
+    locks, asked = table_locks(38.9e6)
+    failing = []
+
+    def flaky(detuning_hz):
+        # 44 and 39.6 MHz slip and 35.2 MHz locks, so the fourth run is the first bisection point
+        if len(asked) == 3 and not failing:
+            failing.append(detuning_hz)
+            raise MeasureError("ngspice failed")
+        return locks(detuning_hz)
+
+    edge = bracket_edge(flaky, 44e6)
+    assert edge.low_hz < 38.9e6 <= edge.high_hz
+    assert edge.high_hz - edge.low_hz <= 1e6
+    assert failing and failing[0] + 0.1e6 in asked
+
+
+def test_failure_before_the_bracket_or_twice_running_fails():
+    locks, _ = table_locks(38.9e6)
+
+    def always(detuning_hz):
+        raise MeasureError("ngspice failed")
+
+    with pytest.raises(MeasureError):
+        bracket_edge(always, 44e6)
+    calls = []
+
+    def twice(detuning_hz):
+        calls.append(detuning_hz)
+        # the first bisection point and its moved run both fail
+        if len(calls) in (4, 5):
+            raise MeasureError("ngspice failed")
+        return locks(detuning_hz)
+
+    with pytest.raises(MeasureError):
+        bracket_edge(twice, 44e6)
+
+
 def test_bracket_that_never_slips_or_never_locks_fails():
     with pytest.raises(MeasureError, match="no slip in 10 runs"):
         bracket_edge(table_locks(500e6)[0], 44e6)
