@@ -117,9 +117,10 @@ class Bench:
             result[code], _ = free_running(plots["time"], tank, KICK_SETTLED, TANK_FLOOR_V)
         return result
 
-    def operate(self, name, code, carrier_hz, stop, saves):
+    def operate(self, name, code, carrier_hz, stop, saves, max_step=None):
         """Injection and output enabled at one code with the carrier at carrier_hz."""
-        control = ["save " + " ".join(saves), f"tran {STEP} {stop:.6g}", f"write {name}.raw"]
+        limit = "" if max_step is None else f" 0 {max_step}"
+        control = ["save " + " ".join(saves), f"tran {STEP} {stop:.6g}{limit}", f"write {name}.raw"]
         self.simulate(name, {"code": code, "osc": 1, "inj": 1, "pa": 1, "ps": 0},
                       self.carrier(carrier_hz), control)
         return read_raw(os.path.join(self.folder, f"{name}.raw"))

@@ -126,14 +126,20 @@ class TankBench:
     def __init__(self, upper_hz, lower_hz):
         self.upper_hz, self.lower_hz = upper_hz, lower_hz
         self.runs = 0
+        self.steps = []
+        self.stalls = 0
         self.table = [(2.06e9**-2 + code / 63 * (1.75e9**-2 - 2.06e9**-2)) ** -0.5 for code in range(64)]
 
     def free_run(self, codes, tag=""):
         self.runs += 1
         return {code: self.table[code] for code in codes}
 
-    def operate(self, name, code, carrier_hz, stop, saves):
+    def operate(self, name, code, carrier_hz, stop, saves, max_step=None):
         self.runs += 1
+        self.steps.append(max_step)
+        if self.stalls and max_step is None:
+            self.stalls -= 1
+            raise MeasureError(f"ngspice failed in {name}")
         f_free = self.table[code]
         time = np.arange(0.0, stop, 10e-12)
         locked = -self.lower_hz < carrier_hz - f_free < self.upper_hz
@@ -155,6 +161,15 @@ def test_bench_brackets_both_edges_of_an_uneven_range(capsys):
     assert point.lower_low_mhz < 38.9 <= point.lower_high_mhz
     assert point.upper_high_mhz - point.upper_low_mhz <= 1.0
     assert point.lower_high_mhz - point.lower_low_mhz <= 1.0
+
+
+def test_stalled_run_runs_again_with_the_fine_step(capsys):
+    bench = TankBench(47.3e6, 38.9e6)
+    bench.stalls = 1
+    status, point = measured(capsys, bench)
+    assert status == 0 and point.ok
+    assert point.upper_low_mhz < 47.3 <= point.upper_high_mhz
+    assert bench.steps[:2] == [None, "5p"] and bench.steps.count("5p") == 1
 
 
 def test_bench_that_never_slips_on_one_side_records_a_failed_point(capsys, tmp_path):
