@@ -9,7 +9,8 @@ supply VDR, which the radio sets between 0.8 and 0.9 V.
 The figures here are simulated in ngspice with the kit's corner models. The driver core is its extracted layout,
 and the other blocks are schematics with junction areas and estimated wire loads. Coils are lumped models, an
 inductance in series with its loss at 1.88 GHz (Q 12 in the tank, Q 15 for chokes and balun), with no
-self-resonance. Figures marked as from the model come from the real-number model described below.
+self-resonance. VDD, VPD and VDR reach the IP through a package model of 1 nH and 0.1 ohm a pin with 100 nF
+beyond it. Figures marked as from the model come from the real-number model described below.
 
 ## Blocks
 
@@ -76,8 +77,16 @@ operating point at fast_cold, so that corner is not given.
 
 ### Calibration times and special cases
 
-<!-- logic: begin -->
-<!-- logic: end -->
+The longest calibration is a WARM start on the full window whose recount lands 9 or more counts from TARGET, so
+the logic falls back to the full search: 2356 reference cycles, 90.7 us from the release of RST_N to DONE. A full
+search takes 1834 cycles (70.5 us). The logic bench shows the cases below around the model at every corner.
+
+| Case | What happens |
+|---|---|
+| RECAL rises while a search runs | The edge is lost. The search ends on its first TARGET, DONE stays high and the output runs off a new carrier unlocked. RECAL must rise after DONE; an edge up to 2 reference cycles before DONE still restarts the calibration. |
+| TARGET outside the band (1.82 or 1.94 GHz) | The logic has no band check. Inside the tuning range such a carrier calibrates, locks and transmits like any channel. |
+| SHORT_WIN high | A test and simulation mode. There is no recount, so the result is not checked: a short-window search lands up to about 67 MHz off the carrier, and a WARM start from a wrong stored code ends in DONE with FAIL low and the output unlocked. |
+
 
 ### Lock range
 
