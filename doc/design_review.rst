@@ -336,9 +336,9 @@ project yet.
      - major
      - The compiled logic is copied into the run folder and named by a relative lower-case name, and the bench
        fails as soon as the co-simulator's log shows an unopened input, no ports or mismatched port counts.
-     - tests/test_cosim.py runs a d_cosim deck from a folder named Chips/ANTIL and checks the logic's outputs, and
-       the system bench was run from such a folder.
-     - Yes.
+     - tests/test_cosim.py runs a d_cosim deck from a folder named Chips/ANTIL and checks the logic's outputs.
+     - Yes. The system bench, run at typical from a clone of commit 3210fc1 in a folder named Chips/ANTIL, met
+       function_typical (final code 28, locked, 14.13 dBm at OUT).
    * - P4
      - Parking the self-biased hv stage with its gate at VPD puts its 2.6 kohm feedback resistor across VPD, about
        1 mA a chain against the off state's 20 uA.

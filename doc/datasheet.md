@@ -57,13 +57,48 @@ IBIAS takes 100 uA into a diode-connected lv nmos, which sets the pin at 0.59 V 
 (doc/pins.md), so the bias source must deliver its current up to that voltage. The tails keep 90% of their
 current down to 0.57 and 0.64 V.
 
-<!-- states: begin -->
-<!-- states: end -->
+The rest bench holds each state of the table below at fast_cold and slow_hot with 0.9 V on the drain supply,
+every supply through the package and every logic pin through 1 kohm, and reads the currents as means over the
+last 20 ns of each run. VDD's current leaves out IBIAS and the logic pins. The figures come from the whole CI run
+on commit 93cc92b (schematic, driver core extracted), and each state's row in the table of characteristics below
+gives its limit.
+
+| State | Entered by | VDD | VPD | VDR | Switch gates |
+|---|---|---|---|---|---|
+| off | every enable low | 24.8 uA, 16.4 uA | under 1 nA | under 1 nA | at VSS |
+| calibration | OSC_EN and PS_EN high, PA_EN low | 6.83 mA, 4.92 mA | 6.06 mA, 2.81 mA | under 1 nA | at VSS |
+| dead driver, IBIAS absent | OSC_EN, INJ_EN and PA_EN high with no bias current | 2.72 mA, 0.44 mA | 4.53 mA, 2.17 mA | 0.15 uA, under 1 nA | at VSS 22.4 ns and 0 ns after the start |
+| dead driver, OSC_EN low | OSC_EN falling while transmitting, PA_EN high | 24.9 uA, 16.6 uA | 23 nA, 1.0 uA | 0.55 uA, 7.6 uA | at VSS 11.0 and 15.8 ns after OSC_EN falls |
+| VDD absent, falling | VDD falling in 10 ns while transmitting | none | 1.0 uA, 4.9 uA | 0.14 uA, 2.5 uA | at VSS 3.1 and 12.1 ns after VDD passes 0.7 V |
+| VDD absent, rising | VDD swept from 0 to 0.7 V with VPD, VDR and the enables up, then held at the sweep's worst point | 3.39 mA, 2.06 mA | 5.8 uA, 1.2 uA | under 1 nA | at VSS |
+| VPD absent | VPD at 0 V, transmitting | 5.49 mA, 4.46 mA | none | under 10 nA | at VSS |
+
+Each cell gives fast_cold first and slow_hot second. The worst point of the VDD sweep lies at its end, 0.7 V, at
+both corners. With IBIAS absent the bench's start-up kick rings the tank for a few nanoseconds, which enables the
+output stage briefly at fast_cold before the detector releases it. In that state and with VPD absent the
+pre-driver chains sit at their trip points, ring together on the supplies and draw the currents above, while the
+enable holds the switch gates at VSS.
 
 ### Supply current and DC power while transmitting
 
-<!-- transmit: begin -->
-<!-- transmit: end -->
+The model bench measures the supply currents while locked at each corner at 0.8 and 0.9 V on the drain supply,
+with the carrier at the code nearest 1.88 GHz and -6 dBm (whole CI run on commit 93cc92b, schematic with the
+driver core extracted). VDD carries the core and the lv stages and VPD the hv pre-driver, each given as the mean
+of its two runs, and the DC power is the sum of the three supplies.
+
+| Corner | VDR | VDD | VPD | VDR current | DC power | Output power | PAE |
+|---|---|---|---|---|---|---|---|
+| typical | 0.8 V | 8.9 mW | 52.8 mW | 75.0 mA | 121.9 mW | 13.80 dBm | 19.5% |
+| typical | 0.9 V | 8.9 mW | 52.8 mW | 90.8 mA | 143.4 mW | 15.22 dBm | 23.1% |
+| slow_cold | 0.8 V | 7.2 mW | 35.8 mW | 74.3 mA | 102.5 mW | 13.25 dBm | 20.4% |
+| slow_cold | 0.9 V | 7.2 mW | 35.8 mW | 89.4 mA | 123.3 mW | 14.96 dBm | 25.2% |
+| slow_hot | 0.8 V | 7.1 mW | 30.8 mW | 56.9 mA | 83.6 mW | 10.57 dBm | 13.3% |
+| slow_hot | 0.9 V | 7.1 mW | 30.8 mW | 69.9 mA | 100.7 mW | 12.51 dBm | 17.4% |
+| fast_cold | 0.8 V | 10.9 mW | 77.3 mW | 87.6 mA | 158.5 mW | 14.98 dBm | 19.7% |
+| fast_cold | 0.9 V | 10.9 mW | 77.3 mW | 108.7 mA | 185.9 mW | 15.99 dBm | 21.2% |
+
+The dc_power row limits typical at 0.9 V. fast_cold with 0.9 V draws the most, 186 mW, mainly through the hv
+pre-driver at 2.75 V.
 
 ### Pin loads
 
@@ -99,7 +134,7 @@ the runs that made them. The lock plot below shows the brackets.
 1. The supplies and IBIAS come up with RST_N low. Every output of the logic is low, so the oscillator, prescaler,
    injection and output stage are off and B is 0.
 2. RST_N is released. The logic enables the oscillator and prescaler, waits 6 reference cycles for the tank to
-   start (14.8 ns from rest at slow_cold), and searches the bank code against TARGET with injection and the output
+   start (14.6 ns from rest at slow_cold), and searches the bank code against TARGET with injection and the output
    stage off. The pre-driver keeps switching, so the tank sees the same load as while transmitting.
 3. DONE rises. PS_EN falls and INJ_EN and PA_EN rise together. The carrier must be present at RFIN by then. The
    driver pulls into lock within a few tens of nanoseconds, and OUT carries the carrier.
@@ -191,8 +226,9 @@ A testbench hands the parameters as `antil_model #(`include "typical.svh") model
 (bench/model.py) fits them at each corner on the transistors, and model/parameters/ holds copies for the four
 corners, made by `make model-parameters` from its runs and the lock edges. The tool writes nothing unless every
 input reads, and it fails on a corner whose lock edge failed rather than fit an exponent without it. The copies in
-model/parameters were made before the lock edges were recorded, so they carry no LOCK_EXPONENT and the model uses
-its default of 1, Adler's linear law. The model reads no file.
+model/parameters come from a `signoff sim` run of the model bench at the four corners on the supply-state design
+and from doc/lock_edges.csv, and LOCK_EXPONENT lies between 0.72 (slow_cold) and 0.81 (slow_hot), so the lock
+range shrinks more slowly than the carrier's amplitude. The model reads no file.
 
 The model stops with $fatal on an input outside the span that its parameters were fitted over, with a small margin.
 
@@ -207,65 +243,65 @@ An input that changes takes effect at the end of the model's current step, the n
 wakes on any input change. The model has no start-up transient (its oscillator runs as soon as OSC_EN is high) and
 no amplitude dynamics. Its output power holds at -6 dBm, and its supply figures hold only while transmitting.
 
-The model bench fitted these parameters in the whole CI run on commit a38730d, on the transistors with the driver
+The model bench fitted these parameters in the whole CI run on commit 93cc92b, on the transistors with the driver
 core extracted. Output power is compared at 0.85 V drain, between the two fitted points. The model's calibration
 ends one code away from the transistor run's code at three corners, because the bench takes the code nearest the
 carrier in the summed table and the logic rounds on the count, and the output power hardly depends on the code.
 
 | Corner | LOCK_HZ | Transistors, 0.85 V | Model, 0.85 V | Difference |
 |---|---|---|---|---|
-| typical | 34.6 MHz | 14.62 dBm, code 30 | 14.62 dBm, code 29 | 0.004 dB |
-| slow_cold | 31.4 MHz | 14.33 dBm, code 19 | 14.32 dBm, code 20 | 0.011 dB |
-| slow_hot | 32.9 MHz | 11.16 dBm, code 20 | 11.14 dBm, code 20 | 0.020 dB |
-| fast_cold | 35.0 MHz | 15.44 dBm, code 42 | 15.45 dBm, code 41 | 0.010 dB |
+| typical | 34.5 MHz | 14.64 dBm, code 30 | 14.54 dBm, code 29 | 0.097 dB |
+| slow_cold | 31.3 MHz | 14.24 dBm, code 19 | 14.15 dBm, code 20 | 0.093 dB |
+| slow_hot | 32.8 MHz | 11.63 dBm, code 20 | 11.59 dBm, code 20 | 0.040 dB |
+| fast_cold | 35.1 MHz | 15.51 dBm, code 42 | 15.50 dBm, code 41 | 0.010 dB |
 
-F_CODE0 is the code 0 column of the bank table below. The fitted LOCK_HZ lies within 3.0 MHz of the edges that
-the lock bench proves at -6 dBm (34.3 to 34.4 MHz a side). The copies in model/parameters lie within 1e-5 MHz of
-these fits.
+F_CODE0 is the code 0 column of the bank table below. The fitted LOCK_HZ lies within 3.4 MHz of the edges that
+the lock bench proves at -6 dBm (34.3 to 34.4 MHz a side), and 2 to 9 MHz below the edges that doc/lock_edges.md
+brackets (37 to 43 MHz a side). The copies in model/parameters lie within 1e-5 MHz of these fits.
 
 ## Characteristics
 
-Every figure below comes from one whole `.ci/run` on commit a38730d in a fresh clone, at 0.8 V drain and -6 dBm
+Every figure below comes from one whole `.ci/run` on commit 93cc92b in a fresh clone, at 0.8 V drain and -6 dBm
 unless stated. The driver core is its extracted layout and the other blocks are schematics. The logic rows come
 from Icarus and from the routed logic, and model_agreement from the model against the transistors. Rows of the
 specification that are missed are marked, and each stands in signoff/pending.
 
 <!-- rows: begin -->
-The table below is generated by doc/rows.py from the sign-off output of the whole CI run of .ci/run on commit a38730d in a fresh clone (antil, antil_core), whose verdicts were antil OPEN, antil_core PASS.
+The table below is generated by doc/rows.py from the sign-off output of the whole CI run of .ci/run on commit 93cc92b in a fresh clone (antil, antil_core), whose verdicts were antil OPEN, antil_core PASS.
 
 | Row | Corner and point | Limit | Figure | Margin | Status | Run |
 |---|---|---|---|---|---|---|
-| pout | typical, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 13 dBm | 14.1 | 1.1 | met | pa, extracted antil_core, other blocks schematic |
-| pout | typical, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 13 dBm | 14.08 | 1.08 | met | pa, extracted antil_core, other blocks schematic |
-| pout | slow_cold, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 13 dBm | 13.85 | 0.85 | met | pa, extracted antil_core, other blocks schematic |
-| pout | slow_cold, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 13 dBm | 13.79 | 0.79 | met | pa, extracted antil_core, other blocks schematic |
-| pout | slow_hot, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 13 dBm | 10.84 | -2.16 | unmet, pending | pa, extracted antil_core, other blocks schematic |
-| pout | slow_hot, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 13 dBm | 10.41 | -2.59 | unmet, pending | pa, extracted antil_core, other blocks schematic |
-| pout | fast_cold, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 13 dBm | 14.86 | 1.86 | met | pa, extracted antil_core, other blocks schematic |
-| pout | fast_cold, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 13 dBm | 14.89 | 1.89 | met | pa, extracted antil_core, other blocks schematic |
-| pae | typical, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 25% | 20.47 | -4.53 | unmet, pending | pa, extracted antil_core, other blocks schematic |
-| pae | typical, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 25% | 20.2 | -4.8 | unmet, pending | pa, extracted antil_core, other blocks schematic |
-| pae | slow_cold, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 25% | 23.72 | -1.28 | unmet, pending | pa, extracted antil_core, other blocks schematic |
-| pae | slow_cold, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 25% | 23.37 | -1.63 | unmet, pending | pa, extracted antil_core, other blocks schematic |
-| pae | slow_hot, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 25% | 15.13 | -9.87 | unmet, pending | pa, extracted antil_core, other blocks schematic |
-| pae | slow_hot, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 25% | 14.08 | -10.92 | unmet, pending | pa, extracted antil_core, other blocks schematic |
-| pae | fast_cold, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 25% | 18.32 | -6.68 | unmet, pending | pa, extracted antil_core, other blocks schematic |
-| pae | fast_cold, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 25% | 18.12 | -6.88 | unmet, pending | pa, extracted antil_core, other blocks schematic |
-| pae_stretch | typical, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 32% | 20.47 | -11.53 | stretch, unmet | pa, extracted antil_core, other blocks schematic |
-| pae_stretch | typical, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 32% | 20.2 | -11.8 | stretch, unmet | pa, extracted antil_core, other blocks schematic |
-| pae_stretch | slow_cold, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 32% | 23.72 | -8.28 | stretch, unmet | pa, extracted antil_core, other blocks schematic |
-| pae_stretch | slow_cold, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 32% | 23.37 | -8.63 | stretch, unmet | pa, extracted antil_core, other blocks schematic |
-| pae_stretch | slow_hot, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 32% | 15.13 | -16.87 | stretch, unmet | pa, extracted antil_core, other blocks schematic |
-| pae_stretch | slow_hot, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 32% | 14.08 | -17.92 | stretch, unmet | pa, extracted antil_core, other blocks schematic |
-| pae_stretch | fast_cold, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 32% | 18.32 | -13.68 | stretch, unmet | pa, extracted antil_core, other blocks schematic |
-| pae_stretch | fast_cold, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 32% | 18.12 | -13.88 | stretch, unmet | pa, extracted antil_core, other blocks schematic |
-| stress_vds | fast_cold, fc 1.85 GHz, pin -6 dBm, vdr 0.9 V | at most 3.3 V | 2.768 | 0.532 | met | pa, extracted antil_core, other blocks schematic |
-| stress_vds | fast_cold, fc 1.91 GHz, pin -6 dBm, vdr 0.9 V | at most 3.3 V | 2.748 | 0.552 | met | pa, extracted antil_core, other blocks schematic |
-| stress_vdg | fast_cold, fc 1.85 GHz, pin -6 dBm, vdr 0.9 V | at most 3.3 V | 2.949 | 0.351 | met | pa, extracted antil_core, other blocks schematic |
-| stress_vdg | fast_cold, fc 1.91 GHz, pin -6 dBm, vdr 0.9 V | at most 3.3 V | 2.928 | 0.372 | met | pa, extracted antil_core, other blocks schematic |
-| dc_power | typical, fc 1.85 GHz, pin -6 dBm, vdr 0.9 V | at most 150 mW | 138.4 | 11.6 | met | pa, extracted antil_core, other blocks schematic |
-| dc_power | typical, fc 1.91 GHz, pin -6 dBm, vdr 0.9 V | at most 150 mW | 139.8 | 10.2 | met | pa, extracted antil_core, other blocks schematic |
-| lock_range | typical, fc 1.88 GHz, pin -6 dBm | at least 60 MHz | 68.73 | 8.73 | met | lock, extracted antil_core, other blocks schematic |
+| pout | typical, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 13 dBm | 13.99 | 0.99 | met | pa, extracted antil_core, other blocks schematic |
+| pout | typical, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 13 dBm | 14.15 | 1.15 | met | pa, extracted antil_core, other blocks schematic |
+| pout | slow_cold, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 13 dBm | 13.53 | 0.53 | met | pa, extracted antil_core, other blocks schematic |
+| pout | slow_cold, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 13 dBm | 13.49 | 0.49 | met | pa, extracted antil_core, other blocks schematic |
+| pout | slow_hot, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 13 dBm | 10.9 | -2.1 | unmet, pending | pa, extracted antil_core, other blocks schematic |
+| pout | slow_hot, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 13 dBm | 11.12 | -1.88 | unmet, pending | pa, extracted antil_core, other blocks schematic |
+| pout | fast_cold, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 13 dBm | 14.93 | 1.93 | met | pa, extracted antil_core, other blocks schematic |
+| pout | fast_cold, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 13 dBm | 15.02 | 2.02 | met | pa, extracted antil_core, other blocks schematic |
+| pae | typical, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 25% | 20.19 | -4.81 | unmet, pending | pa, extracted antil_core, other blocks schematic |
+| pae | typical, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 25% | 20.38 | -4.62 | unmet, pending | pa, extracted antil_core, other blocks schematic |
+| pae | slow_cold, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 25% | 21.49 | -3.51 | unmet, pending | pa, extracted antil_core, other blocks schematic |
+| pae | slow_cold, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 25% | 21.12 | -3.88 | unmet, pending | pa, extracted antil_core, other blocks schematic |
+| pae | slow_hot, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 25% | 14.31 | -10.69 | unmet, pending | pa, extracted antil_core, other blocks schematic |
+| pae | slow_hot, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 25% | 14.49 | -10.51 | unmet, pending | pa, extracted antil_core, other blocks schematic |
+| pae | fast_cold, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 25% | 18.93 | -6.07 | unmet, pending | pa, extracted antil_core, other blocks schematic |
+| pae | fast_cold, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 25% | 19.34 | -5.66 | unmet, pending | pa, extracted antil_core, other blocks schematic |
+| pae_stretch | typical, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 32% | 20.19 | -11.81 | stretch, unmet | pa, extracted antil_core, other blocks schematic |
+| pae_stretch | typical, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 32% | 20.38 | -11.62 | stretch, unmet | pa, extracted antil_core, other blocks schematic |
+| pae_stretch | slow_cold, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 32% | 21.49 | -10.51 | stretch, unmet | pa, extracted antil_core, other blocks schematic |
+| pae_stretch | slow_cold, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 32% | 21.12 | -10.88 | stretch, unmet | pa, extracted antil_core, other blocks schematic |
+| pae_stretch | slow_hot, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 32% | 14.31 | -17.69 | stretch, unmet | pa, extracted antil_core, other blocks schematic |
+| pae_stretch | slow_hot, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 32% | 14.49 | -17.51 | stretch, unmet | pa, extracted antil_core, other blocks schematic |
+| pae_stretch | fast_cold, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 32% | 18.93 | -13.07 | stretch, unmet | pa, extracted antil_core, other blocks schematic |
+| pae_stretch | fast_cold, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 32% | 19.34 | -12.66 | stretch, unmet | pa, extracted antil_core, other blocks schematic |
+| stress_vds | fast_cold, fc 1.85 GHz, pin -6 dBm, vdr 0.9 V | at most 3.3 V | 2.319 | 0.981 | met | pa, extracted antil_core, other blocks schematic |
+| stress_vds | fast_cold, fc 1.91 GHz, pin -6 dBm, vdr 0.9 V | at most 3.3 V | 2.288 | 1.012 | met | pa, extracted antil_core, other blocks schematic |
+| stress_vdg | fast_cold, fc 1.85 GHz, pin -6 dBm, vdr 0.9 V | at most 3.3 V | 2.83 | 0.47 | met | pa, extracted antil_core, other blocks schematic |
+| stress_vdg | fast_cold, fc 1.91 GHz, pin -6 dBm, vdr 0.9 V | at most 3.3 V | 2.804 | 0.496 | met | pa, extracted antil_core, other blocks schematic |
+| dc_power | typical, fc 1.85 GHz, pin -6 dBm, vdr 0.9 V | at most 150 mW | 137.9 | 12.1 | met | pa, extracted antil_core, other blocks schematic |
+| dc_power | typical, fc 1.91 GHz, pin -6 dBm, vdr 0.9 V | at most 150 mW | 141.7 | 8.3 | met | pa, extracted antil_core, other blocks schematic |
+| lock_range | typical, fc 1.88 GHz, pin -6 dBm | at least 60 MHz | 68.72 | 8.72 | met | lock, extracted antil_core, other blocks schematic |
 | lock_range | slow_cold, fc 1.88 GHz, pin -6 dBm | at least 60 MHz | 68.73 | 8.73 | met | lock, extracted antil_core, other blocks schematic |
 | lock_range | slow_hot, fc 1.88 GHz, pin -6 dBm | at least 60 MHz | 68.73 | 8.73 | met | lock, extracted antil_core, other blocks schematic |
 | lock_range | fast_cold, fc 1.88 GHz, pin -6 dBm | at least 60 MHz | 68.73 | 8.73 | met | lock, extracted antil_core, other blocks schematic |
@@ -273,100 +309,118 @@ The table below is generated by doc/rows.py from the sign-off output of the whol
 | lock_range_stretch | slow_cold, fc 1.88 GHz, pin -12 dBm | at least 30 MHz | 38.16 | 8.16 | stretch, met | lock, extracted antil_core, other blocks schematic |
 | lock_range_stretch | slow_hot, fc 1.88 GHz, pin -12 dBm | at least 30 MHz | 38.17 | 8.17 | stretch, met | lock, extracted antil_core, other blocks schematic |
 | lock_range_stretch | fast_cold, fc 1.88 GHz, pin -12 dBm | at least 30 MHz | 38.16 | 8.16 | stretch, met | lock, extracted antil_core, other blocks schematic |
-| tuning_low | typical, sample 1 | at most 1.81 GHz | 1.67257 | 0.13743 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | typical, sample 2 | at most 1.81 GHz | 1.67251 | 0.13749 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | typical, sample 3 | at most 1.81 GHz | 1.6721 | 0.1379 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | typical, sample 4 | at most 1.81 GHz | 1.67242 | 0.13758 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | typical, sample 5 | at most 1.81 GHz | 1.67259 | 0.13741 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | typical, sample 6 | at most 1.81 GHz | 1.67247 | 0.13753 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | typical, sample 7 | at most 1.81 GHz | 1.67238 | 0.13762 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | typical, sample 8 | at most 1.81 GHz | 1.67251 | 0.13749 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | slow_cold, sample 1 | at most 1.81 GHz | 1.60232 | 0.20768 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | typical, sample 1 | at most 1.81 GHz | 1.67293 | 0.13707 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | typical, sample 2 | at most 1.81 GHz | 1.67288 | 0.13712 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | typical, sample 3 | at most 1.81 GHz | 1.67241 | 0.13759 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | typical, sample 4 | at most 1.81 GHz | 1.67276 | 0.13724 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | typical, sample 5 | at most 1.81 GHz | 1.67294 | 0.13706 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | typical, sample 6 | at most 1.81 GHz | 1.67282 | 0.13718 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | typical, sample 7 | at most 1.81 GHz | 1.67275 | 0.13725 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | typical, sample 8 | at most 1.81 GHz | 1.67288 | 0.13712 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | slow_cold, sample 1 | at most 1.81 GHz | 1.60228 | 0.20772 | met | tuning, extracted antil_core, other blocks schematic |
 | tuning_low | slow_cold, sample 2 | at most 1.81 GHz | 1.60214 | 0.20786 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | slow_cold, sample 3 | at most 1.81 GHz | 1.60182 | 0.20818 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | slow_cold, sample 4 | at most 1.81 GHz | 1.60226 | 0.20774 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | slow_cold, sample 5 | at most 1.81 GHz | 1.60224 | 0.20776 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | slow_cold, sample 6 | at most 1.81 GHz | 1.60228 | 0.20772 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | slow_cold, sample 7 | at most 1.81 GHz | 1.60192 | 0.20808 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | slow_cold, sample 8 | at most 1.81 GHz | 1.60225 | 0.20775 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | slow_hot, sample 1 | at most 1.81 GHz | 1.60069 | 0.20931 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | slow_hot, sample 2 | at most 1.81 GHz | 1.60051 | 0.20949 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | slow_hot, sample 3 | at most 1.81 GHz | 1.60017 | 0.20983 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | slow_hot, sample 4 | at most 1.81 GHz | 1.60064 | 0.20936 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | slow_hot, sample 5 | at most 1.81 GHz | 1.6006 | 0.2094 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | slow_hot, sample 6 | at most 1.81 GHz | 1.60063 | 0.20937 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | slow_hot, sample 7 | at most 1.81 GHz | 1.6003 | 0.2097 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | slow_hot, sample 8 | at most 1.81 GHz | 1.6006 | 0.2094 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | fast_cold, sample 1 | at most 1.81 GHz | 1.75259 | 0.05741 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | fast_cold, sample 2 | at most 1.81 GHz | 1.75282 | 0.05718 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | fast_cold, sample 3 | at most 1.81 GHz | 1.75217 | 0.05783 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | fast_cold, sample 4 | at most 1.81 GHz | 1.75227 | 0.05773 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | fast_cold, sample 5 | at most 1.81 GHz | 1.75282 | 0.05718 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | fast_cold, sample 6 | at most 1.81 GHz | 1.75239 | 0.05761 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | fast_cold, sample 7 | at most 1.81 GHz | 1.7528 | 0.0572 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | fast_cold, sample 8 | at most 1.81 GHz | 1.75262 | 0.05738 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | typical, sample 1 | at least 1.95 GHz | 2.13269 | 0.18269 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | typical, sample 2 | at least 1.95 GHz | 2.13326 | 0.18326 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | typical, sample 3 | at least 1.95 GHz | 2.13212 | 0.18212 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | typical, sample 4 | at least 1.95 GHz | 2.13186 | 0.18186 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | typical, sample 5 | at least 1.95 GHz | 2.13299 | 0.18299 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | typical, sample 6 | at least 1.95 GHz | 2.13228 | 0.18228 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | typical, sample 7 | at least 1.95 GHz | 2.13347 | 0.18347 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | typical, sample 8 | at least 1.95 GHz | 2.13261 | 0.18261 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | slow_cold, sample 1 | at least 1.95 GHz | 2.06222 | 0.11222 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | slow_cold, sample 2 | at least 1.95 GHz | 2.06261 | 0.11261 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | slow_cold, sample 3 | at least 1.95 GHz | 2.06162 | 0.11162 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | slow_cold, sample 4 | at least 1.95 GHz | 2.06101 | 0.11101 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | slow_cold, sample 5 | at least 1.95 GHz | 2.06251 | 0.11251 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | slow_cold, sample 6 | at least 1.95 GHz | 2.06174 | 0.11174 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | slow_cold, sample 7 | at least 1.95 GHz | 2.06289 | 0.11289 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | slow_cold, sample 8 | at least 1.95 GHz | 2.06186 | 0.11186 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | slow_hot, sample 1 | at least 1.95 GHz | 2.05861 | 0.10861 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | slow_hot, sample 2 | at least 1.95 GHz | 2.05897 | 0.10897 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | slow_hot, sample 3 | at least 1.95 GHz | 2.05809 | 0.10809 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | slow_hot, sample 4 | at least 1.95 GHz | 2.05778 | 0.10778 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | slow_hot, sample 5 | at least 1.95 GHz | 2.05874 | 0.10874 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | slow_hot, sample 6 | at least 1.95 GHz | 2.05827 | 0.10827 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | slow_hot, sample 7 | at least 1.95 GHz | 2.0592 | 0.1092 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | slow_hot, sample 8 | at least 1.95 GHz | 2.05836 | 0.10836 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | fast_cold, sample 1 | at least 1.95 GHz | 2.21485 | 0.26485 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | fast_cold, sample 2 | at least 1.95 GHz | 2.21556 | 0.26556 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | fast_cold, sample 3 | at least 1.95 GHz | 2.21422 | 0.26422 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | fast_cold, sample 4 | at least 1.95 GHz | 2.21401 | 0.26401 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | fast_cold, sample 5 | at least 1.95 GHz | 2.21522 | 0.26522 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | fast_cold, sample 6 | at least 1.95 GHz | 2.21435 | 0.26435 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | fast_cold, sample 7 | at least 1.95 GHz | 2.21574 | 0.26574 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | fast_cold, sample 8 | at least 1.95 GHz | 2.21486 | 0.26486 | met | tuning, extracted antil_core, other blocks schematic |
-| idle | typical | at most -30 dBm | -53.8205 | 23.8205 | met | tuning, extracted antil_core, other blocks schematic |
-| idle | slow_cold | at most -30 dBm | -57.685 | 27.685 | met | tuning, extracted antil_core, other blocks schematic |
-| idle | slow_hot | at most -30 dBm | -55.4458 | 25.4458 | met | tuning, extracted antil_core, other blocks schematic |
-| idle | fast_cold | at most -30 dBm | -52.5654 | 22.5654 | met | tuning, extracted antil_core, other blocks schematic |
-| centre_error | slow_cold, sample 1 | at most 12 MHz | 5.936 | 6.064 | met | trim, extracted antil_core, other blocks schematic |
-| centre_error | slow_cold, sample 2 | at most 12 MHz | 6.018 | 5.982 | met | trim, extracted antil_core, other blocks schematic |
-| centre_error | slow_cold, sample 3 | at most 12 MHz | 6.222 | 5.778 | met | trim, extracted antil_core, other blocks schematic |
-| centre_error | slow_cold, sample 4 | at most 12 MHz | 6.36 | 5.64 | met | trim, extracted antil_core, other blocks schematic |
-| centre_error | slow_cold, sample 5 | at most 12 MHz | 6.405 | 5.595 | met | trim, extracted antil_core, other blocks schematic |
-| centre_error | slow_cold, sample 6 | at most 12 MHz | 6.366 | 5.634 | met | trim, extracted antil_core, other blocks schematic |
-| centre_error | slow_cold, sample 7 | at most 12 MHz | 6.216 | 5.784 | met | trim, extracted antil_core, other blocks schematic |
-| centre_error | slow_cold, sample 8 | at most 12 MHz | 6.262 | 5.738 | met | trim, extracted antil_core, other blocks schematic |
-| startup | slow_cold | at most 200 ns | 14.83 | 185.17 | met | startup, extracted antil_core, other blocks schematic |
+| tuning_low | slow_cold, sample 3 | at most 1.81 GHz | 1.60174 | 0.20826 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | slow_cold, sample 4 | at most 1.81 GHz | 1.60223 | 0.20777 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | slow_cold, sample 5 | at most 1.81 GHz | 1.60217 | 0.20783 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | slow_cold, sample 6 | at most 1.81 GHz | 1.60224 | 0.20776 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | slow_cold, sample 7 | at most 1.81 GHz | 1.60188 | 0.20812 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | slow_cold, sample 8 | at most 1.81 GHz | 1.60219 | 0.20781 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | slow_hot, sample 1 | at most 1.81 GHz | 1.60077 | 0.20923 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | slow_hot, sample 2 | at most 1.81 GHz | 1.60064 | 0.20936 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | slow_hot, sample 3 | at most 1.81 GHz | 1.60019 | 0.20981 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | slow_hot, sample 4 | at most 1.81 GHz | 1.60073 | 0.20927 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | slow_hot, sample 5 | at most 1.81 GHz | 1.60065 | 0.20935 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | slow_hot, sample 6 | at most 1.81 GHz | 1.60071 | 0.20929 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | slow_hot, sample 7 | at most 1.81 GHz | 1.60037 | 0.20963 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | slow_hot, sample 8 | at most 1.81 GHz | 1.60067 | 0.20933 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | fast_cold, sample 1 | at most 1.81 GHz | 1.75244 | 0.05756 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | fast_cold, sample 2 | at most 1.81 GHz | 1.75265 | 0.05735 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | fast_cold, sample 3 | at most 1.81 GHz | 1.75199 | 0.05801 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | fast_cold, sample 4 | at most 1.81 GHz | 1.7521 | 0.0579 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | fast_cold, sample 5 | at most 1.81 GHz | 1.75267 | 0.05733 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | fast_cold, sample 6 | at most 1.81 GHz | 1.75224 | 0.05776 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | fast_cold, sample 7 | at most 1.81 GHz | 1.75265 | 0.05735 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | fast_cold, sample 8 | at most 1.81 GHz | 1.75249 | 0.05751 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | typical, sample 1 | at least 1.95 GHz | 2.1332 | 0.1832 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | typical, sample 2 | at least 1.95 GHz | 2.13379 | 0.18379 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | typical, sample 3 | at least 1.95 GHz | 2.13251 | 0.18251 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | typical, sample 4 | at least 1.95 GHz | 2.13235 | 0.18235 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | typical, sample 5 | at least 1.95 GHz | 2.13344 | 0.18344 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | typical, sample 6 | at least 1.95 GHz | 2.13279 | 0.18279 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | typical, sample 7 | at least 1.95 GHz | 2.13399 | 0.18399 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | typical, sample 8 | at least 1.95 GHz | 2.13306 | 0.18306 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | slow_cold, sample 1 | at least 1.95 GHz | 2.06206 | 0.11206 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | slow_cold, sample 2 | at least 1.95 GHz | 2.06249 | 0.11249 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | slow_cold, sample 3 | at least 1.95 GHz | 2.06136 | 0.11136 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | slow_cold, sample 4 | at least 1.95 GHz | 2.06088 | 0.11088 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | slow_cold, sample 5 | at least 1.95 GHz | 2.06228 | 0.11228 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | slow_cold, sample 6 | at least 1.95 GHz | 2.0616 | 0.1116 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | slow_cold, sample 7 | at least 1.95 GHz | 2.06272 | 0.11272 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | slow_cold, sample 8 | at least 1.95 GHz | 2.06165 | 0.11165 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | slow_hot, sample 1 | at least 1.95 GHz | 2.05852 | 0.10852 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | slow_hot, sample 2 | at least 1.95 GHz | 2.05892 | 0.10892 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | slow_hot, sample 3 | at least 1.95 GHz | 2.05788 | 0.10788 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | slow_hot, sample 4 | at least 1.95 GHz | 2.0577 | 0.1077 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | slow_hot, sample 5 | at least 1.95 GHz | 2.05858 | 0.10858 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | slow_hot, sample 6 | at least 1.95 GHz | 2.05819 | 0.10819 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | slow_hot, sample 7 | at least 1.95 GHz | 2.05909 | 0.10909 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | slow_hot, sample 8 | at least 1.95 GHz | 2.05821 | 0.10821 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | fast_cold, sample 1 | at least 1.95 GHz | 2.21522 | 0.26522 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | fast_cold, sample 2 | at least 1.95 GHz | 2.2159 | 0.2659 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | fast_cold, sample 3 | at least 1.95 GHz | 2.21449 | 0.26449 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | fast_cold, sample 4 | at least 1.95 GHz | 2.21436 | 0.26436 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | fast_cold, sample 5 | at least 1.95 GHz | 2.21556 | 0.26556 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | fast_cold, sample 6 | at least 1.95 GHz | 2.21474 | 0.26474 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | fast_cold, sample 7 | at least 1.95 GHz | 2.21614 | 0.26614 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | fast_cold, sample 8 | at least 1.95 GHz | 2.21521 | 0.26521 | met | tuning, extracted antil_core, other blocks schematic |
+| idle | typical | at most -30 dBm | -54.5793 | 24.5793 | met | tuning, extracted antil_core, other blocks schematic |
+| idle | slow_cold | at most -30 dBm | -58.2268 | 28.2268 | met | tuning, extracted antil_core, other blocks schematic |
+| idle | slow_hot | at most -30 dBm | -55.8377 | 25.8377 | met | tuning, extracted antil_core, other blocks schematic |
+| idle | fast_cold | at most -30 dBm | -53.2325 | 23.2325 | met | tuning, extracted antil_core, other blocks schematic |
+| centre_error | slow_cold, sample 1 | at most 12 MHz | 6.164 | 5.836 | met | trim, extracted antil_core, other blocks schematic |
+| centre_error | slow_cold, sample 2 | at most 12 MHz | 6.114 | 5.886 | met | trim, extracted antil_core, other blocks schematic |
+| centre_error | slow_cold, sample 3 | at most 12 MHz | 6.551 | 5.449 | met | trim, extracted antil_core, other blocks schematic |
+| centre_error | slow_cold, sample 4 | at most 12 MHz | 6.371 | 5.629 | met | trim, extracted antil_core, other blocks schematic |
+| centre_error | slow_cold, sample 5 | at most 12 MHz | 6.219 | 5.781 | met | trim, extracted antil_core, other blocks schematic |
+| centre_error | slow_cold, sample 6 | at most 12 MHz | 5.848 | 6.152 | met | trim, extracted antil_core, other blocks schematic |
+| centre_error | slow_cold, sample 7 | at most 12 MHz | 6.262 | 5.738 | met | trim, extracted antil_core, other blocks schematic |
+| centre_error | slow_cold, sample 8 | at most 12 MHz | 6.113 | 5.887 | met | trim, extracted antil_core, other blocks schematic |
+| startup | slow_cold | at most 200 ns | 14.56 | 185.44 | met | startup, extracted antil_core, other blocks schematic |
 | function_typical | typical, fc 1.88 GHz, pin -6 dBm | at least 1 | 1 | 0 | met | system, extracted antil_core, other blocks schematic |
 | function | typical, fc 1.88 GHz, pin -6 dBm | at least 1 | 1 | 0 | met | system, extracted antil_core, other blocks schematic |
 | function | slow_cold, fc 1.88 GHz, pin -6 dBm | at least 1 | 1 | 0 | met | system, extracted antil_core, other blocks schematic |
 | function | slow_hot, fc 1.88 GHz, pin -6 dBm | at least 1 | 1 | 0 | met | system, extracted antil_core, other blocks schematic |
 | function | fast_cold, fc 1.88 GHz, pin -6 dBm | at least 1 | 1 | 0 | met | system, extracted antil_core, other blocks schematic |
-| model_agreement | typical | at most 1 dB | 0.003976 | 0.996024 | met | model, model against transistors |
-| model_agreement | slow_cold | at most 1 dB | 0.01094 | 0.98906 | met | model, model against transistors |
-| model_agreement | slow_hot | at most 1 dB | 0.01978 | 0.98022 | met | model, model against transistors |
-| model_agreement | fast_cold | at most 1 dB | 0.009882 | 0.990118 | met | model, model against transistors |
+| model_agreement | typical | at most 1 dB | 0.0965 | 0.9035 | met | model, model against transistors |
+| model_agreement | slow_cold | at most 1 dB | 0.09285 | 0.90715 | met | model, model against transistors |
+| model_agreement | slow_hot | at most 1 dB | 0.03994 | 0.96006 | met | model, model against transistors |
+| model_agreement | fast_cold | at most 1 dB | 0.01014 | 0.98986 | met | model, model against transistors |
 | logic_bench | typical, no transistor corner | at most 0 | 0 | 0 | met | logic, RTL in Icarus |
 | logic_reset | typical, no transistor corner | at most 0 | 0 | 0 | met | logic, RTL in Icarus |
 | logic_setup_slack | typical, no transistor corner | at least 0 ns | 3.15242 | 3.15242 | met | flow, routed logic, OpenROAD flow |
 | logic_hold_slack | typical, no transistor corner | at least 0 ns | 0.103095 | 0.103095 | met | flow, routed logic, OpenROAD flow |
 | logic_violations | typical, no transistor corner | at most 0 | 0 | 0 | met | flow, routed logic, OpenROAD flow |
-| startup_amplitude | slow_cold | at least 0.3 V | 0.7165 | 0.4165 | met | startup, extracted antil_core, other blocks schematic |
-| lv_stress_tuning | fast_cold | at most 1.5 V | 1.3847 | 0.1153 | met | tuning, extracted antil_core, other blocks schematic |
-| lv_stress_lock | fast_cold, fc 1.88 GHz, pin -6 dBm | at most 1.5 V | 1.409 | 0.091 | met | lock, extracted antil_core, other blocks schematic |
+| startup_amplitude | slow_cold | at least 0.3 V | 0.7331 | 0.4331 | met | startup, extracted antil_core, other blocks schematic |
+| ripple | typical, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at most 5% | 1.875 | 3.125 | met | pa, extracted antil_core, other blocks schematic |
+| ripple | typical, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at most 5% | 1.698 | 3.302 | met | pa, extracted antil_core, other blocks schematic |
+| ripple | slow_cold, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at most 5% | 1.445 | 3.555 | met | pa, extracted antil_core, other blocks schematic |
+| ripple | slow_cold, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at most 5% | 1.27 | 3.73 | met | pa, extracted antil_core, other blocks schematic |
+| ripple | slow_hot, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at most 5% | 1.04 | 3.96 | met | pa, extracted antil_core, other blocks schematic |
+| ripple | slow_hot, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at most 5% | 0.9352 | 4.0648 | met | pa, extracted antil_core, other blocks schematic |
+| ripple | fast_cold, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at most 5% | 2.57 | 2.43 | met | pa, extracted antil_core, other blocks schematic |
+| ripple | fast_cold, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at most 5% | 2.341 | 2.659 | met | pa, extracted antil_core, other blocks schematic |
+| ripple_full_drain | fast_cold, fc 1.85 GHz, pin -6 dBm, vdr 0.9 V | at most 5% | 2.586 | 2.414 | met | pa, extracted antil_core, other blocks schematic |
+| ripple_full_drain | fast_cold, fc 1.91 GHz, pin -6 dBm, vdr 0.9 V | at most 5% | 2.344 | 2.656 | met | pa, extracted antil_core, other blocks schematic |
+| detector_margin | typical, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 0.2 V | 0.5318 | 0.3318 | met | pa, extracted antil_core, other blocks schematic |
+| detector_margin | typical, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 0.2 V | 0.5286 | 0.3286 | met | pa, extracted antil_core, other blocks schematic |
+| detector_margin | slow_cold, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 0.2 V | 0.4902 | 0.2902 | met | pa, extracted antil_core, other blocks schematic |
+| detector_margin | slow_cold, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 0.2 V | 0.4886 | 0.2886 | met | pa, extracted antil_core, other blocks schematic |
+| detector_margin | slow_hot, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 0.2 V | 0.4735 | 0.2735 | met | pa, extracted antil_core, other blocks schematic |
+| detector_margin | slow_hot, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 0.2 V | 0.4711 | 0.2711 | met | pa, extracted antil_core, other blocks schematic |
+| detector_margin | fast_cold, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 0.2 V | 0.5592 | 0.3592 | met | pa, extracted antil_core, other blocks schematic |
+| detector_margin | fast_cold, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 0.2 V | 0.5562 | 0.3562 | met | pa, extracted antil_core, other blocks schematic |
+| lv_stress_tuning | fast_cold | at most 1.5 V | 1.49478 | 0.00522 | met | tuning, extracted antil_core, other blocks schematic |
+| lv_stress_lock | fast_cold, fc 1.88 GHz, pin -6 dBm | at most 1.5 V | 1.401 | 0.099 | met | lock, extracted antil_core, other blocks schematic |
 | failed_channels | slow_cold, sample 1 | at most 0 | 0 | 0 | met | trim, extracted antil_core, other blocks schematic |
 | failed_channels | slow_cold, sample 2 | at most 0 | 0 | 0 | met | trim, extracted antil_core, other blocks schematic |
 | failed_channels | slow_cold, sample 3 | at most 0 | 0 | 0 | met | trim, extracted antil_core, other blocks schematic |
@@ -375,36 +429,62 @@ The table below is generated by doc/rows.py from the sign-off output of the whol
 | failed_channels | slow_cold, sample 6 | at most 0 | 0 | 0 | met | trim, extracted antil_core, other blocks schematic |
 | failed_channels | slow_cold, sample 7 | at most 0 | 0 | 0 | met | trim, extracted antil_core, other blocks schematic |
 | failed_channels | slow_cold, sample 8 | at most 0 | 0 | 0 | met | trim, extracted antil_core, other blocks schematic |
-| rest_current | fast_cold, vdr 0.9 V | at most 1 mA | 355.5 | -354.5 | unmet, pending | rest, extracted antil_core, other blocks schematic |
-| rest_current | slow_hot, vdr 0.9 V | at most 1 mA | 97.26 | -96.26 | unmet, pending | rest, extracted antil_core, other blocks schematic |
-| core_f_high | typical | at least 1.95 GHz | 2.1326 | 0.1826 | met | core_tank, extracted antil_core |
-| core_f_high | slow_hot | at least 1.95 GHz | 2.05845 | 0.10845 | met | core_tank, extracted antil_core |
+| rest_current | fast_cold, vdr 0.9 V | at most 1 mA | 0.0005504 | 0.99945 | met | rest, extracted antil_core, other blocks schematic |
+| rest_current | slow_hot, vdr 0.9 V | at most 1 mA | 0.007611 | 0.992389 | met | rest, extracted antil_core, other blocks schematic |
+| off_vdd | fast_cold, vdr 0.9 V | at most 200 uA | 24.78 | 175.22 | met | rest, extracted antil_core, other blocks schematic |
+| off_vdd | slow_hot, vdr 0.9 V | at most 200 uA | 16.35 | 183.65 | met | rest, extracted antil_core, other blocks schematic |
+| off_vpd | fast_cold, vdr 0.9 V | at most 20 uA | 0.0002525 | 19.9997 | met | rest, extracted antil_core, other blocks schematic |
+| off_vpd | slow_hot, vdr 0.9 V | at most 20 uA | 0.0008454 | 19.9992 | met | rest, extracted antil_core, other blocks schematic |
+| off_vdr | fast_cold, vdr 0.9 V | at most 20 uA | 8.111e-06 | 20 | met | rest, extracted antil_core, other blocks schematic |
+| off_vdr | slow_hot, vdr 0.9 V | at most 20 uA | 0.000549 | 19.9995 | met | rest, extracted antil_core, other blocks schematic |
+| off_gate | fast_cold, vdr 0.9 V | at most 0.1 V | 1.215e-09 | 0.1 | met | rest, extracted antil_core, other blocks schematic |
+| off_gate | slow_hot, vdr 0.9 V | at most 0.1 V | 7.875e-09 | 0.1 | met | rest, extracted antil_core, other blocks schematic |
+| calibration_vdr | fast_cold, vdr 0.9 V | at most 20 uA | 7.578e-05 | 19.9999 | met | rest, extracted antil_core, other blocks schematic |
+| calibration_vdr | slow_hot, vdr 0.9 V | at most 20 uA | -0.001734 | 20.0017 | met | rest, extracted antil_core, other blocks schematic |
+| dead_gate | fast_cold, vdr 0.9 V | at most 100 ns | 22.36 | 77.64 | met | rest, extracted antil_core, other blocks schematic |
+| dead_gate | slow_hot, vdr 0.9 V | at most 100 ns | 15.77 | 84.23 | met | rest, extracted antil_core, other blocks schematic |
+| dead_vdr | fast_cold, vdr 0.9 V | at most 1 mA | 0.0005504 | 0.99945 | met | rest, extracted antil_core, other blocks schematic |
+| dead_vdr | slow_hot, vdr 0.9 V | at most 1 mA | 0.007611 | 0.992389 | met | rest, extracted antil_core, other blocks schematic |
+| vdd_absent_gate | fast_cold, vdr 0.9 V | at most 100 ns | 3.054 | 96.946 | met | rest, extracted antil_core, other blocks schematic |
+| vdd_absent_gate | slow_hot, vdr 0.9 V | at most 100 ns | 12.05 | 87.95 | met | rest, extracted antil_core, other blocks schematic |
+| vdd_absent_gate_level | fast_cold, vdr 0.9 V | at most 0.1 V | 1.431e-05 | 0.0999857 | met | rest, extracted antil_core, other blocks schematic |
+| vdd_absent_gate_level | slow_hot, vdr 0.9 V | at most 0.1 V | 5.785e-07 | 0.0999994 | met | rest, extracted antil_core, other blocks schematic |
+| vdd_absent_vdr | fast_cold, vdr 0.9 V | at most 1 mA | 0.0001357 | 0.999864 | met | rest, extracted antil_core, other blocks schematic |
+| vdd_absent_vdr | slow_hot, vdr 0.9 V | at most 1 mA | 0.002503 | 0.997497 | met | rest, extracted antil_core, other blocks schematic |
+| vdd_absent_vpd | fast_cold, vdr 0.9 V | at most 100 uA | 5.848 | 94.152 | met | rest, extracted antil_core, other blocks schematic |
+| vdd_absent_vpd | slow_hot, vdr 0.9 V | at most 100 uA | 4.945 | 95.055 | met | rest, extracted antil_core, other blocks schematic |
+| vpd_absent_vdr | fast_cold, vdr 0.9 V | at most 1 mA | -9.593e-06 | 1.00001 | met | rest, extracted antil_core, other blocks schematic |
+| vpd_absent_vdr | slow_hot, vdr 0.9 V | at most 1 mA | -9.988e-07 | 1 | met | rest, extracted antil_core, other blocks schematic |
+| core_f_high | typical | at least 1.95 GHz | 2.13255 | 0.18255 | met | core_tank, extracted antil_core |
+| core_f_high | slow_hot | at least 1.95 GHz | 2.05829 | 0.10829 | met | core_tank, extracted antil_core |
 | core_f_high | fast_cold | at least 1.95 GHz | 2.21486 | 0.26486 | met | core_tank, extracted antil_core |
 <!-- rows: end -->
 
 The lock range is the sum of the edges that one locked run a side proves, each less the detector's bound (about
 1.6 MHz over the 36 ns that each run observes). The runs are placed 36 MHz from the free-running frequency (20.7 MHz
 at -12 dBm) and step 3 MHz inwards only when they slip, so the figure is a lower bound set by that placement, the
-same at every corner. Every corner locked at the first placement on both sides at both input powers.
+same at every corner. Every corner locked at the first placement on both sides at both input powers. The edges
+themselves lie further out, 37 to 43 MHz a side at -6 dBm (Integration, above).
 
-The lv stress figure is the largest voltage between any two terminals of a driver-core device, bulk included, over
-the whole run. Both pairs sit in isolated p-wells, so the drain-to-bulk voltage of the cross-coupled pair does not
-set it.
+The lv stress figure is the largest voltage between any two terminals of any lv device of the IP (core,
+pre-driver, activity detector, enables and prescaler), bulk included, over the whole run. Both pairs of the core sit
+in isolated p-wells, so the drain-to-bulk voltage of the cross-coupled pair does not set it. In calibration at
+fast_cold the prescaler's first stage sets it, 1.495 V, and 1.4965 V in the worst mismatch sample.
 
-After the tank starts at slow_cold the first lv stage of the pre-driver swings 89% of VDD and the self-biased hv
-stage 96% of VPD (startup bench). At slow_hot and 1.91 GHz the switch gates swing from 0 to about 1.85 V at the
+After the tank starts at slow_cold the first lv stage of the pre-driver swings 91% of VDD and the self-biased hv
+stage 97% of VPD (startup bench). At slow_hot and 1.91 GHz the switch gates swing from 0 to about 1.85 V at the
 end of the pa run, short of VPD (plot below).
 
-With PA_EN low the switch gates are held at VSS. With PA_EN high and the tank stopped, the self-biased hv stage
-rests at its trip point, the switch gates rise towards VPD, and the drains draw 97 mA (slow_hot) to 355 mA
-(fast_cold) through the chokes at 0.9 V drain. The calibration logic never asks for that state, but a fault that
-stops the oscillator while transmitting would. Output paths that rest safely were tried and stopped transmitting
-at slow_hot (doc/pa_sweep.md and doc/failures.md). No noise figure of the driver is given.
+With PA_EN low, with the tank stopped, or without VDD the switch gates are held at VSS, and the drain supply draws
+under 10 uA in every such state at fast_cold and slow_hot (Integration, above). While transmitting, each rail's
+ripple at f0 stays under 2.6% (fast_cold, drain node) and the activity detector's sense node stays at least
+0.46 V below its threshold (slow_hot). No noise figure of the driver is given.
 
 ## Plots
 
-Each plot is drawn by the script beside it in doc/plots from the sign-off output of the whole CI run on commit
-a38730d. The layouts are drawn by plot_layout.py from the GDS that `make layout` builds and by plot_flow.py from the
+The tuning, power and lock plots are drawn by the script beside each in doc/plots from the sign-off output of the
+whole CI run on commit 93cc92b, and the waveform plot from that of commit a38730d, before the supply states were
+built. The layouts are drawn by plot_layout.py from the GDS that `make layout` builds and by plot_flow.py from the
 final GDS of that run's flow.
 
 ![Free-running frequency against bank code at the four corners](plots/tuning_corners.png)
@@ -420,8 +500,9 @@ band edges gives the figures of the table above.
 
 ![Lock range against available input power](plots/lock_power.png)
 
-Lock range against available input power at 1.88 GHz (plot_lock_power.py). The right panel shows where each run
-was placed and the edges it proves.
+Lock range against available input power at 1.88 GHz (plot_lock_power.py). The circles are the lock bench's proven
+lower bounds and the bars the edges that `make lock-edges` brackets within 1 MHz (doc/lock_edges.md). The right
+panel shows where each run of the lock bench was placed, the edges it proves and the bracketed edges.
 
 ![Drain and gate waveforms](plots/pa_waveforms.png)
 

@@ -66,6 +66,7 @@ supply-state change (driver core extracted, other blocks schematic), not from th
 | The rest bench's dead-driver case stopped with a time step too small on a drain node at fast_cold. | Trapezoidal integration while a dying ring switches one side of the output stage. | Gear integration in the rest bench only, with a 50 ps step limit. |
 | With every lv device read, lv stress in calibration reached 1.59 V at fast_cold, on the prescaler's first stage, against 1.5 V. | Clock feedthrough pushed the TSPC stages' dynamic nodes about 0.3 V past the rails. | About 5 fF of cap_cmim on each dynamic node, which held a scratch deck of the prescaler to 1.45 V at fast_cold and still divided 2.4 GHz at slow_hot and slow_cold. The tuning bench then read 1.495 V at fast_cold, and 1.4965 V in the worst of its 8 mismatch samples, so the row is met with little to spare. Larger capacitors on the first stage stopped its division at 2.2 GHz at slow_hot. |
 | The package and decoupling changed the output stage at fast_cold with 0.9 V and 1.85 GHz: 16.02 dBm, 22.19%, 179.1 mW of DC power and stress peaks of 2.32 V drain-source and 2.83 V drain-gate. | The drain decoupling holds VDR, so the drains overshoot less than with the landed design's ideal supply, whose whole CI run read 2.77 and 2.95 V at this point. | Recorded here. dc_power is limited at typical, and the stress rows stay met. |
+| In the whole CI run on commit 93cc92b the best corner's PAE fell from 23.72 to 21.49% (slow_cold, 1.85 GHz, 0.8 V) and its output power from 13.85 to 13.53 dBm against the landed design, while the worst case rose (14.08 to 14.31% and 10.41 to 10.90 dBm, slow_hot). | Only partly found. A scratch run without the package gave 21.9%, so the package costs about 0.4 points there. Shorting the pre-driver's new feedback switches gave 20.36%, so they are not the cause. The rest comes from the other changes to the pre-driver and the output stage's bias, which were not taken apart. | Recorded. pout and pae stay in signoff/pending with the new figures. |
 | The first `make lock-edges` run lost the lower edge at fast_cold and -6 dBm: ngspice stopped with a time step too small on a drain node 2.8 ns into the run at 38.5 MHz. | The trapezoidal rule at the output stage's turn-on, as in the rest bench. Moving the run to 38.6 MHz stalled as well. | A run that stalls runs again with a 5 ps step limit, which got through the same deck in a scratch run, and a bisection run that still stalls moves by 0.1 MHz once, since any point inside the bracket serves. |
 | The pin-load deck of `make pins` found no operating point at fast_cold (gmin and source stepping failed, then the transient operating point). | Not found. Typical and slow_hot converge with the same deck. | Open. The pin loads are given at typical and slow_hot. |
 
