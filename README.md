@@ -82,7 +82,9 @@ bench, with a lock exponent for each corner fitted from the lock edges in doc/lo
 `make flow` runs the logic through OpenROAD-flow-scripts on its own, `make pa-sweep` sweeps the output stage's width
 and load, and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges.
 `make pins` measures the loads and drives at the pins of antil (RFIN, the logic inputs, PSCLK and IBIAS) at
-typical, or at the corners listed in PINS_CORNERS, and writes them into doc/pins.md.
+typical and slow_hot, or at the corners listed in PINS_CORNERS, and writes them into doc/pins.md. `make lock-edges`
+brackets each edge of the lock range within 1 MHz at every corner at -6 and -12 dBm (about 25 minutes on 8 cores)
+and writes doc/lock_edges.md and doc/lock_edges.csv, which `make model-parameters` reads.
 
 The datasheet's generated files come from finished runs. `make flow-plot` draws the routed logic from the flow's
 final GDS into doc/plots/antil_cal_routed.png. `make datasheet-files SIGNOFF_OUT=build/signoff RUN="..."` reads the
