@@ -28,9 +28,8 @@ WIDTH_HZ = 1e6
 FIRST_DETUNING_HZ = 44e6
 STEP_HZ = 4.4e6
 RUNS_A_SIDE = 10
-# a run that ngspice cannot finish runs again with this step limit, then is moved this far during bisection
+# a run that ngspice cannot finish runs again with this step limit
 FINE_STEP = "5p"
-RETRY_HZ = 0.1e6
 SIDES = ((1, "upper"), (-1, "lower"))
 
 
@@ -48,21 +47,9 @@ def first_detuning(pin_dbm):
 def bracket_edge(locks, start_hz, step_hz=STEP_HZ, width_hz=WIDTH_HZ, runs=RUNS_A_SIDE):
     """Bracket of one edge, at most width_hz wide, from locks(detuning_hz) returning a measure.lock.Lock."""
     locked = low = slipped = None
-    retried = False
     detuning = start_hz
     for count in range(1, runs + 1):
-        try:
-            lock = locks(detuning)
-        except MeasureError as error:
-            # ngspice now and then stalls at the output stage's turn-on, and a point off the middle
-            # of the bracket serves the bisection as well
-            if locked is None or slipped is None or retried:
-                raise
-            retried = True
-            detuning += RETRY_HZ if detuning + RETRY_HZ < slipped else -RETRY_HZ
-            print(f"{error}, so the run moves to {detuning / 1e6:.4g} MHz")
-            continue
-        retried = False
+        lock = locks(detuning)
         if lock.bound_hz >= width_hz:
             raise MeasureError(f"detector's bound {lock.bound_hz / 1e6:.3g} MHz is not under the width")
         if lock.locked:

@@ -284,7 +284,19 @@ module logic_tb;
   endtask
 
   // warm starts
-  // the short window keeps the stored upper bits and decides bit 0 alone.
+  // the short window keeps the stored upper bits and decides bit 0 alone
+  task automatic warm_short(string name, real carrier, int stored);
+    int cycles;
+    int trouble;
+
+    start(carrier, 1'b1, 1'b1, stored);
+    wait_done(stored & 6'b111110, cycles, trouble);
+    timed(name);
+    check(ended(1'b0) && trouble == 0 && B[5:1] == stored[5:1],
+          $sformatf("%s: %s, state errors %0d", name, state_text(), trouble));
+    check(cycles == WARM_SHORT, $sformatf("%s: %0d cycles, not %0d", name, cycles, WARM_SHORT));
+  endtask
+
   // a stored code with its two upper bits flipped lies dozens of counts off,
   // so its recount starts the full search
   task automatic warm_starts(int channel);
@@ -295,12 +307,7 @@ module logic_tb;
     string name;
 
     name = $sformatf("warm short window, channel %0d, stored %0d", channel, stored);
-    start(channel_hz(channel), 1'b1, 1'b1, stored);
-    wait_done(stored & 6'b111110, cycles, trouble);
-    timed(name);
-    check(ended(1'b0) && trouble == 0 && B[5:1] == stored[5:1],
-          $sformatf("%s: %s, state errors %0d", name, state_text(), trouble));
-    check(cycles == WARM_SHORT, $sformatf("%s: %0d cycles, not %0d", name, cycles, WARM_SHORT));
+    warm_short(name, channel_hz(channel), stored);
     check_lock(name);
 
     name = $sformatf("warm full window, channel %0d, stored %0d", channel, unsuitable);
@@ -393,16 +400,9 @@ module logic_tb;
 
   // wrong stored code with the short window, which has no recount
   task automatic short_window_wrong_code(int stored, real carrier);
-    int cycles;
-    int trouble;
     string name = $sformatf("warm short window, stored %0d, carrier %.1f MHz", stored, carrier / 1.0e6);
 
-    start(carrier, 1'b1, 1'b1, stored);
-    wait_done(stored & 6'b111110, cycles, trouble);
-    timed(name);
-    check(ended(1'b0) && trouble == 0 && B[5:1] == stored[5:1],
-          $sformatf("%s: %s, state errors %0d", name, state_text(), trouble));
-    check(cycles == WARM_SHORT, $sformatf("%s: %0d cycles, not %0d", name, cycles, WARM_SHORT));
+    warm_short(name, carrier, stored);
     check_unlocked(name);
   endtask
 

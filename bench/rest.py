@@ -2,7 +2,7 @@
 
 import os
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
@@ -38,7 +38,6 @@ class Case:
     falling_pins: tuple = ()
     rising_pins: tuple = ()
     ramp: bool = False
-    notes: dict = field(default_factory=dict)
 
 
 CASES = [

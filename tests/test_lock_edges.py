@@ -50,44 +50,6 @@ def test_bracket_steps_outwards_from_a_lock_and_inwards_from_a_slip():
     assert asked[:3] == pytest.approx([44e6, 44e6 - STEP_HZ, 44e6 - 2 * STEP_HZ])
 
 
-def test_failed_bisection_run_moves_once_and_still_brackets_the_edge():
-    locks, asked = table_locks(38.9e6)
-    failing = []
-
-    def flaky(detuning_hz):
-        # 44 and 39.6 MHz slip and 35.2 MHz locks, so the fourth run is the first bisection point
-        if len(asked) == 3 and not failing:
-            failing.append(detuning_hz)
-            raise MeasureError("ngspice failed")
-        return locks(detuning_hz)
-
-    edge = bracket_edge(flaky, 44e6)
-    assert edge.low_hz < 38.9e6 <= edge.high_hz
-    assert edge.high_hz - edge.low_hz <= 1e6
-    assert failing and failing[0] + 0.1e6 in asked
-
-
-def test_failure_before_the_bracket_or_twice_running_fails():
-    locks, _ = table_locks(38.9e6)
-
-    def always(detuning_hz):
-        raise MeasureError("ngspice failed")
-
-    with pytest.raises(MeasureError):
-        bracket_edge(always, 44e6)
-    calls = []
-
-    def twice(detuning_hz):
-        calls.append(detuning_hz)
-        # the first bisection point and its moved run both fail
-        if len(calls) in (4, 5):
-            raise MeasureError("ngspice failed")
-        return locks(detuning_hz)
-
-    with pytest.raises(MeasureError):
-        bracket_edge(twice, 44e6)
-
-
 def test_bracket_that_never_slips_or_never_locks_fails():
     with pytest.raises(MeasureError, match="no slip in 10 runs"):
         bracket_edge(table_locks(500e6)[0], 44e6)
@@ -128,6 +90,7 @@ class TankBench:
         self.runs = 0
         self.steps = []
         self.stalls = 0
+        self.fine_stalls = False
         self.table = [(2.06e9**-2 + code / 63 * (1.75e9**-2 - 2.06e9**-2)) ** -0.5 for code in range(64)]
 
     def free_run(self, codes, tag=""):
@@ -137,7 +100,7 @@ class TankBench:
     def operate(self, name, code, carrier_hz, stop, saves, max_step=None):
         self.runs += 1
         self.steps.append(max_step)
-        if self.stalls and max_step is None:
+        if self.stalls and (max_step is None or self.fine_stalls):
             self.stalls -= 1
             raise MeasureError(f"ngspice failed in {name}")
         f_free = self.table[code]
@@ -170,6 +133,14 @@ def test_stalled_run_runs_again_with_the_fine_step(capsys):
     assert status == 0 and point.ok
     assert point.upper_low_mhz < 47.3 <= point.upper_high_mhz
     assert bench.steps[:2] == [None, "5p"] and bench.steps.count("5p") == 1
+
+
+def test_run_that_stalls_at_the_fine_step_too_fails_the_point(capsys):
+    bench = TankBench(47.3e6, 38.9e6)
+    bench.stalls, bench.fine_stalls = 2, True
+    status, point = measured(capsys, bench)
+    assert status == 1 and not point.ok
+    assert "ngspice failed at 44 MHz" in point.status
 
 
 def test_bench_that_never_slips_on_one_side_records_a_failed_point(capsys, tmp_path):
