@@ -5,8 +5,10 @@ The plan was reviewed before any circuit existed by reading and arithmetic, and 
 against the specification added R1 to R3. The first cut was then reviewed against its own benches and
 measurements (C1 to C11), and the changed plan by reading and arithmetic (A1 to A8). A third round read the
 landed design's netlists, benches and layout script with scratch runs at fast_cold, and tried the IP as an
-integrator would around the model and the logic (S1 to S9), and read the plan for the supply states (P4). Each
-finding has a failing case, a fix and the test or run that covers it. The last column says whether that test or run exists in the
+integrator would around the model and the logic (S1 to S9), and read the plan for the supply states (P4). The
+figures in their failing cases come from the review's scratch runs on the schematic, and those in their fixes from
+single-bench `signoff sim` runs on the schematic with the driver core extracted, recorded in the failures document,
+unless a row names another run. Each finding has a failing case, a fix and the test or run that covers it. The last column says whether that test or run exists in the
 project yet.
 
 .. list-table::

@@ -58,7 +58,7 @@ that the row names, and the datasheet gives every corner.
 The lock range is the sum of the two edges that one locked run a side proves, each less the detector's bound, so
 it shows where the runs were placed (36 MHz a side, 20.7 MHz at -12 dBm) and not the edge of lock. `make
 lock-edges` brackets the edges themselves within 1 MHz, 76 to 81 MHz in all at -6 dBm and 43 to 50 MHz at -12 dBm
-(doc/lock_edges.md). The first cut's output path is in the product after three recorded attempts on output power
+(doc/lock_edges.md, run on commit b600388, schematic with the driver core extracted). The first cut's output path is in the product after three recorded attempts on output power
 and PAE. pout and pae stay open with the analysis in doc/failures.md and doc/pa_sweep.md. The supply-state rows
 are the project's own (the specification has none): the IP is safe to power in any order, with every enable low,
 with a dead driver and with VDD or VPD absent. signoff/pending lists each open item. The datasheet

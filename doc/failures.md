@@ -67,7 +67,7 @@ supply-state change (driver core extracted, other blocks schematic), not from th
 | With every lv device read, lv stress in calibration reached 1.59 V at fast_cold, on the prescaler's first stage, against 1.5 V. | Clock feedthrough pushed the TSPC stages' dynamic nodes about 0.3 V past the rails. | About 5 fF of cap_cmim on each dynamic node, which held a scratch deck of the prescaler to 1.45 V at fast_cold and still divided 2.4 GHz at slow_hot and slow_cold. The tuning bench then read 1.495 V at fast_cold, and 1.4965 V in the worst of its 8 mismatch samples, so the row is met with little to spare. Larger capacitors on the first stage stopped its division at 2.2 GHz at slow_hot. |
 | The package and decoupling changed the output stage at fast_cold with 0.9 V and 1.85 GHz: 16.02 dBm, 22.19%, 179.1 mW of DC power and stress peaks of 2.32 V drain-source and 2.83 V drain-gate. | The drain decoupling holds VDR, so the drains overshoot less than with the landed design's ideal supply, whose whole CI run read 2.77 and 2.95 V at this point. | Recorded here. dc_power is limited at typical, and the stress rows stay met. |
 | In the whole CI run on commit 93cc92b the best corner's PAE fell from 23.72 to 21.49% (slow_cold, 1.85 GHz, 0.8 V) and its output power from 13.85 to 13.53 dBm against the landed design, while the worst case rose (14.08 to 14.31% and 10.41 to 10.90 dBm, slow_hot). | Only partly found. A scratch run without the package gave 21.9%, so the package costs about 0.4 points there. Shorting the pre-driver's new feedback switches gave 20.36%, so they are not the cause. The rest comes from the other changes to the pre-driver and the output stage's bias, which were not taken apart. | Recorded. pout and pae stay in signoff/pending with the new figures. |
-| The first `make lock-edges` run lost the lower edge at fast_cold and -6 dBm: ngspice stopped with a time step too small on a drain node 2.8 ns into the run at 38.5 MHz. | The trapezoidal rule at the output stage's turn-on, as in the rest bench. Moving the run to 38.6 MHz stalled as well. | A run that stalls runs again with a 5 ps step limit, which got through the same deck in a scratch run, and a bisection run that still stalls moves by 0.1 MHz once, since any point inside the bracket serves. |
+| The first `make lock-edges` run lost the lower edge at fast_cold and -6 dBm: ngspice stopped with a time step too small on a drain node 2.8 ns into the run at 38.5 MHz. | The trapezoidal rule at the output stage's turn-on, as in the rest bench. A second attempt that moved the run by 0.1 MHz stalled as well. | A run that stalls runs again at the same detuning with a 5 ps step limit, which got through that run in the final `make lock-edges` run. The move was taken out again. |
 | The pin-load deck of `make pins` found no operating point at fast_cold (gmin and source stepping failed, then the transient operating point). | Not found. Typical and slow_hot converge with the same deck. | Open. The pin loads are given at typical and slow_hot. |
 
 ## Recorded points on pout and pae
@@ -117,6 +117,13 @@ peaked at 12.2 dBm and 15.5% PAE over 40 to 48 ns and fell to 2.2 dBm by 80 ns. 
 | The planted tail mirror fault was not counted as caught. | The startup bench stopped with an error on the dead tank, and signoff counts a crash as no catch. | The settled amplitude is a figure with its own row, startup_amplitude, and no start-up time is printed under the floor. |
 | The co-simulation at fast_cold took about 20 minutes on the extracted core, near the system bench's 30-minute time-out, which a slower machine would pass. | The extraction's wiring adds about half to every whole-IP run. | Time-outs of 60 minutes for the system bench and 10 for a trim sample. KLU, which made a free-running run a fifth faster with the same frequencies, is used in every transient but the start-up deck's .noise run. |
 | A whole CI run took 221 CPU minutes before KLU (48.5 minutes on 8 cores, with other work on the machine). | The extracted core and the bank fault's eight trim samples. | KLU in every transient; the whole CI is recorded in the benches document. |
+| The rest bench's calibration case found no operating point. | PS_EN held high from the start leaves the running TSPC chain with no DC solution, as the prescaler's other benches found. | PS_EN rises at 0.5 ns in that case. |
+| The rest bench's VDD sweep stopped with "not a transient plot". | The raw file reader accepted only transients. | The reader takes the plot's scale, time or v(v-sweep), and fails on the other kind. |
+| The rest bench's off current on VDD read 125 uA at fast_cold where the pin drew 25 uA (single rest-bench runs, schematic with the driver core extracted). | The board's VDD source also fed the logic supply, and through it IBIAS and the logic pins. | The logic supply's current is taken off the VDD source's, with a test. |
+| The pin-load deck of `make pins` hung at its operating point with PS_EN high. | The prescaler's dynamic nodes have no DC path without a clock. | .options rshunt=1e12, six decades under the smallest pin's susceptance; the PS_EN-low figure stayed the same to 8 digits. |
+| The pins measurement's first tests let a factor of 2 in a capacitance pass. | pytest's default absolute tolerance of 1e-12 is larger than a capacitance in farads. | The tests compare in fF and ps. |
+| From a clone whose folder name has a capital letter, the system bench ran with no logic and still printed its figures (function_typical 0). | ngspice lowercases the d_cosim model's arguments, so the compiled logic's absolute path named no file. | The compiled logic is copied into the run folder under a lower-case relative name, and the bench fails on the co-simulator's log of an unopened input, no ports or mismatched port counts. |
+| `make model-parameters` with a garbled sign-off output overwrote all four committed parameter files. | The copy wrote each file as it read it. | Every input is read and checked before any file is written, with tests on garbled and missing inputs. |
 
 ## Prescaler and logic
 
