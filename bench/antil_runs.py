@@ -10,7 +10,7 @@ sys.path.insert(0, ROOT)
 
 from bench.cosim import check_log, run_watched
 from measure.frequency import free_running
-from measure.netlist import devices, top_instance
+from measure.netlist import coils, devices, top_instance
 from measure.rawfile import read_raw, vector
 from measure.waveform import MeasureError
 
@@ -70,6 +70,11 @@ class Bench:
         text = "\n".join([open(self.netlist).read(), open(os.path.join(ROOT, "spice", "antil.sp")).read()] + DUT)
         path = ["xdut"] if instance is None else ["xdut", instance]
         return devices(text, path, models, top_instance(text, "antil", "xdut"))
+
+    def coils(self):
+        """Lumped coils of the whole IP with their loss resistances."""
+        text = "\n".join([open(self.netlist).read(), open(os.path.join(ROOT, "spice", "antil.sp")).read()] + DUT)
+        return coils(text, ["xdut"], top_instance(text, "antil", "xdut"))
 
     def carrier(self, frequency_hz):
         emf = math.sqrt(0.4 * 10 ** (self.pin_dbm / 10))

@@ -10,9 +10,10 @@ import numpy as np
 
 from bench.antil_runs import TANK_FLOOR_V, Bench, search_code
 from measure.frequency import amplitude
-from measure.fundamental import dbm, fundamental_power_w, ripple_pct
+from measure.fundamental import dbm, fundamental_power_w, ripple_pct, total_power_w
 from measure.lock import LOCK_DRIFT_RAD, WINDOW_CYCLES, is_locked
 from measure.rawfile import vector
+from measure.switching import channel_loss_w, closing_voltage, conduction_deg, extremes, resistor_loss_w, worst
 from measure.waveform import MeasureError, headroom, mean_over
 
 STOP = 40e-9
@@ -20,6 +21,10 @@ LONGEST = 120e-9
 MEASURED = 10e-9
 LOCK_FROM = 20e-9
 HV_MODELS = {"sg13_hv_nmos"}
+OUTPUT_DEVICES = ("switch_p", "switch_n", "assist_p", "assist_n")
+
+# a switch gate above this level counts as conducting
+CONDUCTION_LEVEL_V = 0.7
 
 # phase limit the span must allow, well above the integrator's phase error
 WANTED_LIMIT_RAD = 0.05
@@ -40,8 +45,16 @@ def main():
     saves = ["v(xdut.tp)", "v(xdut.tn)", "v(rfin)", "v(out)", "i(vvdd)", "i(vvpd)", "i(vvdr)",
              "v(vdd)", "v(vpd)", "v(vdr)", "v(xdut.xen.sense)"]
     switches = bench.devices("xpa", HV_MODELS)
-    nodes = sorted({node for _, terminals in switches for node in terminals if node != "0"})
-    plots = bench.operate("pa", code, bench.fc, stop, saves + [f"v({node})" for node in nodes])
+    output = {name.split(".xm_")[-1]: terminals for name, terminals in switches
+              if name.split(".xm_")[-1] in OUTPUT_DEVICES}
+    if sorted(output) != sorted(OUTPUT_DEVICES):
+        raise MeasureError(f"output devices found: {sorted(output)}")
+    currents = {device: f"@n.xdut.xpa.xm_{device}.nsg13_hv_nmos[ids]" for device in OUTPUT_DEVICES}
+    lumped = bench.coils()
+    nodes = {node for _, terminals in switches for node in terminals if node != "0"}
+    nodes |= {node for name, _, end, _ in lumped for node in (f"{name}.mid", end) if node != "0"}
+    plots = bench.operate("pa", code, bench.fc, stop,
+                          saves + [f"v({node})" for node in sorted(nodes)] + list(currents.values()))
 
     time = plots["time"]
     tank = vector(plots, "xdut.tp") - vector(plots, "xdut.tn")
@@ -79,6 +92,37 @@ def main():
     print(f"gate_swing_pct = {100 * gate_swing / float(os.environ['SIGNOFF_VPD']):.4g}")
     print(f"vds_peak_v = {vds:.4g}")
     print(f"vdg_peak_v = {vdg:.4g}")
+
+    # switch timing over the measured window
+    gates = {side: output[f"switch_{side}"][1] for side in "pn"}
+    levels = [extremes(time, level(gates[side]), start, stop) for side in "pn"]
+    print(f"gate_peak_v = {max(high for _, high in levels):.4g}")
+    print(f"gate_trough_v = {min(low for low, _ in levels):.4g}")
+    conduction = {side: conduction_deg(time, level(gates[side]), CONDUCTION_LEVEL_V, start, stop) for side in "pn"}
+    print(f"conduction_deg = {worst(conduction)[1]:.4g}")
+    closing = {side: closing_voltage(time, level(gates[side]), level(output[f"switch_{side}"][0]),
+                                     CONDUCTION_LEVEL_V, start, stop) for side in "pn"}
+    print(f"closing_v = {worst(closing)[1]:.4g}")
+    vgs = max(float(np.max(np.abs(level(g) - level(s)))) for d, g, s, b in output.values())
+    print(f"vgs_peak_v = {vgs:.4g}")
+
+    # where the drain power goes
+    losses, drain_side = {}, []
+    for device, (d, g, s, b) in output.items():
+        losses[device] = channel_loss_w(time, vector(plots, f"i({currents[device]})"), level(d), level(s), start, stop)
+        drain_side.append(device)
+    for name, _, end, ohms in lumped:
+        label = name.split(".")[-1].removeprefix("xl_").removeprefix("x")
+        losses[label] = resistor_loss_w(time, vector(plots, f"{name}.mid"), level(end), ohms, start, stop)
+        if name.startswith("xdut.xon."):
+            drain_side.append(label)
+    losses["load"] = total_power_w(time, vector(plots, "out"), start, stop, 50.0)
+    drain_side.append("load")
+    for name, power in losses.items():
+        print(f"loss_{name}_mw = {power * 1e3:.4g}")
+    accounted = sum(losses[name] for name in drain_side)
+    print(f"loss_sum_mw = {accounted * 1e3:.4g}")
+    print(f"loss_share_pct = {100 * accounted / supplies['vdr']:.4g}")
 
     # rails at the carrier, inside the package pins
     cycles = round(MEASURED * bench.fc)

@@ -135,3 +135,48 @@ def peak_terminal_voltage(plots, terminals, start_index=0):
                 if peak > worst[0]:
                     worst = (peak, name)
     return worst
+
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """A SPICE value such as 7.5n, 2.2meg or 1e-9 (unit letters after the scale are ignored)."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not match:
+        raise MeasureError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def coils(text, path, top_nets):
+    """Lumped coils at and below an instance path: [(instance path, end a, end b, loss resistance in ohm)].
+
+    The loss resistance sits between the coil's internal node mid and end b, as in the coil cell."""
+    defaults = {}
+    for raw in text.splitlines():
+        words = raw.split(";")[0].lower().split()
+        if words[:2] == [".subckt", "coil"]:
+            defaults = dict(word.split("=", 1) for word in words if "=" in word)
+    if not defaults:
+        raise MeasureError("no coil cell")
+    lines = {}
+    for _, body in subcircuits(text).values():
+        for line in body:
+            words = line.split()
+            if [word for word in words if "=" not in word][-1] == "coil":
+                lines.setdefault(words[0], set()).add(line)
+    result = []
+    for name, terminals in devices(text, path, {"coil"}, top_nets):
+        found = lines[name.split(".")[-1]]
+        if len(found) != 1:
+            raise MeasureError(f"coil {name.split('.')[-1]} is placed with differing values")
+        words = next(iter(found)).split()
+        values = dict(defaults, **dict(word.split("=", 1) for word in words if "=" in word))
+        try:
+            inductance, quality, frequency = (spice_number(values[key]) for key in ("l", "q", "f0"))
+        except KeyError as error:
+            raise MeasureError(f"{name}: no value for {error}") from error
+        if not inductance > 0 or not quality > 0 or not frequency > 0:
+            raise MeasureError(f"{name}: coil values must be positive")
+        result.append((name, terminals[0], terminals[1], 6.2831853 * frequency * inductance / quality))
+    return result
