@@ -29,6 +29,7 @@ KICK_SETTLED = 6e-9
 # differential tank peak, about a third of the running amplitude at slow_hot
 TANK_FLOOR_V = 0.3
 STEP = "10p"
+FINE_STEP = "5p"
 
 
 def expand(path):
@@ -124,6 +125,17 @@ class Bench:
 
     def operate(self, name, code, carrier_hz, stop, saves, max_step=None):
         """Injection and output enabled at one code with the carrier at carrier_hz."""
+        try:
+            return self.operate_once(name, code, carrier_hz, stop, saves, max_step)
+        except MeasureError as error:
+            log = open(os.path.join(self.folder, f"{name}.log"), errors="replace").read().lower()
+            if max_step is not None or "timestep too small" not in log:
+                raise
+            # the trapezoidal rule can stall at the output stage's turn-on, and a finer step gets through
+            print(f"{error}: the time step stalled, so {name} runs again with a {FINE_STEP} step limit")
+            return self.operate_once(f"{name}_fine", code, carrier_hz, stop, saves, FINE_STEP)
+
+    def operate_once(self, name, code, carrier_hz, stop, saves, max_step):
         limit = "" if max_step is None else f" 0 {max_step}"
         control = ["save " + " ".join(saves), f"tran {STEP} {stop:.6g}{limit}", f"write {name}.raw"]
         self.simulate(name, {"code": code, "osc": 1, "inj": 1, "pa": 1, "ps": 0},

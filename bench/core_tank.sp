@@ -3,6 +3,7 @@ antil_core free-running at code 0 with its coils and the pre-driver chains as lo
 .include $ROOT/spice/coil.sp
 .include $ROOT/spice/predriver.sp
 .include $ROOT/spice/pa_enable.sp
+.include $ROOT/spice/gate_bias.sp
 .include $ROOT/spice/pa_stage.sp
 .include $ROOT/spice/prescaler.sp
 
@@ -30,11 +31,14 @@ xlp tp vdd coil l=1.6n q=12
 xln tn vdd coil l=1.6n q=12
 
 * next stages
-xpdp tp gp tapp osc_en run_hv park_hv enable_hv vdd vpd 0 predriver
-xpdn tn gn tapn osc_en run_hv park_hv enable_hv vdd vpd 0 predriver
+xpdp tp drive_p tapp osc_en run_hv park_hv enable_hv vdd vpd 0 predriver
+xpdn tn drive_n tapn osc_en run_hv park_hv enable_hv vdd vpd 0 predriver
 xen tapp tapn osc_en pa_en enable_hv enable_hv_b run_hv park_hv vdd vpd 0 pa_enable
 xplp tapp vdd 0 prescaler_load
 xpln tapn vdd 0 prescaler_load
+xgb drive_p drive_n gp gn gate_mid enable_hv_b vpd 0 gate_bias
+xlgp gp gate_mid coil l=5.5n q=15
+xlgn gn gate_mid coil l=5.5n q=15
 xpa gp gn vdr vdr enable_hv enable_hv_b vdd 0 pa_stage
 
 * a small tank offset at the operating point leaves a coil current that starts the oscillation

@@ -29,7 +29,6 @@ FIRST_DETUNING_HZ = 44e6
 STEP_HZ = 4.4e6
 RUNS_A_SIDE = 10
 # a run that ngspice cannot finish runs again with this step limit
-FINE_STEP = "5p"
 SIDES = ((1, "upper"), (-1, "lower"))
 
 
@@ -87,13 +86,7 @@ class Runs:
             try:
                 plots = self.bench.operate(name, self.code, carrier, STOP, saves)
             except MeasureError as error:
-                # the trapezoidal rule can stall at the output stage's turn-on, and a finer step gets through
-                print(f"{error}, so it runs again with a {FINE_STEP} step limit")
-                try:
-                    plots = self.bench.operate(f"{name}_fine", self.code, carrier, STOP, saves, FINE_STEP)
-                except MeasureError as again:
-                    print(again)
-                    raise MeasureError(f"ngspice failed at {detuning_hz / 1e6:.4g} MHz") from again
+                raise MeasureError(f"ngspice failed at {detuning_hz / 1e6:.4g} MHz: {error}") from error
             tank = vector(plots, "xdut.tp") - vector(plots, "xdut.tn")
             lock = is_locked(plots["time"], tank, vector(plots, "rfin"), carrier, LOCK_FROM, TANK_FLOOR_V, self.f_free)
             print(f"run {name}: carrier {carrier / 1e9:.6f} GHz, detuning {side * detuning_hz / 1e6:+.4f} MHz, "

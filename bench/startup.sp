@@ -9,11 +9,14 @@ rrf srf rfin 50
 xcore tp tn rfin ibias b5 b4 b3 b2 b1 b0 osc_en inj_en vdd 0 antil_core
 xlp tp vdd coil l=1.6n q=12
 xln tn vdd coil l=1.6n q=12
-xpdp tp gp tapp osc_en run_hv park_hv enable_hv vdd vpd 0 predriver
-xpdn tn gn tapn osc_en run_hv park_hv enable_hv vdd vpd 0 predriver
+xpdp tp drive_p tapp osc_en run_hv park_hv enable_hv vdd vpd 0 predriver
+xpdn tn drive_n tapn osc_en run_hv park_hv enable_hv vdd vpd 0 predriver
 xen tapp tapn osc_en pa_en enable_hv enable_hv_b run_hv park_hv vdd vpd 0 pa_enable
 xps tapp psclk ps_en vdd 0 prescaler
 xpl tapn vdd 0 prescaler_load
+xgb drive_p drive_n gp gn gate_mid enable_hv_b vpd 0 gate_bias
+xlgp gp gate_mid coil l=5.5n q=15
+xlgn gn gate_mid coil l=5.5n q=15
 xpa gp gn dp dn enable_hv enable_hv_b vdd 0 pa_stage
 xon dp dn out vdr 0 output_network
 rload out 0 50

@@ -1,7 +1,7 @@
 .subckt pa_stage gp gn dp dn enable_hv enable_hv_b vdd vss
 * driven switches
-xm_switch_p dp gp vss vss sg13_hv_nmos w=440u l=0.45u ng=110    ; 3.9 ohm at typical, sets the output power at 0.8 V
-xm_switch_n dn gn vss vss sg13_hv_nmos w=440u l=0.45u ng=110
+xm_switch_p dp gp vss vss sg13_hv_nmos w=700u l=0.45u ng=175    ; 2.7 ohm at typical, wider lost PAE at slow_hot in the sweep
+xm_switch_n dn gn vss vss sg13_hv_nmos w=700u l=0.45u ng=175
 
 * assisting pair, gates from the opposite drains
 xm_assist_p dp assist_p vss vss sg13_hv_nmos w=400u l=0.45u ng=100  ; wider lost efficiency in the sweep

@@ -33,12 +33,12 @@ xm_return4_n return4 run_hv stage4 vss sg13_hv_nmos w=4u l=0.45u ng=1
 xm_return4_p return4 park_hv stage4 vpd sg13_hv_pmos w=8u l=0.45u ng=2
 
 * nand2 gated by the enable
-xm_n5a stage5 stage4 nand_mid vss sg13_hv_nmos w=60u l=0.45u ng=15
-xm_n5b nand_mid enable_hv vss vss sg13_hv_nmos w=60u l=0.45u ng=15
-xm_p5a stage5 stage4 vpd vpd sg13_hv_pmos w=120u l=0.45u ng=30  ; fast rise, it sets the switch turn-off
+xm_n5a stage5 stage4 nand_mid vss sg13_hv_nmos w=45u l=0.45u ng=11
+xm_n5b nand_mid enable_hv vss vss sg13_hv_nmos w=45u l=0.45u ng=11
+xm_p5a stage5 stage4 vpd vpd sg13_hv_pmos w=90u l=0.45u ng=22   ; fast rise, it sets the switch turn-off
 xm_p5b stage5 enable_hv vpd vpd sg13_hv_pmos w=2u l=0.45u ng=1   ; only holds the node high while disabled
 
-* final inverter
-xm_n6 out stage5 vss vss sg13_hv_nmos w=80u l=0.45u ng=20
-xm_p6 out stage5 vpd vpd sg13_hv_pmos w=224u l=0.45u ng=56     ; 157 ps rise into 440 um at typical
+* final inverter, into the gate coupling
+xm_n6 out stage5 vss vss sg13_hv_nmos w=60u l=0.45u ng=15
+xm_p6 out stage5 vpd vpd sg13_hv_pmos w=168u l=0.45u ng=42     ; the gate coil carries the switch gate's charge, so this drives only losses and harmonics
 .ends predriver

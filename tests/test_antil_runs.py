@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from bench.antil_runs import bracketed_code, interpolated_code, nearest_code, search_code
+from bench.antil_runs import Bench, bracketed_code, interpolated_code, nearest_code, search_code
 from bench.lock import first_detuning
 from bench.pa import run_length
 from measure.waveform import MeasureError
@@ -111,3 +111,36 @@ def test_unset_kit_root_fails():
                          capture_output=True, text=True, timeout=60)
     assert run.returncode != 0
     assert "PDK_ROOT" in run.stderr
+
+
+class StallingBench(Bench):
+    """A bench whose first runs fail, writing the log line that ngspice writes."""
+
+    def __init__(self, folder, failures, message):
+        self.folder, self.failures, self.message, self.steps = str(folder), failures, message, []
+
+    def operate_once(self, name, code, carrier_hz, stop, saves, max_step):
+        self.steps.append((name, max_step))
+        if self.failures:
+            self.failures -= 1
+            (Path(self.folder) / f"{name}.log").write_text(self.message)
+            raise MeasureError(f"ngspice failed in {name}")
+        return {"time": [0.0, 1e-9]}
+
+
+def test_stalled_run_runs_again_with_the_fine_step(tmp_path, capsys):
+    bench = StallingBench(tmp_path, 1, "doAnalyses: TRAN:  Timestep too small; time = 2.7e-09")
+    assert bench.operate("pa", 16, 1.91e9, 4e-8, []) == {"time": [0.0, 1e-9]}
+    assert bench.steps == [("pa", None), ("pa_fine", "5p")]
+    assert "runs again with a 5p step limit" in capsys.readouterr().out
+
+
+def test_other_failures_and_a_second_stall_are_not_retried(tmp_path):
+    bench = StallingBench(tmp_path, 1, "Error: unknown subckt")
+    with pytest.raises(MeasureError):
+        bench.operate("pa", 16, 1.91e9, 4e-8, [])
+    assert bench.steps == [("pa", None)]
+    bench = StallingBench(tmp_path, 2, "Timestep too small")
+    with pytest.raises(MeasureError):
+        bench.operate("pa", 16, 1.91e9, 4e-8, [])
+    assert bench.steps == [("pa", None), ("pa_fine", "5p")]

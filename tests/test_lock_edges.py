@@ -126,18 +126,9 @@ def test_bench_brackets_both_edges_of_an_uneven_range(capsys):
     assert point.lower_high_mhz - point.lower_low_mhz <= 1.0
 
 
-def test_stalled_run_runs_again_with_the_fine_step(capsys):
+def test_run_that_fails_fails_the_point(capsys):
     bench = TankBench(47.3e6, 38.9e6)
     bench.stalls = 1
-    status, point = measured(capsys, bench)
-    assert status == 0 and point.ok
-    assert point.upper_low_mhz < 47.3 <= point.upper_high_mhz
-    assert bench.steps[:2] == [None, "5p"] and bench.steps.count("5p") == 1
-
-
-def test_run_that_stalls_at_the_fine_step_too_fails_the_point(capsys):
-    bench = TankBench(47.3e6, 38.9e6)
-    bench.stalls, bench.fine_stalls = 2, True
     status, point = measured(capsys, bench)
     assert status == 1 and not point.ok
     assert "ngspice failed at 44 MHz" in point.status

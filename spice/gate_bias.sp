@@ -1,0 +1,21 @@
+.subckt gate_bias drive_p drive_n gp gn gate_mid enable_hv_b vpd vss
+* coupling from the final inverters
+xc_couple_p drive_p gp cap_cmim w=90u l=90u        ; 12 pF, about ten times the switch gate
+xc_couple_n drive_n gn cap_cmim w=90u l=90u
+
+* mid-node bias
+* The gate coils tie both switch gates to this node, so it sets their dc level. A diode at about
+* 100 uA/um puts it near 1.1 V, where slow_hot still reaches 1.8 V on the gate peak.
+xm_feed feed enable_hv_b vpd vpd sg13_hv_pmos w=4u l=0.45u ng=1
+xr_feed feed gate_mid vss rppd w=0.5u l=10u b=0        ; 3.1 kohm, 0.35 to 0.6 mA
+xm_diode gate_mid gate_mid vss vss sg13_hv_nmos w=3u l=0.45u ng=1   ; follows the hv threshold
+xc_mid gate_mid vss cap_cmim w=52u l=52u            ; 4 pF for the gates' common mode at 2 f0, charged in about 10 ns
+
+* pulled to vss whenever the output stage is disabled
+xm_mid_off gate_mid enable_hv_b vss vss sg13_hv_nmos w=4u l=0.45u ng=1
+
+* wire loads
+xw_mid gate_mid vss cparasitic c=40f
+xw_dp drive_p vss cparasitic c=30f
+xw_dn drive_n vss cparasitic c=30f
+.ends gate_bias
