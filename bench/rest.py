@@ -23,6 +23,7 @@ FALL = 10e-9
 STEP = "20p"
 # the largest step, so that a ringing tank is followed through the long quiet stretches
 MAX_STEP = "50p"
+FINE_STEP = "5p"
 PINS = ("b5", "b4", "b3", "b2", "b1", "b0", "osc_en", "inj_en", "pa_en", "ps_en")
 SAVES = ["i(vvdd)", "i(vdig)", "i(vvpd)", "i(vvdr)", "v(vdd)", "v(xdut.gp)", "v(xdut.gn)"]
 
@@ -137,11 +138,23 @@ def worst(values):
 
 def transient(bench, case, vdd_level="{vdd}"):
     bench.fixture = fixture(case, bench.folder, vdd_level)
-    control = ["save " + " ".join(SAVES), f"tran {STEP} {case.stop:g} 0 {MAX_STEP}", f"write rest_{case.name}.raw"]
     # the trapezoidal rule stalls on the drain node while a dying ring switches one side only at fast_cold
     body = ["vrfoff srf 0 0", "rrf srf rfin 50", ".options method=gear"]
-    bench.simulate(f"rest_{case.name}", {"code": 32}, body, control)
-    return read_raw(os.path.join(bench.folder, f"rest_{case.name}.raw"))
+    name = f"rest_{case.name}"
+    try:
+        bench.simulate(name, {"code": 32}, body, control_lines(case, name, MAX_STEP))
+    except MeasureError as error:
+        if "timestep too small" not in open(os.path.join(bench.folder, f"{name}.log"), errors="replace").read().lower():
+            raise
+        # the output stage's turn-on can stall gear too, and a finer step gets through
+        print(f"{error}: the time step stalled, so {name} runs again with a {FINE_STEP} step limit")
+        name = f"{name}_fine"
+        bench.simulate(name, {"code": 32}, body, control_lines(case, name, FINE_STEP))
+    return read_raw(os.path.join(bench.folder, f"{name}.raw"))
+
+
+def control_lines(case, name, max_step):
+    return ["save " + " ".join(SAVES), f"tran {STEP} {case.stop:g} 0 {max_step}", f"write {name}.raw"]
 
 
 def figures(plots, case):

@@ -5,14 +5,15 @@ driver of a PCS-1900 GSM handset radio. Its driver is an injection-locked LC osc
 carrier at -6 dBm from 50 ohm. At power-up a small calibration logic counts the free-running oscillator through a
 divide-by-16 prescaler against the 26 MHz reference and binary-searches a 6-bit capacitor bank, so that the
 free-running frequency lands inside the lock range of the carrier in TARGET. A tapered pre-driver squares the tank
-swing onto a differential pair of sg13_hv switches with a cross-coupled assisting pair, and a lumped hybrid balun
-delivers the output into 50 ohm.
+swing and drives each switch gate through a coupling capacitor, while a coil from the gate to a biased mid node
+resonates the gate's capacitance. A differential pair of sg13_hv switches with a cross-coupled assisting pair feeds
+a lumped hybrid balun, which delivers the output into 50 ohm.
 
 ```
-          IBIAS   B[5:0] OSC_EN INJ_EN           PA_EN               VDR
-            |       |      |      |                |                  |
-RFIN -50R-> antil_core -- tp/tn --> predriver x2 --gp/gn--> pa_stage --dp/dn--> output_network --> OUT (50R)
-            | tank coils, Q 12        | tap (tp side)
+          IBIAS   B[5:0] OSC_EN INJ_EN           PA_EN                                      VDR
+            |       |      |      |                |                                         |
+RFIN -50R-> antil_core -- tp/tn --> predriver x2 --drive--> gate_bias --gp/gn--> pa_stage --dp/dn--> output_network --> OUT (50R)
+            | tank coils, Q 12        | tap (tp side)       | gate coils to gate_mid, Q 15
            VDD                        v
                                   prescaler (/16, PS_EN) --PSCLK--> antil_cal (26 MHz CLK_REF, TARGET, WARM, STORED)
 ```

@@ -9,7 +9,7 @@ includes the blocks through the netlist that signoff supplies and the top level 
 |---|---|---|---|
 | tuning | deck and post script | tuning_low, tuning_high, idle, lv_stress_tuning | whole IP in calibration state, codes 0 and 63, 20 ns each |
 | startup | deck and post script | startup | driver, pre-driver and their loads from rest, a seeded white tank current sized from .noise, 120 ns; also the swing of the first lv stage and of the self-biased hv stage |
-| pa | command | pout, pae, pae_stretch, stress_vds, stress_vdg, dc_power, ripple, ripple_full_drain, detector_margin | code search for fc (codes 0 and 63, then the two codes around the interpolated one until two adjacent codes enclose fc), then one run locked with the output enabled, 40 ns or longer when the free-running frequency lies within about 1 MHz of the carrier (at most 120 ns) |
+| pa | command | pout, pae, pae_stretch, stress_vds, stress_vdg, dc_power, ripple, ripple_full_drain, detector_margin, gate_stress | code search for fc (codes 0 and 63, then the two codes around the interpolated one until two adjacent codes enclose fc), then one run locked with the output enabled, 40 ns or longer when the free-running frequency lies within about 1 MHz of the carrier (at most 120 ns) |
 | lock | command | lock_range, lock_range_stretch, lv_stress_lock | code search, then one run a side at 36 MHz from the free-running frequency (20.7 MHz at -12 dBm), stepping 3 MHz inwards only when a run slips, 90 ns each |
 | rest | command | rest_current, off_vdd, off_vpd, off_vdr, off_gate, calibration_vdr, dead_gate, dead_vdr, vdd_absent_gate, vdd_absent_gate_level, vdd_absent_vdr, vdd_absent_vpd, vpd_absent_vdr | whole IP at 0.9 V drain with every supply through the package model and the pins through 1 kohm, one transient a state: off (30 ns), calibration (30 ns), IBIAS absent with PA_EN high, OSC_EN falling at 25 ns with PA_EN high, VDD falling over 10 ns from 25 ns while transmitting (145 to 155 ns each), VPD absent (30 ns), and VDD swept from 0 to 0.7 V by .dc with VPD and VDR up, then 30 ns at the sweep's worst point |
 | core_tank | deck | core_f_high (configuration antil_core) | the extracted core alone with its coils and both pre-driver chains as load, code 0 |
@@ -28,6 +28,19 @@ released. It integrates with Gear's method and a 50 ps step limit, because the t
 node while that ring switched one side of the output stage. The pa bench prints each rail's ripple at f0 as the
 fundamental of the chip-side rail over its mean, and the detector's margin as the least distance of its sense
 node below VDD/2 while locked; the lock bench prints the same margin over its locked runs.
+
+Over the last 10 ns of its locked run the pa bench also prints the switch gates' lowest and highest level, the
+part of the cycle either switch gate spends above 0.7 V (conduction_deg), and the mean drain voltage at the gate's
+rising crossings of 0.7 V (closing_v), each the worse of the two sides. gate_stress takes the largest gate-source
+voltage of the four output devices over the whole run. Where the drain power goes is printed as loss_ figures in mW:
+each output device's channel current (the kit device's saved ids) times its drain-source voltage, each coil's
+current squared times its loss resistance (the tank coils lp and ln and the gate coils lgp and lgn too, though VDR feeds none of them),
+and the power of every frequency into the 50 ohm load. loss_sum_mw adds the output devices, the chokes, the balun's
+coils and the load, and loss_share_pct gives that sum as a share of VDR's power. The rest goes to the devices'
+junction and overlap currents, the assisting bias and the package, which are not read one by one.
+
+A run whose ngspice stops with a time step too small runs once more with a 5 ps step limit. This applies to the
+pa and lock runs and to each case of the rest bench, and the bench prints that it happened.
 
 The system bench is a command bench rather than a deck because d_cosim does not start its Icarus process again
 after a reset, so a second transient in the same ngspice session sees no logic.

@@ -8,8 +8,8 @@ supply VDR, which the radio sets between 0.8 and 0.9 V.
 
 The figures here are simulated in ngspice with the kit's corner models. The driver core is its extracted layout,
 and the other blocks are schematics with junction areas and estimated wire loads. Coils are lumped models, an
-inductance in series with its loss at 1.88 GHz (Q 12 in the tank, Q 15 for chokes and balun), with no
-self-resonance. VDD, VPD and VDR reach the IP through a package model of 1 nH and 0.1 ohm a pin with 100 nF
+inductance in series with its loss at 1.88 GHz (Q 12 in the tank, Q 15 for the gate coils, chokes and balun),
+with no self-resonance. VDD, VPD and VDR reach the IP through a package model of 1 nH and 0.1 ohm a pin with 100 nF
 beyond it. Figures marked as from the model come from the real-number model described below.
 
 ## Blocks
@@ -18,10 +18,11 @@ beyond it. Figures marked as from the model come from the real-number model desc
 |---|---|---|
 | antil_core | spice/antil_core.sp, layout/antil_core.tcl | cross-coupled lv pair, injection pair, tail mirrors, 6-bit bank of cap_cmim units, drawn in Magic |
 | coil | spice/coil.sp | lumped coil with its series loss |
-| predriver | spice/predriver.sp | lv inverter chain, self-biased hv stage, hv NAND and final inverter, one a side, parked at the rails while OSC_EN is low |
+| predriver | spice/predriver.sp | lv inverter chain, self-biased hv stage, hv NAND and a 60/168 um final inverter, one a side, parked at the rails while OSC_EN is low |
 | pa_enable | spice/pa_enable.sp | activity detector on the two taps, fail-safe hv enable and run signals that read disabled without VDD |
-| pa_stage | spice/pa_stage.sp | 440 um sg13_hv switches with a 400 um cross-coupled assisting pair |
-| output_network | spice/output_network.sp | 2 nH drain chokes, lattice hybrid balun and DC block into 50 ohm |
+| gate_bias | spice/gate_bias.sp | 12 pF coupling from each final inverter to its switch gate, and the gate coils' mid node, biased by a diode that follows the hv threshold and pulled to VSS while disabled |
+| pa_stage | spice/pa_stage.sp | 700 um sg13_hv switches with a 400 um cross-coupled assisting pair |
+| output_network | spice/output_network.sp | 2 nH drain chokes, lattice hybrid balun (4.23 nH, 1.69 pF, 50 ohm across the drains) and DC block into 50 ohm |
 | prescaler | spice/prescaler.sp | TSPC divide-by-16 with PS_EN |
 | decoupling | spice/decoupling.sp | cap_cmim on the drain node (150 pF), VPD and VDD (75 pF each, 50 pF of it behind 4.4 ohm) |
 | antil_cal | rtl/antil_cal.sv | calibration logic on sg13g2_stdcell |
@@ -262,6 +263,21 @@ carrier in the summed table and the logic rounds on the count, and the output po
 F_CODE0 is the code 0 column of the bank table below. The fitted LOCK_HZ lies within 3.4 MHz of the edges that
 the lock bench proves at -6 dBm (34.3 to 34.4 MHz a side), and 2 to 9 MHz below the edges that doc/lock_edges.md
 brackets (37 to 44 MHz a side). The copies in model/parameters lie within 1e-5 MHz of these fits.
+
+## Gate drive
+
+Each switch gate is resonated by a 5.5 nH coil (Q 15) to a mid node that both gates share. The coil carries the
+gate's charging current at the carrier, so the final inverter supplies only the harmonics and the losses, through a
+12 pF cap_cmim into the gate. The gate's DC level is the mid node's, set by a 3 um sg13_hv diode fed from VPD through
+3.1 kohm (0.35 to 0.6 mA). At rest and whenever the hv enable is low, the mid node and with it both gates are pulled
+to VSS, and the diode's feed is switched off. The mid node carries the gates' common mode at twice the carrier and is
+decoupled by 4 pF. The two gate coils are lumped models outside the drawn blocks, like the chokes and the balun. As
+square spirals of four turns, 8 um wide at 2 um spacing, they would be about 225 um across each by the modified
+Wheeler expression (Mohan and others, Simple Accurate Expressions for Planar Spiral Inductances, section II), so
+about 0.1 mm2 for the pair before keep-out. The balun's arms grow from 3.2 to 4.23 nH at the same time.
+
+<!-- gate: begin -->
+<!-- gate: end -->
 
 ## Characteristics
 

@@ -70,6 +70,21 @@ supply-state change (driver core extracted, other blocks schematic), not from th
 | The first `make lock-edges` run lost the lower edge at fast_cold and -6 dBm: ngspice stopped with a time step too small on a drain node 2.8 ns into the run at 38.5 MHz. | The trapezoidal rule at the output stage's turn-on, as in the rest bench. A second attempt that moved the run by 0.1 MHz stalled as well. | A run that stalls runs again at the same detuning with a 5 ps step limit, which got through that run in the final `make lock-edges` run. The move was taken out again. |
 | The pin-load deck of `make pins` found no operating point at fast_cold (gmin and source stepping failed, then the transient operating point). | Not found. Typical and slow_hot converge with the same deck. | Open. The pin loads are given at typical and slow_hot. |
 
+## Resonant gate drive
+
+Figures in this section come from the pa bench (`signoff sim ... pa`, driver core extracted, other blocks schematic,
+-6 dBm) run in copies of the project at commit 4d3cd58 with only the named changes, before the design point was
+committed. Unless a row says otherwise they are at slow_hot, 0.8 V and 1.91 GHz.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The first cut's switch gate swung only from 0.53 to 2.15 V, above 0.7 V for 308 degrees of the cycle, and the switch closed on 1.32 V (pa bench on commit 4d3cd58, the first run that printed these figures). | The 80 um NMOS of the final inverter cannot pull the 440 um gate below about 0.5 V within its half cycle, so the switch never turns fully off. | The gate is AC coupled through 12 pF and takes its DC level from the coil's mid node. |
+| With the coupling, a 40 um diode on the mid node (0.87 V at rest), a 40/112 um final inverter and 7 nH coils, slow_hot fell to 8.12 dBm and 11.04%, with the gate between -0.46 and 1.70 V. | The gate capacitance rises steeply above threshold, which flattens the positive half of the gate wave, so a DC level near threshold leaves too little peak at slow_hot. A 10 um diode (about 1.0 V) with the 80/224 um inverter still gave only 10.22 dBm. | A 3 um diode at about 100 uA/um puts the mid node near 1.1 V, and the gate peaks at 1.8 V at slow_hot. |
+| Coils of 3 to 4.5 nH with the 12 pF coupling lowered the gate peak and raised VPD (3 nH: 10.93 dBm, 14.68%, 31.1 mW of VPD against 12.0 dBm, 19.47% and 26.2 mW at 6 nH). A voltage step-up with a 3 pF coupling and a 4 nH coil gave 11.09 dBm and 16.08%. | A coil that tunes out more than the gate's capacitance makes the final inverter supply the difference, and the step-up depends on a gate capacitance that changes through the cycle. | Coils of 5.5 nH with 700 um switches. |
+| With the self-biased hv stage shrunk to 30/80 um and the NAND to 30/60 um the switch gate stayed above 0.7 V for the whole cycle at slow_hot (8.31 dBm, 7.67%). At 34/90 um with a 45/90 um NAND it conducted 277 degrees (19.40% at slow_hot, 21.36% at fast_cold with 0.8 V and 1.85 GHz). | The self-biased stage sets the duty from its own trip point, and a smaller stage loses its swing at slow_hot. | The self-biased stage keeps 45/120 um. Only the NAND (45/90 um) and the final inverter (60/168 um) shrink. |
+| ngspice stopped with a time step too small on a drain node 2.7 to 3.3 ns into four of the pa runs at fast_cold, and the rest bench's OSC_EN-falling case stopped at 4.2 ns at fast_cold under gear integration. | The output stage's turn-on, as at the lock edges, now with 700 um switches. | The pa and lock runs and every rest case run again once with a 5 ps step limit when ngspice reports a time step too small. |
+| The on-time at fast_cold stayed at 210 degrees (58%) instead of 45 to 50%. | The diode tracks the hv threshold by only about 0.07 V from slow_hot to fast_cold, and every lower DC level tried cost output power at slow_hot. | Open. Zero-voltage switching was not pursued, so the drain still peaks near 2.5 V at fast_cold with 0.9 V. |
+
 ## Recorded points on pout and pae
 
 Each point is the whole IP through the pa bench at 1.88 GHz and -6 dBm, schematic, with the drain supply given.
