@@ -58,9 +58,9 @@ lock-edges: layout
 signoff: all
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-pa-sweep:
+pa-sweep: layout
 	mkdir -p $(BUILD)
-	$(PYTHON) bench/pa_sweep.py > $(BUILD)/pa_sweep.md
+	$(PYTHON) bench/pa_sweep.py --jobs $(JOBS) > $(BUILD)/pa_sweep.md || { cat $(BUILD)/pa_sweep.md; exit 1; }
 	cat $(BUILD)/pa_sweep.md
 
 pins: layout

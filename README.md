@@ -79,8 +79,9 @@ bench, with a lock exponent for each corner fitted from the lock edges in doc/lo
 
 `make signoff` runs every configuration in signoff/. CI runs `.ci/run`, which installs what it uses, builds, runs
 `make test`, then `signoff run` on each configuration, and prints signoff/pending. Longer work stays outside CI:
-`make flow` runs the logic through OpenROAD-flow-scripts on its own, `make pa-sweep` sweeps the output stage's width
-and load, and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges.
+`make flow` runs the logic through OpenROAD-flow-scripts on its own, `make pa-sweep` sweeps the gate coil, the switch
+width and the load of the output stage one at a time, and `make crossings` runs each block's shortest bench at the
+crossings of the specification's ranges.
 `make pins` measures the loads and drives at the pins of antil (RFIN, the logic inputs, PSCLK and IBIAS) at
 typical and slow_hot, or at the corners listed in PINS_CORNERS, and writes them into doc/pins.md. `make lock-edges`
 brackets each edge of the lock range within 1 MHz at every corner at -6 and -12 dBm (about 25 minutes on 8 cores)
