@@ -1,6 +1,96 @@
 # Output path studies
 
-This document records the three design points that were taken through the pa bench on pout and pae, and the width
+The output path in spice/ drives each switch gate resonantly. The final inverter of each pre-driver chain is coupled
+to its switch gate through 12 pF, and a 5.5 nH coil (Q 15) ties each switch gate to a mid node that a diode bias
+holds near the hv threshold, about 1.1 V. The switches are 700 um sg13_hv NMOS at L 0.45 um in 175 fingers of 4 um,
+with a 400 um cross-coupled assisting pair. Each drain is fed from VDR through a 2 nH choke, and a lattice balun of
+4.23 nH (Q 15) and 1.69 pF arms carries 50 ohm across the drains into the 50 ohm port.
+
+## Gate coil, switch width and load
+
+`make pa-sweep JOBS=2` was run at commit f3f2e5a, with build/layout/antil_core.gds from `make layout`. Every point
+is one run of the pa bench (`signoff sim signoff/antil.toml pa --corner CORNER --at vdr=0.8 --at fc=F --at
+pin_dbm=-6 --samples 0 -j 1`), started from its own copy of the tracked sources in build/pa_sweep/ with one change
+applied to the copy: the two gate coils in antil, the width of both switches in pa_stage (4 um fingers, assisting
+pair unchanged) or the balun arms in output_network. For a load R across the drains each arm has the reactance
+X = sqrt(50 R) at 1.88 GHz. The driver core is the extracted layout and every other block is a schematic, so all
+figures below are from the extracted core with schematic output blocks.
+
+One factor was changed at a time at slow_hot, 1.91 GHz, 0.8 V drain and -6 dBm available input, and the design
+point was run once for all three sweeps. The two loads other than 50 ohm with the highest PAE at slow_hot (70 and
+100 ohm) and the design point were then run at fast_cold, 0.8 V and 1.85 GHz. That is 13 runs of the pa bench, on
+two cores in 8.5 minutes. None failed.
+
+At slow_hot the best PAE is the 70 ohm load, 20.09% against 19.72% at the design point (0.37 points more), for
+0.16 dB less output power. The best output power is the 800 um switch, 12.05 dBm against 12.00 dBm (0.05 dB more),
+for 0.34 points less PAE. A 6.5 nH gate coil gives the same 12.00 dBm and 0.11 points more PAE. These gains are
+small against the losses at the other end of each sweep: the 500 um switch costs 0.77 dB and the 35 ohm load 1.83
+points of PAE. At
+fast_cold the higher loads lose: 70 ohm gives 0.86 dB and 2.46 points less than the design point, and 100 ohm
+1.93 dB and 5.48 points less. No point meets the pae limit of 25%, and no slow_hot point meets the pout limit of
+13 dBm.
+
+The loss figures show where the VDR power goes over the measured window. At the design point at slow_hot the
+two switch channels take 21.3 mW of the 48.0 mW from VDR and the load 16.2 mW. The switches close with 1.44 V on
+their drains (closing_v), so the stage is far from zero-voltage switching, and the worse gate stays above 0.7 V
+for 263 degrees of each cycle. A higher load lowers the channel loss (14.2 mW at 100 ohm) and raises the closing
+voltage and the drain peak. In the loss names, lp and ln are the tank coils and lgp and lgn the gate coils, and
+loss_share_pct is the drain-side losses and the load as a share of the VDR power.
+
+The tables are the output of `make pa-sweep` (build/pa_sweep.md), unchanged. The last table is from an .ac run of
+output_network alone for each load, with typical capacitors, 50 ohm at the port and equal and opposite currents
+driven into the two drains. Each drain's figure is its voltage under both drives, so it includes the coupling from
+the other drain, and a negative real part (dn at 2 f0 with 100 ohm) is possible.
+
+| Corner | fc (GHz) | Change | pout_dbm | pae_pct | p_vpd_mw | p_vdr_mw | gate_peak_v | gate_trough_v | conduction_deg | closing_v | vds_peak_v |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| slow_hot | 1.91 | design point | 12 | 19.72 | 23.86 | 48.04 | 1.789 | 0.1834 | 263.1 | 1.437 | 1.544 |
+| slow_hot | 1.91 | coil 4.5 nH | 11.86 | 18.97 | 24.34 | 48.05 | 1.776 | 0.2406 | 267.6 | 1.433 | 1.52 |
+| slow_hot | 1.91 | coil 6.5 nH | 12 | 19.83 | 23.97 | 47.65 | 1.792 | 0.1793 | 261.7 | 1.436 | 1.552 |
+| slow_hot | 1.91 | coil 7.5 nH | 11.95 | 19.63 | 24.31 | 47.14 | 1.792 | 0.203 | 262.9 | 1.435 | 1.548 |
+| slow_hot | 1.91 | width 500 um | 11.23 | 18.02 | 22.33 | 42.73 | 1.928 | -0.03926 | 257.2 | 1.255 | 1.467 |
+| slow_hot | 1.91 | width 600 um | 11.75 | 19.34 | 22.92 | 46 | 1.858 | 0.0512 | 259.3 | 1.361 | 1.521 |
+| slow_hot | 1.91 | width 800 um | 12.05 | 19.38 | 24.78 | 49.57 | 1.72 | 0.3767 | 271.1 | 1.499 | 1.544 |
+| slow_hot | 1.91 | load 35 ohm | 11.78 | 17.89 | 23.62 | 52.13 | 1.803 | 0.141 | 261.6 | 1.299 | 1.412 |
+| slow_hot | 1.91 | load 70 ohm | 11.84 | 20.09 | 24.09 | 43.56 | 1.775 | 0.2281 | 264.3 | 1.569 | 1.672 |
+| slow_hot | 1.91 | load 100 ohm | 11.34 | 19.03 | 24.31 | 38.81 | 1.762 | 0.2743 | 265.9 | 1.699 | 1.801 |
+| fast_cold | 1.85 | design point | 14.7 | 20.83 | 64.02 | 65.77 | 2.337 | -0.1473 | 210.7 | 1.573 | 2.248 |
+| fast_cold | 1.85 | load 70 ohm | 13.84 | 18.37 | 64.17 | 55.39 | 2.335 | -0.1363 | 210.4 | 1.593 | 2.362 |
+| fast_cold | 1.85 | load 100 ohm | 12.77 | 15.35 | 64.34 | 46.67 | 2.332 | -0.1264 | 210.6 | 1.602 | 2.474 |
+
+| Corner | fc (GHz) | Change | loss_switch_p_mw | loss_switch_n_mw | loss_assist_p_mw | loss_assist_n_mw | loss_lp_mw | loss_ln_mw | loss_lgp_mw | loss_lgn_mw | loss_choke_p_mw | loss_choke_n_mw | loss_balun_p_mw | loss_balun_n_mw | loss_load_mw | loss_sum_mw | loss_share_pct |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| slow_hot | 1.91 | design point | 9.826 | 11.49 | 1.156 | 1.966 | 0.587 | 0.5923 | 0.2862 | 0.3025 | 1.853 | 1.314 | 1.429 | 0.6215 | 16.15 | 45.81 | 95.36 |
+| slow_hot | 1.91 | coil 4.5 nH | 10.14 | 11.79 | 1.188 | 1.985 | 0.587 | 0.5923 | 0.3195 | 0.3284 | 1.84 | 1.289 | 1.389 | 0.6096 | 15.62 | 45.85 | 95.43 |
+| slow_hot | 1.91 | coil 6.5 nH | 9.632 | 11.31 | 1.147 | 1.944 | 0.587 | 0.5922 | 0.2393 | 0.2624 | 1.83 | 1.306 | 1.433 | 0.6173 | 16.18 | 45.4 | 95.29 |
+| slow_hot | 1.91 | coil 7.5 nH | 9.524 | 11.22 | 1.157 | 1.913 | 0.587 | 0.5922 | 0.1949 | 0.2214 | 1.797 | 1.282 | 1.421 | 0.6063 | 15.97 | 44.89 | 95.23 |
+| slow_hot | 1.91 | width 500 um | 9.192 | 10.68 | 1.227 | 1.979 | 0.587 | 0.5923 | 0.4282 | 0.4304 | 1.51 | 1.046 | 1.215 | 0.4948 | 13.47 | 40.81 | 95.51 |
+| slow_hot | 1.91 | width 600 um | 9.489 | 11.11 | 1.183 | 1.992 | 0.587 | 0.5923 | 0.3618 | 0.3716 | 1.72 | 1.215 | 1.356 | 0.5743 | 15.25 | 43.89 | 95.4 |
+| slow_hot | 1.91 | width 800 um | 10.41 | 12.05 | 1.154 | 1.934 | 0.587 | 0.5922 | 0.2082 | 0.2273 | 1.947 | 1.368 | 1.449 | 0.647 | 16.34 | 47.3 | 95.42 |
+| slow_hot | 1.91 | load 35 ohm | 12.09 | 14.46 | 1.191 | 2.084 | 0.587 | 0.5922 | 0.3053 | 0.3198 | 1.908 | 1.152 | 1.534 | 0.6507 | 15.34 | 50.41 | 96.7 |
+| slow_hot | 1.91 | load 70 ohm | 8.085 | 9.207 | 1.035 | 1.718 | 0.587 | 0.5923 | 0.268 | 0.2849 | 1.808 | 1.445 | 1.254 | 0.5769 | 15.65 | 40.78 | 93.6 |
+| slow_hot | 1.91 | load 100 ohm | 6.734 | 7.441 | 0.8774 | 1.411 | 0.587 | 0.5923 | 0.2512 | 0.2673 | 1.784 | 1.555 | 1.036 | 0.5191 | 14.04 | 35.4 | 91.22 |
+| fast_cold | 1.85 | design point | 6.121 | 5.404 | 2.873 | 3.857 | 0.6332 | 0.6453 | 0.977 | 1.029 | 3.822 | 2.795 | 2.408 | 1.322 | 30.52 | 59.12 | 89.9 |
+| fast_cold | 1.85 | load 70 ohm | 4.622 | 4.126 | 2.257 | 2.916 | 0.6331 | 0.6453 | 0.9727 | 1.021 | 3.27 | 2.686 | 1.861 | 1.072 | 25.18 | 47.99 | 86.64 |
+| fast_cold | 1.85 | load 100 ohm | 3.589 | 3.254 | 1.82 | 2.248 | 0.6285 | 0.6407 | 0.9669 | 1.009 | 2.922 | 2.598 | 1.405 | 0.8675 | 19.87 | 38.57 | 82.64 |
+
+| Load across the drains | Arm L (nH) | Arm C (pF) | cap_cmim side (um) | Drain | f0 | 2 f0 | 3 f0 |
+|---|---|---|---|---|---|---|---|
+| 35 ohm | 3.54 | 2.02 | 36.7 | dp | 11.5 + j8.7 ohm | 7.1 - j42.3 ohm | 2.8 - j14.9 ohm |
+| 35 ohm | 3.54 | 2.02 | 36.7 | dn | 10.5 + j8.1 ohm | 15.1 + j32.2 ohm | 23.9 + j26.2 ohm |
+| 50 ohm | 4.23 | 1.69 | 33.6 | dp | 11.9 + j12.3 ohm | 13.2 - j71.6 ohm | 3.4 - j19.4 ohm |
+| 50 ohm | 4.23 | 1.69 | 33.6 | dn | 11.2 + j11.6 ohm | 17.2 + j42.2 ohm | 28.5 + j27.6 ohm |
+| 70 ohm | 5.01 | 1.43 | 30.9 | dp | 11.3 + j15.6 ohm | 40.0 - j147.0 ohm | 4.0 - j25.2 ohm |
+| 70 ohm | 5.01 | 1.43 | 30.9 | dn | 10.8 + j15.0 ohm | 14.0 + j63.9 ohm | 33.3 + j29.1 ohm |
+| 100 ohm | 5.99 | 1.2 | 28.3 | dp | 9.9 + j18.5 ohm | 666.5 - j196.9 ohm | 4.9 - j33.7 ohm |
+| 100 ohm | 5.99 | 1.2 | 28.3 | dn | 9.6 + j17.9 ohm | -137.1 + j75.3 ohm | 39.1 + j31.1 ohm |
+
+## Earlier output paths
+
+The sections below describe output paths that spice/ held before the resonant gate drive, and were written at that
+time. Their statements about what spice/ holds refer to that time.
+
+These sections record the three design points that were taken through the pa bench on pout and pae, and the width
 and load sweep of the last of them (`make pa-sweep`). None of them is the output path in the product. The third
 point stopped transmitting at slow_hot once its coupled level shift had drifted (0.24 dBm after 93 ns in the pa
 bench, and no output in the system bench at slow_hot), so spice/ holds the first cut's output path again: a
@@ -30,7 +120,7 @@ otherwise they are from the pa bench (`signoff sim signoff/antil.toml pa --corne
 | chokes | 2.6 nH, Q 15 | VDR to dp, dn |
 | lattice | 4.23 nH (Q 15) and 1.69 pF arms | dp, dn to port |
 
-## Performance
+### Performance
 
 | Corner, drain supply | fc (GHz) | Pout (dBm) | PAE (%) | DC power (mW) | VDD, VPD, VDR (mW) | VDS, VDG peak (V) |
 |---|---|---|---|---|---|---|
@@ -55,7 +145,7 @@ chokes (104 to 138 mW of VDR). The pa bench's slow_hot deck at 1.88 GHz, rerun b
 
 No waveform of this point is kept. The datasheet's waveform plot is of the first cut's output path in the product.
 
-## Load and balun
+### Load and balun
 
 The lattice arms have 50 ohm reactance at 1.88 GHz, so the two drains together see 50 ohm. With the chokes in
 parallel, each drain sees about 15 + j12 ohm at the carrier. The harmonics see unequal loads, one drain capacitive
@@ -68,7 +158,7 @@ with 50 ohm at the port, driven by equal and opposite currents at the two drains
 | dp | 15.3 + j12.4 ohm | 8.7 - j45.5 ohm | 3.8 - j17.9 ohm |
 | dn | 14.0 + j11.6 ohm | 23.1 + j36.2 ohm | 33.1 + j26.6 ohm |
 
-## Zero-voltage switching
+### Zero-voltage switching
 
 The balun's two tuning capacitors were swept in scratch runs of the output path alone at slow_hot and 0.8 V. The
 project's predriver, pa_stage and output_network were driven from a 0.45 V sine a side around VDD through 20 ohm,
@@ -89,7 +179,7 @@ No setting brought the drain within 0.1 V of VSS at turn-on. A capacitor at the 
 only by detuning the lattice, and costs output power faster than it saves switching loss. The final design has no
 tuning capacitor.
 
-## Assisting pair
+### Assisting pair
 
 The assisting bias is 0.8 of the mean of the two switch gates. Over the last 10 ns of the 1.88 GHz runs it was
 1.17 V at fast_cold with 0.8 V drain and 1.25 V at typical with 0.9 V, VDR + 0.37 V at most. At slow_hot it reached
@@ -98,7 +188,7 @@ from VDR to VDD and the tank stopped, the stage oscillated on its own at fast_co
 VDR). The peak drain-gate voltage over the four output devices is 2.54 V at fast_cold with 0.9 V drain and 2.75 V
 VPD, against 3.3 V.
 
-## Pre-driver
+### Pre-driver
 
 The coupled level shift has no DC path from its input, so its duty is set only by the balance of its two threshold
 references. That balance acts exponentially. In scratch runs, 7 mV on the NMOS reference moved the output power by
@@ -107,7 +197,7 @@ PA_EN low, a DC level shift of PA_EN pulls both coupled gates to VSS, so the shi
 inverter holds the switch gate at VSS. With the tank stopped, the PMOS reference is the stronger one, and the shift
 rests at VPD.
 
-## Rest
+### Rest
 
 The rest bench (`signoff sim signoff/antil.toml rest --corner fast_cold,slow_hot --samples 0`) reads the mean VDR
 current over 15 to 30 ns of a transient, once in calibration state with PA_EN low and once with PA_EN high and
@@ -122,7 +212,7 @@ short that the rest state prevents.
 The idle row of the tuning bench gives -124.1 dBm at typical, -128.1 dBm at slow_cold, -124.1 dBm at slow_hot and
 -126.0 dBm at fast_cold.
 
-## Width and load sweep
+### Width and load sweep
 
 `make pa-sweep` writes variants of pa_stage (driven width) and output_network (lattice arms of sqrt(2R x 50) for R
 a drain) into build/pa_sweep/ and runs the pa bench on each, picking the netlists through the pa_stage_netlist and
