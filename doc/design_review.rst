@@ -5,7 +5,7 @@ The plan was reviewed before any circuit existed by reading and arithmetic, and 
 against the specification added R1 to R3. The first cut was then reviewed against its own benches and
 measurements (C1 to C11), and the changed plan by reading and arithmetic (A1 to A8). A third round read the
 landed design's netlists, benches and layout script with scratch runs at fast_cold, and tried the IP as an
-integrator would around the model and the logic (S1 to S9), and read the plan for the supply states (P4). The
+integrator would around the model and the logic (S1 to S9), and read the plan for the supply states (P4) and for the resonant gate drive (G1, G2, G4). The
 figures in their failing cases come from the review's scratch runs on the schematic, and those in their fixes from
 single-bench `signoff sim` runs on the schematic with the driver core extracted, recorded in the failures document,
 unless a row names another run. Each finding has a failing case, a fix and the test or run that covers it. The last column says whether that test or run exists in the
@@ -29,7 +29,7 @@ project yet.
        the shunt capacitance.
      - pout and pae at every corner; the width and load sweep of the output stage.
      - Yes. The pa bench runs both rows at every corner, and `make pa-sweep` records the width and load sweep
-       in the pa sweep document. Both rows are still unmet after three recorded points.
+       in the pa sweep document. Both rows are still unmet after four recorded points.
    * - D2
      - With DC-coupled assisting gates at VDR the output stage has loop gain and can transmit an unlocked carrier
        while the driver is counted.
@@ -349,3 +349,42 @@ project yet.
        which is powered from VPD and reads parked without VDD.
      - off_vpd and the VDD-absent rows on the rest bench, and the startup bench's hv swing at slow_cold.
      - Yes.
+   * - G1
+     - A smaller final inverter hands the switch timing to the gate tank: with 7 nH coils, a 40/112 um final
+       inverter and 600 um switches the coil tied the gate's DC level to the inverter's average, the gate ran from
+       0.15 to 1.79 V at slow_hot and conducted for 234 degrees, and the switch closed on 1.16 V.
+     - major
+     - A 12 pF coupling MIM between each final inverter and its switch gate, and a mid node for both gate coils
+       biased by a 3 um diode from VPD (near 1.1 V) and pulled to VSS with its feed off whenever the hv enable,
+       which the fail-safe enable and the activity detector gate, is low. Conduction and the drain voltage at
+       closing are printed at every pa point.
+     - The pa bench's gate_peak_v, gate_trough_v, conduction_deg and closing_v at every corner and both band
+       edges, and every supply-state row of the rest bench.
+     - Yes. In the whole CI run on commit 4dd9932 the gate runs from 0.18 to 1.79 V at slow_hot (263 degrees,
+       closing on 1.44 V) and from -0.15 to 2.34 V at fast_cold (211 degrees, 1.57 V), and every rest row is met.
+       The closing voltage stays 1.4 to 1.8 V, so the timing target is printed but not reached.
+   * - G2
+     - Long conduction would put a Class-E drain over the stress rows: at fast_cold with 0.9 V the scratch point
+       conducted 211 degrees, and once zero-voltage switching forms a drain whose mean must fit into a 41%
+       off-time peaks near 3.6 V.
+     - major
+     - The on-time at fast_cold held at 45 to 50% through the gate's own DC level before zero-voltage switching
+       is pursued.
+     - stress_vds, stress_vdg and gate_stress at fast_cold with 0.9 V at both band edges on every design point,
+       with conduction_deg printed.
+     - Partly. The rows run at both band edges and are met (2.51, 3.08 and 2.67 V on commit 4dd9932), but the
+       on-time at fast_cold is 211 degrees (59%): the diode follows the hv threshold by only about 0.07 V from
+       slow_hot to fast_cold, and every lower DC level tried cost output power at slow_hot (failures document).
+       Zero-voltage switching was not pursued, which is why the drain still peaks at 2.5 V.
+   * - G4
+     - The landed load was too low for the switch, and no bench showed where the drain power goes: the four
+       output devices took 24.2 of 39.6 mW of VDR at slow_hot against 3.4 mW in the coils.
+     - major
+     - The pa bench prints each output device's channel loss, each coil's loss and the load's power as loss_
+       figures with their sum against VDR; the lattice is set for 50 ohm across the drains; `make pa-sweep`
+       sweeps the gate coil, the switch width and the load (35 to 100 ohm).
+     - The loss_ figures of the pa bench at every corner, the power budget of the datasheet, and the pa sweep
+       document.
+     - Yes. At slow_hot and 1.91 GHz the switch channels take 21.3 of 48.0 mW and the load 16.2 mW, and the sum
+       accounts for 90 to 95% of VDR at slow_hot, typical and fast_cold (whole CI run on commit 4dd9932). In the
+       sweep 70 ohm gained 0.37 points at slow_hot but lost 2.46 at fast_cold, so 50 ohm stays.

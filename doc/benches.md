@@ -104,34 +104,36 @@ and a carrier nearer an end code is served by it.
 
 ## Times
 
-whole CI: 171 CPU minutes, 35 minutes wall on 8 cores
+whole CI: 143 CPU minutes, 28 minutes wall on 8 cores
 
-That line is the user plus system time of one whole `.ci/run` on commit 93cc92b in a fresh clone with an empty
-HOME, measured with `/usr/bin/time` (10180 s user, 106 s system, 34 min 49 s wall), with nothing else running on
-the machine for most of it (two scratch pa runs shared it for about 5 minutes). The plan's CI budget is about 180
-CPU minutes and never more than 200. On a 2-core machine of the same speed the run would take about 90 minutes of
-wall time by the sum of the run times below, inside CI's 120. The table gives the wall time of each bench's runs
-in that CI run, from the first to the last file written in each run folder. Every run uses one ngspice thread, so
-a run's wall time is at least its CPU time. The [[bench]] minutes in signoff/antil.toml are the time-outs of one
-run, each at least three times the slowest run here, because a 2-core machine or a loaded one runs slower; the
-rest bench's was raised from 15 to 25 minutes after this run.
+That line is the user plus system time of one whole `.ci/run` on commit 4dd9932 in a fresh clone with an empty
+HOME, measured with `/usr/bin/time` (8480 s user, 83 s system, 27 min 56 s wall), with nothing else running on
+the machine. The plan's CI budget is about 180 CPU minutes and never more
+than 200. On a 2-core machine of the same speed the run would take about 75 minutes of wall time by the sum of the
+run times below, inside CI's 120. The table gives the wall time of each bench's runs in that CI run, from the first
+to the last file written in each run folder. Every run uses one ngspice thread, so a run's wall time is at least
+its CPU time. The [[bench]] minutes in signoff/antil.toml are the time-outs of one run, each at least three times
+the slowest run here, because a 2-core machine or a loaded one runs slower.
 
 | Bench | Runs | Sum of run times | Slowest run |
 |---|---|---|---|
-| system | 4 | 46.5 min | 15.4 min, fast_cold |
-| trim | 8 samples | 20.2 min | 2.7 min, slow_cold sample 4 |
-| bank bit 4 fault, trim | 8 samples | 19.7 min | 2.9 min |
-| lock | 8 | 18.0 min | 2.4 min, fast_cold at -12 dBm |
-| pa | 12 | 14.6 min | 1.5 min, typical at 1.91 GHz and 0.8 V |
-| tuning | 36 | 14.6 min | 0.5 min, fast_cold |
-| rest | 2 | 11.5 min | 7.4 min, fast_cold |
-| model | 4 | 11.5 min | 3.3 min, fast_cold |
-| logic | 1, four parameter sets in sequence | 3.6 min | |
-| logic compare fault, logic | 1, four parameter sets in sequence | 3.3 min | |
-| startup | 1 | 2.5 min | slow_cold |
-| flow | 1 | 2.0 min, up to 4 threads | |
-| tail ratio fault, startup | 1 | 1.8 min | slow_cold |
+| system | 4 | 38.6 min | 12.3 min, fast_cold |
+| trim | 8 samples | 15.3 min | 2.0 min, slow_cold sample 6 |
+| bank bit 4 fault, trim | 8 samples | 14.9 min | 1.9 min |
+| lock | 8 | 18.1 min | 2.9 min, fast_cold at -12 dBm |
+| pa | 12 | 12.9 min | 1.5 min, fast_cold at 1.85 GHz and 0.8 V, run twice after a stalled turn-on |
+| tuning | 36 | 12.9 min | 0.4 min, fast_cold |
+| model | 4 | 10.2 min | 2.8 min, fast_cold |
+| rest | 2 | 8.1 min | 4.6 min, fast_cold, two cases run twice after a stalled turn-on |
+| logic | 1, four parameter sets in sequence | 2.9 min | |
+| logic compare fault, logic | 1, four parameter sets in sequence | 2.5 min | |
+| startup | 1 | 2.2 min | slow_cold |
+| flow | 1 | 1.6 min, up to 4 threads | |
+| tail ratio fault, startup | 1 | 1.3 min | slow_cold |
 | antil_core configuration | DRC, LVS, extraction and core_tank | about 0.5 min | |
+
+The whole CI fell from 171 CPU minutes on commit 93cc92b to 143 with the resonant gate drive, mostly in the
+system, trim and lock benches. The cause was not taken apart.
 
 The rest bench grew from 0.9 to 11.5 minutes with its seven states a corner, Gear integration and the 50 ps step
 limit. The whole CI grew from 123 to 171 CPU minutes with it, the package model and the decoupling in every

@@ -87,7 +87,7 @@ committed. Unless a row says otherwise they are at slow_hot, 0.8 V and 1.91 GHz.
 
 ## Recorded points on pout and pae
 
-Each point is the whole IP through the pa bench at 1.88 GHz and -6 dBm, schematic, with the drain supply given.
+Points 1 to 3 are the whole IP through the pa bench at 1.88 GHz and -6 dBm, schematic, with the drain supply given.
 Stress is the peak over the four output devices in the measured window.
 
 | Point | Corner, drain supply | pout (dBm) | PAE (%) | DC power (mW) | VDD, VPD, VDR (mW) | VDS, VDG peak (V) |
@@ -120,6 +120,48 @@ whole IP the level shift held the switch gates near VPD for the first 30 ns at s
 drains while shorted through the chokes. The same deck, rerun by hand with its transient extended to 80 ns,
 peaked at 12.2 dBm and 15.5% PAE over 40 to 48 ns and fell to 2.2 dBm by 80 ns. pae at fast_cold is limited by VPD
 (70 mW at 2.75 V) in all three points.
+
+Point 4 is the resonant gate drive now in the product: each final inverter (60/168 um, after a 45/90 um NAND)
+is coupled to its switch gate through 12 pF, a 5.5 nH coil (Q 15) ties each gate to a mid node that a 3 um diode
+holds near 1.1 V, the switches are 700 um, the assisting pair stays at 400 um, and the lattice has 4.23 nH and
+1.69 pF arms for 50 ohm across the drains. Its figures come from the whole CI run on commit 4dd9932 (pa bench,
+driver core extracted, other blocks schematic, -6 dBm, 0.8 V drain unless stated), at both band edges.
+
+| Corner, carrier | pout (dBm) | PAE (%) | DC power (mW) | VDD, VPD, VDR (mW) | Conduction, drain at closing |
+|---|---|---|---|---|---|
+| slow_hot, 1.85 GHz | 11.83 | 19.26 | 77.81 | 7.20, 23.67, 46.94 | 260 degrees, 1.37 V |
+| slow_hot, 1.91 GHz | 12.00 | 19.72 | 79.03 | 7.14, 23.86, 48.04 | 263 degrees, 1.44 V |
+| fast_cold, 1.85 GHz | 14.70 | 20.83 | 140.6 | 10.78, 64.02, 65.77 | 211 degrees, 1.57 V |
+| fast_cold, 1.91 GHz | 14.71 | 20.99 | 139.6 | 11.01, 65.15, 63.41 | 210 degrees, 1.61 V |
+| typical, 1.85 GHz | 14.10 | 23.57 | 108.0 | 9.03, 41.63, 57.38 | 226 degrees, 1.49 V |
+| typical, 1.91 GHz | 14.17 | 23.47 | 110.3 | 8.93, 42.45, 58.93 | 228 degrees, 1.59 V |
+| slow_cold, 1.85 GHz | 13.81 | 25.94 | 91.75 | 7.29, 27.05, 57.41 | 245 degrees, 1.47 V |
+| slow_cold, 1.91 GHz | 13.76 | 25.62 | 91.70 | 7.32, 27.30, 57.09 | 245 degrees, 1.52 V |
+| typical, 1.91 GHz, 0.9 V (dc_power) | 15.16 | 26.08 | 124.7 | 8.93, 42.50, 73.29 | 228 degrees, 1.75 V |
+| fast_cold, 1.85 GHz, 0.9 V (stress) | 15.76 | 24.15 | 154.8 | 10.78, 64.16, 79.89 | 211 degrees, 1.73 V |
+
+Against the first cut it gains 0.9 dB and 5.0 points at slow_hot, 1.9 points at fast_cold and 3.4 points at
+typical, and pae is met at slow_cold. Its stress peaks at fast_cold with 0.9 V are 2.51 V drain-source, 3.08 V
+drain-gate and 2.67 V gate-source, and dc_power is 124.7 mW. It stays short of the goal set for this attempt
+(22% at slow_hot and fast_cold, 12 dBm at slow_hot) at both corners, and pout at slow_hot misses 13 dBm by 1.2 dB.
+
+What limits it. At slow_hot the switch channels take 21.3 of the 48.0 mW from VDR, because the gate peaks at only
+1.8 V and the switches close on 1.4 V. The weak hv PMOS at ss and 85 C rounds every stage of the chain, so the
+drive reaching the coupling capacitor is a sine of about 0.76 V amplitude (a scratch pa run of the same netlist
+with the inner nodes saved), and a wider switch or a smaller coil
+lowers the gate peak further (pa sweep document). At fast_cold VPD takes 64 mW of 141 mW, 30 mW of it in the two
+final inverters, which still switch hard into the gate's capacitance at the harmonics: a coil across a
+hard-switched node returns no charge at the edges, so the coil and the smaller NAND and final inverter together
+saved only 7 to 12 mW of VPD against the first cut. The 30 mW and the 10.2 mW below are the final inverters'
+PMOS channel currents in scratch pa runs of the same netlist.
+
+The bound this leaves. Had the final inverters taken nothing, with every other figure of these runs kept, PAE
+would be about 22.7% at slow_hot (10.2 of 23.9 mW of VPD) and about 26.5% at fast_cold. The earlier bound of
+about 21% assumed every gate charge paid at VPD, so the resonant drive as built moves it by about 2 points at
+slow_hot. Past that, 25% at slow_hot needs the drains to close nearer VSS, since the devices' channels take 45% of
+VDR there, and a final stage whose edges the gate tank sets (a driver with dead time that lets the coil swing the
+gate), neither of which this attempt has. pout and pae stay in signoff/pending with these figures after four
+recorded attempts.
 
 ## Benches
 
