@@ -13,8 +13,8 @@ from measure.frequency import amplitude
 from measure.fundamental import dbm, fundamental_power_w, ripple_pct, total_power_w
 from measure.lock import LOCK_DRIFT_RAD, WINDOW_CYCLES, is_locked
 from measure.rawfile import vector
-from measure.switching import channel_loss_w, closing_voltage, conduction_deg, extremes, resistor_loss_w, worst
-from measure.waveform import MeasureError, headroom, mean_over
+from measure.switching import channel_loss_w, closing_voltage, conduction_deg, resistor_loss_w, worst
+from measure.waveform import MeasureError, extremes, headroom, mean_over
 
 STOP = 40e-9
 LONGEST = 120e-9

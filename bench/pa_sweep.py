@@ -12,6 +12,10 @@ from concurrent.futures import ThreadPoolExecutor
 from typing import NamedTuple
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from bench.lock_edges_record import current_commit
+
 OUT = os.path.join(ROOT, "build", "pa_sweep")
 CMIM_F_PER_UM2 = 1.5e-15
 F0 = 1.88e9
@@ -287,13 +291,6 @@ def report(results, impedances):
             lines.append(f"| {load:g} ohm | {inductance * 1e9:.3g} | {capacitance * 1e12:.3g} | {side:.3g} | d{side_name} | "
                          + " | ".join(impedance(rows[harmonic, side_name]) for harmonic in (1, 2, 3)) + " |")
     return "\n".join(lines) + "\n"
-
-
-def current_commit():
-    result = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise SystemExit(f"git describe failed: {result.stderr.strip()}")
-    return result.stdout.strip().replace("-dirty", " with uncommitted changes")
 
 
 def main(argv=None):

@@ -31,17 +31,6 @@ def closing_voltage(time, gate, drain, level, start, stop):
     return float(np.mean(np.interp(crossings, time, drain)))
 
 
-def extremes(time, value, start, stop):
-    """Lowest and highest value inside the window, at the simulator's own points."""
-    check_waveform(time, value)
-    check_window(time, start, stop)
-    time = np.asarray(time)
-    window = np.asarray(value)[(time >= start) & (time <= stop)]
-    if window.size < 2:
-        raise MeasureError("too few points in the window")
-    return float(window.min()), float(window.max())
-
-
 def channel_loss_w(time, current, drain, source, start, stop):
     """Mean of channel current times drain-source voltage."""
     current, drain, source = _window(time, start, stop, current, drain, source)

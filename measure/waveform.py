@@ -76,12 +76,17 @@ def mean_over(time, value, start, stop, points=4096):
     return float(np.mean(samples))
 
 
-def headroom(time, value, limit, start, stop):
-    """How far a waveform stays below `limit` between start and stop (negative once it reaches it)."""
+def extremes(time, value, start, stop):
+    """Lowest and highest value inside the window, at the simulator's own points."""
     check_waveform(time, value)
     check_window(time, start, stop)
     time = np.asarray(time)
     window = np.asarray(value)[(time >= start) & (time <= stop)]
     if window.size < 2:
         raise MeasureError("too few points in the window")
-    return limit - float(window.max())
+    return float(window.min()), float(window.max())
+
+
+def headroom(time, value, limit, start, stop):
+    """How far a waveform stays below `limit` between start and stop (negative once it reaches it)."""
+    return limit - extremes(time, value, start, stop)[1]

@@ -3,9 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from measure.switching import channel_loss_w, closing_voltage, conduction_deg, extremes, resistor_loss_w, worst
+from measure.switching import channel_loss_w, closing_voltage, conduction_deg, resistor_loss_w, worst
 from measure.netlist import coils, spice_number, top_instance
-from measure.waveform import MeasureError
+from measure.waveform import MeasureError, extremes
 
 F0 = 1.9e9
 TIME = np.linspace(0, 10 / F0, 20001)
