@@ -6,6 +6,26 @@ holds near the hv threshold, about 1.1 V. The switches are 700 um sg13_hv NMOS a
 with a 400 um cross-coupled assisting pair. Each drain is fed from VDR through a 2 nH choke, and a lattice balun of
 4.23 nH (Q 15) and 1.69 pF arms carries 50 ohm across the drains into the 50 ohm port.
 
+## Design steps
+
+The resonant drive was built in three steps, each run through the pa bench at slow_hot and fast_cold with 0.8 V and
+at typical with 0.9 V, all at 1.91 GHz and -6 dBm, before the next. These are scratch runs in copies of the project
+at commit 4d3cd58 with only the named changes (driver core extracted, other blocks schematic). The first cut's
+figures at 0.8 V come from the whole CI run on commit 93cc92b.
+
+| Step | slow_hot, 0.8 V | fast_cold, 0.8 V | typical, 0.9 V |
+|---|---|---|---|
+| first cut | 11.12 dBm, 14.49% | 15.02 dBm, 19.34% | |
+| 1. 7.5 nH coils from the gates to a mid node with 10 pF, first cut's chain and sizes | 11.72 dBm, 17.77% | 15.04 dBm, 21.07% | 15.29 dBm, 25.25% |
+| 2. 12 pF coupling, 40 um diode bias, 40/112 um final inverter, 7 nH | 8.12 dBm, 11.04% | 14.32 dBm, 21.44% | 13.76 dBm, 22.25% |
+| 2. the same with a 10 um diode and the 80/224 um final inverter | 10.22 dBm, 14.54% | 14.67 dBm, 20.27% | 14.67 dBm, 23.54% |
+| 3. 3 um diode, 700 um switches, 5.5 nH, 50 ohm lattice, 45/90 um NAND, 60/168 um final inverter | 12.00 dBm, 19.69% | 14.71 dBm, 21.00% | 15.16 dBm, 26.08% |
+
+Step 1 reproduces the gain of the coil alone. In step 2 the coupling gave the gate its own DC level, but a level near
+the hv threshold left too little gate peak at slow_hot (1.70 V), and the step lost output power there. Step 3 raised
+the DC level to about 1.1 V and chose the switch width, the coil and the load together. The failures document gives
+the points tried between them.
+
 ## Gate coil, switch width and load
 
 `make pa-sweep JOBS=2` was run at commit f3f2e5a, with build/layout/antil_core.gds from `make layout`. Every point
