@@ -125,15 +125,20 @@ class Bench:
 
     def operate(self, name, code, carrier_hz, stop, saves, max_step=None):
         """Injection and output enabled at one code with the carrier at carrier_hz."""
+        return self.retried(name, lambda run_name, step: self.operate_once(run_name, code, carrier_hz, stop, saves, step),
+                            max_step)
+
+    def retried(self, name, run, max_step):
+        """run(name, max_step), and once more as name_fine with FINE_STEP if ngspice stalled."""
         try:
-            return self.operate_once(name, code, carrier_hz, stop, saves, max_step)
+            return run(name, max_step)
         except MeasureError as error:
             log = open(os.path.join(self.folder, f"{name}.log"), errors="replace").read().lower()
-            if max_step is not None or "timestep too small" not in log:
+            if max_step == FINE_STEP or "timestep too small" not in log:
                 raise
-            # the trapezoidal rule can stall at the output stage's turn-on, and a finer step gets through
+            # the output stage's turn-on can stall the time step, and a finer step gets through
             print(f"{error}: the time step stalled, so {name} runs again with a {FINE_STEP} step limit")
-            return self.operate_once(f"{name}_fine", code, carrier_hz, stop, saves, FINE_STEP)
+            return run(f"{name}_fine", FINE_STEP)
 
     def operate_once(self, name, code, carrier_hz, stop, saves, max_step):
         limit = "" if max_step is None else f" 0 {max_step}"

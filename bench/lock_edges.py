@@ -28,7 +28,6 @@ WIDTH_HZ = 1e6
 FIRST_DETUNING_HZ = 44e6
 STEP_HZ = 4.4e6
 RUNS_A_SIDE = 10
-# a run that ngspice cannot finish runs again with this step limit
 SIDES = ((1, "upper"), (-1, "lower"))
 
 

@@ -13,8 +13,8 @@ from measure.frequency import amplitude
 from measure.fundamental import dbm, fundamental_power_w, ripple_pct, total_power_w
 from measure.lock import LOCK_DRIFT_RAD, WINDOW_CYCLES, is_locked
 from measure.rawfile import vector
-from measure.switching import channel_loss_w, closing_voltage, conduction_deg, resistor_loss_w, worst
-from measure.waveform import MeasureError, extremes, headroom, mean_over
+from measure.switching import channel_loss_w, closing_voltage, conduction_deg, resistor_loss_w
+from measure.waveform import MeasureError, extremes, headroom, mean_over, worst
 
 STOP = 40e-9
 LONGEST = 120e-9
@@ -45,11 +45,11 @@ def main():
     saves = ["v(xdut.tp)", "v(xdut.tn)", "v(rfin)", "v(out)", "i(vvdd)", "i(vvpd)", "i(vvdr)",
              "v(vdd)", "v(vpd)", "v(vdr)", "v(xdut.xen.sense)"]
     switches = bench.devices("xpa", HV_MODELS)
-    output = {name.split(".xm_")[-1]: terminals for name, terminals in switches
-              if name.split(".xm_")[-1] in OUTPUT_DEVICES}
-    if sorted(output) != sorted(OUTPUT_DEVICES):
-        raise MeasureError(f"output devices found: {sorted(output)}")
-    currents = {device: f"@n.xdut.xpa.xm_{device}.nsg13_hv_nmos[ids]" for device in OUTPUT_DEVICES}
+    found = {name.split(".xm_")[-1]: (name, terminals) for name, terminals in switches}
+    if not set(OUTPUT_DEVICES) <= set(found):
+        raise MeasureError(f"output devices found: {sorted(found)}")
+    output = {device: found[device][1] for device in OUTPUT_DEVICES}
+    currents = {device: f"@n.{found[device][0]}.nsg13_hv_nmos[ids]" for device in OUTPUT_DEVICES}
     lumped = bench.coils()
     nodes = {node for _, terminals in switches for node in terminals if node != "0"}
     nodes |= {node for name, _, end, _ in lumped for node in (f"{name}.mid", end) if node != "0"}

@@ -10,7 +10,7 @@ import numpy as np
 
 from bench.antil_runs import ROOT, Bench, expand
 from measure.rawfile import read_raw, vector
-from measure.waveform import MeasureError, check_waveform, check_window, mean_over
+from measure.waveform import MeasureError, check_waveform, check_window, mean_over, worst
 
 # a switch gate this far above VSS leaves the switch fully off
 GATE_OFF_V = 0.1
@@ -23,7 +23,6 @@ FALL = 10e-9
 STEP = "20p"
 # the largest step, so that a ringing tank is followed through the long quiet stretches
 MAX_STEP = "50p"
-FINE_STEP = "5p"
 PINS = ("b5", "b4", "b3", "b2", "b1", "b0", "osc_en", "inj_en", "pa_en", "ps_en")
 SAVES = ["i(vvdd)", "i(vdig)", "i(vvpd)", "i(vvdr)", "v(vdd)", "v(xdut.gp)", "v(xdut.gn)"]
 
@@ -129,32 +128,18 @@ def falling_crossing(time, value, level):
     return float(time[i] + (value[i] - level) / (value[i] - value[i + 1]) * (time[i + 1] - time[i]))
 
 
-def worst(values):
-    """The largest of {case: value}, with its case."""
-    if not values:
-        raise MeasureError("no case was read")
-    return max(values.items(), key=lambda item: item[1])
-
-
 def transient(bench, case, vdd_level="{vdd}"):
     bench.fixture = fixture(case, bench.folder, vdd_level)
     # the trapezoidal rule stalls on the drain node while a dying ring switches one side only at fast_cold
     body = ["vrfoff srf 0 0", "rrf srf rfin 50", ".options method=gear"]
     name = f"rest_{case.name}"
-    try:
-        bench.simulate(name, {"code": 32}, body, control_lines(case, name, MAX_STEP))
-    except MeasureError as error:
-        if "timestep too small" not in open(os.path.join(bench.folder, f"{name}.log"), errors="replace").read().lower():
-            raise
-        # the output stage's turn-on can stall gear too, and a finer step gets through
-        print(f"{error}: the time step stalled, so {name} runs again with a {FINE_STEP} step limit")
-        name = f"{name}_fine"
-        bench.simulate(name, {"code": 32}, body, control_lines(case, name, FINE_STEP))
-    return read_raw(os.path.join(bench.folder, f"{name}.raw"))
 
+    def run(run_name, max_step):
+        control = ["save " + " ".join(SAVES), f"tran {STEP} {case.stop:g} 0 {max_step}", f"write {run_name}.raw"]
+        bench.simulate(run_name, {"code": 32}, body, control)
+        return read_raw(os.path.join(bench.folder, f"{run_name}.raw"))
 
-def control_lines(case, name, max_step):
-    return ["save " + " ".join(SAVES), f"tran {STEP} {case.stop:g} 0 {max_step}", f"write {name}.raw"]
+    return bench.retried(name, run, MAX_STEP)
 
 
 def figures(plots, case):

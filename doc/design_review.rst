@@ -360,7 +360,7 @@ project yet.
        closing are printed at every pa point.
      - The pa bench's gate_peak_v, gate_trough_v, conduction_deg and closing_v at every corner and both band
        edges, and every supply-state row of the rest bench.
-     - Yes. In the whole CI run on commit 4dd9932 the gate runs from 0.18 to 1.79 V at slow_hot (263 degrees,
+     - Yes. In the whole CI run on commit 4dd9932 (schematic, driver core extracted) the gate runs from 0.18 to 1.79 V at slow_hot (263 degrees,
        closing on 1.44 V) and from -0.15 to 2.34 V at fast_cold (211 degrees, 1.57 V), and every rest row is met.
        The closing voltage stays 1.4 to 1.8 V, so the timing target is printed but not reached.
    * - G2
@@ -372,7 +372,7 @@ project yet.
        is pursued.
      - stress_vds, stress_vdg and gate_stress at fast_cold with 0.9 V at both band edges on every design point,
        with conduction_deg printed.
-     - Partly. The rows run at both band edges and are met (2.51, 3.08 and 2.67 V on commit 4dd9932), but the
+     - Partly. The rows run at both band edges and are met (2.51, 3.08 and 2.67 V in the whole CI run on commit 4dd9932, schematic with the driver core extracted), but the
        on-time at fast_cold is 211 degrees (59%): the diode follows the hv threshold by only about 0.07 V from
        slow_hot to fast_cold, and every lower DC level tried cost output power at slow_hot (failures document).
        Zero-voltage switching was not pursued, which is why the drain still peaks at 2.5 V.
@@ -386,5 +386,5 @@ project yet.
      - The loss_ figures of the pa bench at every corner, the power budget of the datasheet, and the pa sweep
        document.
      - Yes. At slow_hot and 1.91 GHz the switch channels take 21.3 of 48.0 mW and the load 16.2 mW, and the sum
-       accounts for 90 to 95% of VDR at slow_hot, typical and fast_cold (whole CI run on commit 4dd9932). In the
-       sweep 70 ohm gained 0.37 points at slow_hot but lost 2.46 at fast_cold, so 50 ohm stays.
+       accounts for 90 to 95% of VDR at slow_hot, typical and fast_cold (whole CI run on commit 4dd9932, schematic with the driver core extracted). In the
+       sweep, run on commit f3f2e5a, 70 ohm gained 0.37 points at slow_hot but lost 2.46 at fast_cold, so 50 ohm stays.

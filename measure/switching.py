@@ -44,14 +44,3 @@ def resistor_loss_w(time, first, second, ohms, start, stop):
     first, second = _window(time, start, stop, first, second)
     return float(np.mean((first - second) ** 2)) / ohms
 
-
-def worst(figures, highest=True):
-    """(name, value) of the highest figure, or of the lowest with highest=False."""
-    if not figures:
-        raise MeasureError("no figure to pick from")
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            raise MeasureError(f"{name} is not a finite figure")
-    pick = max if highest else min
-    name = pick(figures, key=lambda key: figures[key])
-    return name, figures[name]

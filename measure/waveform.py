@@ -90,3 +90,14 @@ def extremes(time, value, start, stop):
 def headroom(time, value, limit, start, stop):
     """How far a waveform stays below `limit` between start and stop (negative once it reaches it)."""
     return limit - extremes(time, value, start, stop)[1]
+
+
+def worst(figures):
+    """(name, value) of the highest of {name: figure}."""
+    if not figures:
+        raise MeasureError("no figure to pick from")
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not a finite figure")
+    name = max(figures, key=lambda key: figures[key])
+    return name, figures[name]

@@ -144,3 +144,15 @@ def test_other_failures_and_a_second_stall_are_not_retried(tmp_path):
     with pytest.raises(MeasureError):
         bench.operate("pa", 16, 1.91e9, 4e-8, [])
     assert bench.steps == [("pa", None), ("pa_fine", "5p")]
+
+
+def test_a_run_with_its_own_step_limit_runs_again_at_the_fine_step(tmp_path):
+    bench = StallingBench(tmp_path, 1, "Timestep too small")
+    steps = []
+
+    def run(name, max_step):
+        steps.append((name, max_step))
+        return bench.operate_once(name, 0, 0.0, 0.0, [], max_step)
+
+    assert bench.retried("rest_osc_falls", run, "50p") == {"time": [0.0, 1e-9]}
+    assert steps == [("rest_osc_falls", "50p"), ("rest_osc_falls_fine", "5p")]

@@ -86,17 +86,6 @@ def test_rising_wave_has_no_falling_crossing():
         rest.falling_crossing(time, time / 40e-9 * 1.32, 0.7)
 
 
-@pytest.mark.parametrize("order", [("no_bias", "osc_falls"), ("osc_falls", "no_bias")])
-def test_worst_case_in_both_orders(order):
-    values = {"no_bias": 0.02e-3, "osc_falls": 0.7e-3}
-    assert rest.worst({name: values[name] for name in order}) == ("osc_falls", 0.7e-3)
-
-
-def test_no_case_fails():
-    with pytest.raises(MeasureError):
-        rest.worst({})
-
-
 def test_fixture_drives_high_pins_from_the_logic_supply(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/nowhere")
     case = rest.Case("trial", ("pa_en",), 30e-9, vpd=False, falling_pins=("osc_en",))

@@ -3,9 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from measure.switching import channel_loss_w, closing_voltage, conduction_deg, resistor_loss_w, worst
+from measure.switching import channel_loss_w, closing_voltage, conduction_deg, resistor_loss_w
 from measure.netlist import coils, spice_number, top_instance
-from measure.waveform import MeasureError, extremes
+from measure.waveform import MeasureError, extremes, worst
 
 F0 = 1.9e9
 TIME = np.linspace(0, 10 / F0, 20001)
@@ -57,8 +57,8 @@ def test_extremes_inside_the_window_only():
 def test_worst_in_both_orders():
     assert worst({"p": 1.2, "n": 1.5}) == ("n", 1.5)
     assert worst({"n": 1.5, "p": 1.2}) == ("n", 1.5)
-    assert worst({"p": -0.2, "n": -0.4}, highest=False) == ("n", -0.4)
-    assert worst({"n": -0.4, "p": -0.2}, highest=False) == ("n", -0.4)
+    assert worst({"p": -0.4, "n": -0.2}) == ("n", -0.2)
+    assert worst({"n": -0.2, "p": -0.4}) == ("n", -0.2)
 
 
 def test_garbled_or_missing_input_fails():

@@ -171,6 +171,8 @@ recorded attempts.
 | A whole-IP run cost about 2 s of CPU a simulated nanosecond, which put CI well over two hours. | Gear integration with reltol 1e-4 and a 5 ps step limit, with the step set by the limit rather than by the error. | Default trapezoidal integration with a 10 ps limit in every bench but the co-simulation; the three settings gave tank frequencies within 2.5 MHz of each other at 2.2 GHz in a scratch comparison at fast_cold. |
 | The trim bench's sum of each bit's own step read 4.5 MHz above the full run at code 63 (slow_cold, nominal sample, schematic), which took the centre error to 13.0 MHz. | On the transistors the whole bank adds about 1% more capacitance than the sum of its bits alone. | The sum carries a curvature fitted at code 63, and the largest deviation at the check codes fell to 0.91 MHz (code 31). |
 | The pa bench read a window outside its own data at slow_hot (82.4 ns asked of an 82.43 ns run). | The adaptive run length was written into the deck with four digits, which cut it short. | The run length is a whole 0.1 ns and is written with six digits. |
+| The first pa run with the loss figures stopped with no vector @n.xdut.xpa.xm_switch_p.nsg13_hv_nmos[ids] (slow_hot, commit 4d3cd58 before its commit). | ngspice writes a saved device current into the raw file as i(@n...[ids]), not under the name it was saved by. | The bench reads the currents under the name the raw file gives them. |
+| The first cut of the extended pa sweep computed the balun's cap_cmim side in the wrong unit, so a load point would have run with the wrong lattice. | A unit slip in the capacitance per area. | Fixed before any pa run. The sweep now checks that the design point's own variants leave spice/ unchanged, which is how the slip was found. |
 | The planted tail mirror fault was not counted as caught. | The startup bench stopped with an error on the dead tank, and signoff counts a crash as no catch. | The settled amplitude is a figure with its own row, startup_amplitude, and no start-up time is printed under the floor. |
 | The co-simulation at fast_cold took about 20 minutes on the extracted core, near the system bench's 30-minute time-out, which a slower machine would pass. | The extraction's wiring adds about half to every whole-IP run. | Time-outs of 60 minutes for the system bench and 10 for a trim sample. KLU, which made a free-running run a fifth faster with the same frequencies, is used in every transient but the start-up deck's .noise run. |
 | A whole CI run took 221 CPU minutes before KLU (48.5 minutes on 8 cores, with other work on the machine). | The extracted core and the bank fault's eight trim samples. | KLU in every transient; the whole CI is recorded in the benches document. |
