@@ -104,14 +104,17 @@ and a carrier nearer an end code is served by it.
 
 ## Times
 
-whole CI: 143 CPU minutes, 28 minutes wall on 8 cores
+whole CI: 168 CPU minutes, 35 minutes wall on 8 cores
 
-That line is the user plus system time of one whole `.ci/run` on commit 4dd9932 in a fresh clone with an empty
-HOME, measured with `/usr/bin/time` (8480 s user, 83 s system, 27 min 56 s wall), with nothing else running on
-the machine. The plan's CI budget is about 180 CPU minutes and never more
-than 200. On a 2-core machine of the same speed the run would take about 75 minutes of wall time by the sum of the
-run times below, inside CI's 120. The table gives the wall time of each bench's runs in that CI run, from the first
-to the last file written in each run folder. Every run uses one ngspice thread, so a run's wall time is at least
+That line is the user plus system time of one whole `.ci/run` on commit a5b18be in a fresh clone with an empty
+HOME, measured with `/usr/bin/time` (9966 s user, 105 s system, 34 min 32 s wall), with nothing else simulating on
+the machine. The run before it, on commit 4dd9932 with the same circuit (since then the benches only share their retry
+and worst-of functions), took 143 CPU minutes (8480 s
+user, 83 s system, 27 min 56 s wall) and printed the same figures for every pa, lock and rest run, so the two
+differ by the machine's speed at the time and not by the work. The plan's CI budget is about 180 CPU minutes and
+never more than 200. On a 2-core machine of the same speed the run would take about 75 to 90 minutes of wall
+time by the sum of the run times below, inside CI's 120. The table gives the wall time of each bench's runs in the run on commit 4dd9932, from the
+first to the last file written in each run folder. Every run uses one ngspice thread, so a run's wall time is at least
 its CPU time. The [[bench]] minutes in signoff/antil.toml are the time-outs of one run, each at least three times
 the slowest run here, because a 2-core machine or a loaded one runs slower.
 
@@ -132,8 +135,8 @@ the slowest run here, because a 2-core machine or a loaded one runs slower.
 | tail ratio fault, startup | 1 | 1.3 min | slow_cold |
 | antil_core configuration | DRC, LVS, extraction and core_tank | about 0.5 min | |
 
-The whole CI fell from 171 CPU minutes on commit 93cc92b to 143 with the resonant gate drive, mostly in the
-system, trim and lock benches. The cause was not taken apart.
+The whole CI took 171 CPU minutes on commit 93cc92b, before the resonant gate drive, and 143 and 168 in the two
+runs after it, so a change of that size between runs can come from the machine alone.
 
 The rest bench grew from 0.9 to 11.5 minutes with its seven states a corner, Gear integration and the 50 ps step
 limit. The whole CI grew from 123 to 171 CPU minutes with it, the package model and the decoupling in every
