@@ -13,7 +13,7 @@ from measure.frequency import amplitude
 from measure.fundamental import dbm, fundamental_power_w, ripple_pct, total_power_w
 from measure.lock import LOCK_DRIFT_RAD, WINDOW_CYCLES, is_locked
 from measure.rawfile import vector
-from measure.switching import channel_loss_w, closing_voltage, conduction_deg, resistor_loss_w
+from measure.switching import channel_loss_w, closing_voltage, conduction_deg, peak_difference, resistor_loss_w
 from measure.waveform import MeasureError, extremes, headroom, mean_over, worst
 
 STOP = 40e-9
@@ -80,8 +80,8 @@ def main():
     # stress over the whole run, turn-on included
     def level(node):
         return np.zeros(time.size) if node == "0" else vector(plots, node)
-    vds = max(float(np.max(np.abs(level(d) - level(s)))) for _, (d, g, s, b) in switches)
-    vdg = max(float(np.max(np.abs(level(d) - level(g)))) for _, (d, g, s, b) in switches)
+    vds = max(peak_difference(time, level(d), level(s), time[0]) for _, (d, g, s, b) in switches)
+    vdg = max(peak_difference(time, level(d), level(g), time[0]) for _, (d, g, s, b) in switches)
 
     print(f"pout_dbm = {dbm(p_out):.4g}")
     for name, power in supplies.items():
@@ -103,7 +103,7 @@ def main():
     closing = {side: closing_voltage(time, level(gates[side]), level(output[f"switch_{side}"][0]),
                                      CONDUCTION_LEVEL_V, start, stop) for side in "pn"}
     print(f"closing_v = {worst(closing)[1]:.4g}")
-    vgs = max(float(np.max(np.abs(level(g) - level(s)))) for d, g, s, b in output.values())
+    vgs = max(peak_difference(time, level(g), level(s), time[0]) for d, g, s, b in output.values())
     print(f"vgs_peak_v = {vgs:.4g}")
 
     # where the drain power goes

@@ -5,7 +5,8 @@ The plan was reviewed before any circuit existed by reading and arithmetic, and 
 against the specification added R1 to R3. The first cut was then reviewed against its own benches and
 measurements (C1 to C11), and the changed plan by reading and arithmetic (A1 to A8). A third round read the
 landed design's netlists, benches and layout script with scratch runs at fast_cold, and tried the IP as an
-integrator would around the model and the logic (S1 to S9), and read the plan for the supply states (P4) and for the resonant gate drive (G1, G2, G4). The
+integrator would around the model and the logic (S1 to S9), and read the plan for the supply states (P4) and for the resonant gate drive (G1, G2, G4). The exits from transmission
+were checked later (E1). The
 figures in their failing cases come from the review's scratch runs on the schematic, and those in their fixes from
 single-bench `signoff sim` runs on the schematic with the driver core extracted, recorded in the failures document,
 unless a row names another run. Each finding has a failing case, a fix and the test or run that covers it. The last column says whether that test or run exists in the
@@ -262,7 +263,7 @@ project yet.
      - With every enable low the self-biased stages rested at their trip points: 8.5 mA from VPD and 3.3 mA from
        VDD at fast_cold.
      - major
-     - OSC_EN parks the chain. An lv pmos pulls the first lv gate to VDD and an lv transmission gate opens its
+     - OSC_EN parks the chain. An lv nmos pulls the first lv gate to VSS and an lv transmission gate opens its
        feedback resistor. A VPD-side pmos pulls the hv gate to VPD and an hv transmission gate, driven from the
        fail-safe run signal, opens the 2.6 kohm feedback resistor (P4).
      - Project rows off_vdd, off_vpd, off_vdr and off_gate on the rest bench at fast_cold and slow_hot, and
@@ -348,6 +349,12 @@ project yet.
      - The parked stage opens its feedback path with an hv transmission gate driven from the fail-safe run signal,
        which is powered from VPD and reads parked without VDD.
      - off_vpd and the VDD-absent rows on the rest bench, and the startup bench's hv swing at slow_cold.
+     - Yes.
+   * - E1
+     - A reset or OSC_EN falling while transmitting drove both switches on: 3.62 V drain-source, 3.85 V drain-gate at fast_cold.
+     - blocker
+     - The lv park goes to VSS, and the run signal disables the output stage.
+     - shutdown_vds, shutdown_vdg.
      - Yes.
    * - G1
      - A smaller final inverter hands the switch timing to the gate tank: with 7 nH coils, a 40/112 um final

@@ -53,3 +53,12 @@ def ripple_pct(time, value, frequency, cycles=None, end=None):
     if not level > peak:
         raise MeasureError("a rail must sit above VSS by more than its ripple")
     return 100.0 * peak / level
+
+
+def settling_db(time, value, frequency, cycles, end, earlier):
+    """Fundamental power over the last `cycles` before `end` less that over the same cycles ending `earlier` before, in dB."""
+    if not earlier > 0:
+        raise MeasureError("the earlier window must lie before the last")
+    last = fundamental_power_dbm(time, value, frequency, 1.0, cycles, end)
+    first = fundamental_power_dbm(time, value, frequency, 1.0, cycles, end - earlier)
+    return last - first

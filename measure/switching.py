@@ -44,3 +44,11 @@ def resistor_loss_w(time, first, second, ohms, start, stop):
     first, second = _window(time, start, stop, first, second)
     return float(np.mean((first - second) ** 2)) / ohms
 
+
+
+def peak_difference(time, first, second, since):
+    """Largest |first - second| from `since` to the end, at the simulator's own points."""
+    check_waveform(time, first, second)
+    check_window(time, since, time[-1])
+    after = np.asarray(time) >= since
+    return float(np.max(np.abs(np.asarray(first)[after] - np.asarray(second)[after])))

@@ -18,6 +18,7 @@ xm_enable_hold enable_x vss vpd vpd sg13_hv_pmos w=0.5u l=3u ng=1
 xm_enable_vdd enable_x vdd enable_1 vss sg13_hv_nmos w=3u l=0.45u ng=1
 xm_enable_pa enable_1 pa_en enable_2 vss sg13_hv_nmos w=3u l=0.45u ng=1
 xm_enable_active enable_2 active vss vss sg13_hv_nmos w=3u l=0.45u ng=1
+xm_enable_run enable_x run_hv vpd vpd sg13_hv_pmos w=4u l=0.45u ng=1     ; disables within a few ns of OSC_EN falling, long before the detector releases
 xm_enable_n1 enable_hv enable_x vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 xm_enable_p1 enable_hv enable_x vpd vpd sg13_hv_pmos w=6u l=0.45u ng=2      ; drives both nand footers and the bias pass
 xm_enable_n2 enable_hv_b enable_hv vss vss sg13_hv_nmos w=1u l=0.45u ng=1

@@ -4,8 +4,10 @@ xc_in in gate1 cap_cmim w=10u l=10u                   ; 150 fF, four times the f
 xr_bias1 gate1 return1 vss rppd w=0.5u l=40u b=0      ; 21 kohm holds the gate at the trip point
 xw_in in vss cparasitic c=3f
 
-* lv park, gate at VDD and the feedback open
-xm_park1 gate1 osc_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+* lv park, gate at VSS and the feedback open
+* Parked this way stage3 ends high, so the hv stage's output falls and the final inverter's
+* output stays at VSS while the enable is still high.
+xm_park1 gate1 osc_en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xm_return1_n return1 osc_en stage1 vss sg13_lv_nmos w=1u l=0.13u ng=1
 xm_return1_p return1 osc_en_b stage1 vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xm_osc_n osc_en_b osc_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1

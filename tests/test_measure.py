@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure.frequency import amplitude, first_reach, free_running, frequency, startup_time
-from measure.fundamental import fundamental_power_dbm, fundamental_power_w, ripple_pct, total_power_w
+from measure.fundamental import fundamental_power_dbm, fundamental_power_w, ripple_pct, settling_db, total_power_w
 from measure.lock import is_locked, lock_range, phase_drift, proven_edge, relative_phase, worst_drift
 from measure.netlist import devices, peak_terminal_voltage, top_instance
 from measure.rawfile import read_raw, vector
@@ -76,6 +76,28 @@ def test_missing_file_fails(tmp_path):
 
 
 # rail ripple
+
+def test_settling_of_a_growing_carrier():
+    time, value = carrier_wave(1.0, cycles=200)
+    # amplitude doubles from the earlier window to the last, so the power rises by 6.02 dB
+    grown = value * np.where(time >= 100 / CARRIER, 2.0, 1.0)
+    assert settling_db(time, grown, CARRIER, 40, time[-1], 100 / CARRIER) == pytest.approx(6.02, abs=0.01)
+    shrunk = value * np.where(time >= 100 / CARRIER, 0.5, 1.0)
+    assert settling_db(time, shrunk, CARRIER, 40, time[-1], 100 / CARRIER) == pytest.approx(-6.02, abs=0.01)
+    assert settling_db(time, value, CARRIER, 40, time[-1], 100 / CARRIER) == pytest.approx(0.0, abs=0.005)
+
+
+def test_settling_needs_an_earlier_window_inside_the_data():
+    time, value = carrier_wave(1.0, cycles=60)
+    with pytest.raises(MeasureError):
+        settling_db(time, value, CARRIER, 40, time[-1], 40 / CARRIER)
+    with pytest.raises(MeasureError):
+        settling_db(time, value, CARRIER, 40, time[-1], 0.0)
+    broken = value.copy()
+    broken[50] = np.nan
+    with pytest.raises(MeasureError):
+        settling_db(time, broken, CARRIER, 20, time[-1], 20 / CARRIER)
+
 
 def test_ripple_of_a_rail_with_a_known_carrier():
     time, value = carrier_wave(0.045)

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure.switching import channel_loss_w, closing_voltage, conduction_deg, resistor_loss_w
+from measure.switching import channel_loss_w, closing_voltage, conduction_deg, peak_difference, resistor_loss_w
 from measure.netlist import coils, spice_number, top_instance
 from measure.waveform import MeasureError, extremes, worst
 
@@ -114,3 +114,21 @@ def test_coil_without_a_value_or_with_a_bad_one_fails():
         coils(COIL_CASE.replace("q=15 f0=1.9e9", "q=0 f0=1.9e9"), ["xdut"], top_instance(COIL_CASE, "top", "xdut"))
     with pytest.raises(MeasureError):
         coils(COIL_CASE.replace("l=2n", "l=abc"), ["xdut"], top_instance(COIL_CASE, "top", "xdut"))
+
+
+def test_peak_difference_from_a_time_on():
+    drain = 1 + np.sin(PHASE) + np.where(TIME < START, 3.0, 0.0)
+    gate = 0.5 * np.sin(PHASE + math.pi)
+    # the two swing in opposite phase, so their difference peaks at 1 + 1.5
+    assert peak_difference(TIME, drain, gate, START) == pytest.approx(2.5, abs=1e-3)
+    assert peak_difference(TIME, gate, drain, START) == pytest.approx(2.5, abs=1e-3)
+    assert peak_difference(TIME, drain, gate, TIME[0]) == pytest.approx(5.5, abs=1e-2)
+
+
+def test_peak_difference_with_a_garbled_or_late_window_fails():
+    broken = np.sin(PHASE)
+    broken[10] = np.nan
+    with pytest.raises(MeasureError):
+        peak_difference(TIME, broken, 0 * TIME, START)
+    with pytest.raises(MeasureError):
+        peak_difference(TIME, np.sin(PHASE), 0 * TIME, STOP + 1e-9)

@@ -33,6 +33,7 @@ that the row names, and the datasheet gives every corner.
 | PAE | at least 25% | 23.57% | 19.26%, slow_hot, 1.85 GHz | unmet, pending |
 | DC power at 0.9 V drain | at most 150 mW at typical | 124.7 mW | | met |
 | Peak drain-source, drain-gate at 0.9 V | at most 3.3 V at fast_cold | | 2.51 V, 3.08 V | met |
+| Peak drain-source, drain-gate after a reset or OSC_EN falling while transmitting, at 0.9 V (project rows) | at most 3.3 V at fast_cold | | 2.35 V, 2.62 V | met |
 | Peak gate-source of the output devices at 0.9 V (project row) | at most 3.3 V at fast_cold | | 2.67 V | met |
 | Lock range, proven lower bound | at least 60 MHz | 68.72 MHz | 68.72 MHz | met |
 | Lock range at -12 dBm, proven lower bound | stretch, at least 30 MHz | 38.16 MHz | 38.16 MHz | met |

@@ -12,6 +12,7 @@ includes the blocks through the netlist that signoff supplies and the top level 
 | pa | command | pout, pae, pae_stretch, stress_vds, stress_vdg, dc_power, ripple, ripple_full_drain, detector_margin, gate_stress | code search for fc (codes 0 and 63, then the two codes around the interpolated one until two adjacent codes enclose fc), then one run locked with the output enabled, 40 ns or longer when the free-running frequency lies within about 1 MHz of the carrier (at most 120 ns) |
 | lock | command | lock_range, lock_range_stretch, lv_stress_lock | code search, then one run a side at 36 MHz from the free-running frequency (20.7 MHz at -12 dBm), stepping 3 MHz inwards only when a run slips, 90 ns each |
 | rest | command | rest_current, off_vdd, off_vpd, off_vdr, off_gate, calibration_vdr, dead_gate, dead_vdr, vdd_absent_gate, vdd_absent_gate_level, vdd_absent_vdr, vdd_absent_vpd, vpd_absent_vdr | whole IP at 0.9 V drain with every supply through the package model and the pins through 1 kohm, one transient a state: off (30 ns), calibration (30 ns), IBIAS absent with PA_EN high, OSC_EN falling at 25 ns with PA_EN high, VDD falling over 10 ns from 25 ns while transmitting (145 to 155 ns each), VPD absent (30 ns), and VDD swept from 0 to 0.7 V by .dc with VPD and VDR up, then 30 ns at the sweep's worst point |
+| shutdown | command | shutdown_vds, shutdown_vdg, shutdown_settled | code search as in the pa bench, then two locked runs with every logic pin from a kit buffer: a reset (the bank, OSC_EN, INJ_EN and PA_EN fall together) and OSC_EN falling alone, each 160 ns after the enables rise (or the pa bench's run length where longer), watched for 60 ns after the edge |
 | core_tank | deck | core_f_high (configuration antil_core) | the extracted core alone with its coils and both pre-driver chains as load, code 0 |
 | trim | command | centre_error, failed_channels | code 0, each bit alone and codes 63, 15, 21, 31 and 42 in one ngspice session of 16 ns each, every code after its own operating point, then the logic's full-window search over the 301 channels in Icarus on the summed table |
 | model | command | model_agreement | code 0, each bit alone and codes 63, 21 and 42 in one ngspice session of 16 ns each, then the code nearest the carrier in the summed table alone (its neighbour on the other side of the carrier when it runs within 3 MHz of it), then one locked run with the output enabled in which the drain supply steps from 0.8 to 0.85 and 0.9 V and the carrier then steps by 15 MHz (about 96 ns), then the calibration logic around the fitted real-number model in Icarus |
@@ -39,8 +40,17 @@ and the power of every frequency into the 50 ohm load. loss_sum_mw adds the outp
 coils and the load, and loss_share_pct gives that sum as a share of VDR's power. The rest goes to the devices'
 junction and overlap currents, the assisting bias and the package, which are not read one by one.
 
+The shutdown bench holds the stress limits through the exits from transmission. Its figures are the largest
+drain-source and drain-gate voltage of the switches and the assisting pair from the falling edge to the end of each
+run, the worse of the two cases. The edge comes only once the output has settled, which shutdown_settled holds:
+the output power over the 40 carrier cycles before the edge may differ from that over the 40 cycles ending 40 ns
+earlier by at most 0.05 dB. The bench also prints when both switch gates stay under 0.1 V, and fails when either
+is still above it at the end of the run. The logic holds its outputs low for two reference cycles (77 ns) after a
+reset, so 60 ns of watching stays inside the reset. It runs at one band edge, because the exit follows the enables
+and the output stage's bias nodes and not the carrier.
+
 A run whose ngspice stops with a time step too small runs once more with a 5 ps step limit. This applies to the
-pa and lock runs and to each case of the rest bench, and the bench prints that it happened.
+pa, lock and shutdown runs and to each case of the rest bench, and the bench prints that it happened.
 
 The system bench is a command bench rather than a deck because d_cosim does not start its Icarus process again
 after a reset, so a second transient in the same ngspice session sees no logic.

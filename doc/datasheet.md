@@ -19,7 +19,7 @@ beyond it. Figures marked as from the model come from the real-number model desc
 | antil_core | spice/antil_core.sp, layout/antil_core.tcl | cross-coupled lv pair, injection pair, tail mirrors, 6-bit bank of cap_cmim units, drawn in Magic |
 | coil | spice/coil.sp | lumped coil with its series loss |
 | predriver | spice/predriver.sp | lv inverter chain, self-biased hv stage, hv NAND and a 60/168 um final inverter, one a side, parked at the rails while OSC_EN is low |
-| pa_enable | spice/pa_enable.sp | activity detector on the two taps, fail-safe hv enable and run signals that read disabled without VDD |
+| pa_enable | spice/pa_enable.sp | activity detector on the two taps, fail-safe hv enable and run signals that read disabled without VDD, and the enable turned off by the run signal |
 | gate_bias | spice/gate_bias.sp | 12 pF coupling from each final inverter to its switch gate, and the gate coils' mid node, biased by a diode that follows the hv threshold and pulled to VSS while disabled |
 | pa_stage | spice/pa_stage.sp | 700 um sg13_hv switches with a 400 um cross-coupled assisting pair |
 | output_network | spice/output_network.sp | 2 nH drain chokes, lattice hybrid balun (4.23 nH, 1.69 pF, 50 ohm across the drains) and DC block into 50 ohm |
@@ -152,7 +152,15 @@ side at -6 dBm, 76 to 81 MHz in all, and 43 to 50 MHz in all at -12 dBm. The loc
 
 PA_EN enables the output stage only while the tank swings. An activity detector on the pre-driver's two taps
 holds the enable off until their difference swings, and releases it within about 30 ns of the swing stopping, so
-a stopped or never-started oscillator with PA_EN high leaves the switch gates at VSS (Integration, below).
+a stopped or never-started oscillator with PA_EN high leaves the switch gates at VSS (Integration, above).
+
+Transmission may end in any way the logic allows, by a reset, by RECAL, or by OSC_EN falling alone with PA_EN
+high. When OSC_EN falls, each pre-driver parks with its final inverter at VSS, and the fail-safe run signal turns
+the hv enable off within a few nanoseconds, ahead of the detector. The shutdown bench drops the enables while
+locked and transmitting at fast_cold with 0.9 V and 1.85 GHz: after a reset and after OSC_EN falling alone, the
+drains peak at 2.35 V drain-source and 2.62 V drain-gate, the transmitting figures, and the switch gates reach VSS
+8.5 and 8.8 ns after the edge (`signoff sim` of the shutdown bench on the fix before it was committed,
+schematic with the driver core extracted).
 
 ## Calibration logic
 

@@ -85,6 +85,18 @@ committed. Unless a row says otherwise they are at slow_hot, 0.8 V and 1.91 GHz.
 | ngspice stopped with a time step too small on a drain node 2.7 to 3.3 ns into four of the pa runs at fast_cold, and the rest bench's OSC_EN-falling case stopped at 4.2 ns at fast_cold under gear integration. | The output stage's turn-on, as at the lock edges, now with 700 um switches. | The pa and lock runs and every rest case run again once with a 5 ps step limit when ngspice reports a time step too small. |
 | The on-time at fast_cold stayed at 210 degrees (58%) instead of 45 to 50%. | The diode tracks the hv threshold by only about 0.07 V from slow_hot to fast_cold, and every lower DC level tried cost output power at slow_hot. | Open. Zero-voltage switching was not pursued, so the drain still peaks near 2.5 V at fast_cold with 0.9 V. |
 
+## Ways out of transmission
+
+Figures in this section come from the shutdown bench (`signoff sim signoff/antil.toml shutdown`, fast_cold, 0.9 V
+drain, 1.85 GHz, -6 dBm, code 46, driver core extracted, other blocks schematic), run on commit 6882ff0 with the
+bench added and on the working tree of the fix. The event comes 160 ns after the enables rise.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| A reset of the logic (OSC_EN, INJ_EN, PA_EN and the bank falling together) while locked and transmitting drove the switches to 3.54 V drain-source and 3.68 V drain-gate, and OSC_EN falling alone to 3.62 and 3.85 V, against 3.3 V. | The lv park pulled the first lv gate to VDD, so stage3 fell and, through the 2.5 pF coupling, the hv stage's output rose. Both final inverters then went to VPD while the hv enable was still high. The common-mode step through the 12 pF couplings lifted both gates and the mid node to about 2.2 V, both switches conducted and the chokes charged, and when the enable fell the switches opened on that current. | The lv park pulls the first lv gate to VSS, so stage3 rises and both final inverters stay at VSS. Both cases then peak at 2.35 and 2.62 V, the transmitting figures. |
+| With the park changed alone, OSC_EN falling with PA_EN high left the output stage enabled for 28 ns at fast_cold and 45 ns at slow_hot, until the detector released. The gates crept back toward the mid node's bias (0.6 V at fast_cold), the assisting pair kept the drains ringing between 0.3 and 1.6 V, and the gates reached 0.1 V only about 75 ns after the event at slow_hot. | The hv enable fell only once the activity detector released, about 30 ns after the taps stopped. | A 4 um hv pmos pulls the enable's input toward disabled while the fail-safe run signal is low, which follows OSC_EN within about 3 ns. The gates then reach VSS 8.8 ns after OSC_EN falls at fast_cold and 16.5 ns at slow_hot. |
+| The stress rows and the rest bench passed with the fault in place, and the shutdown bench's first cut, whose event came 51 ns after the enables rose, read only 3.12 V for OSC_EN falling. | The stress rows read the pa bench's steady run and turn-on, and the rest bench reads currents and gate levels, not drain peaks. The output stage's bias nodes charge from VSS when it is enabled and take about 120 ns to settle at fast_cold, and the fault grows with the mid node's level. | The shutdown rows hold the drain peaks from the event on, with the event after 160 ns and a row that holds the output settled within 0.05 dB before it. |
+
 ## Recorded points on pout and pae
 
 Points 1 to 3 are the whole IP through the pa bench at 1.88 GHz and -6 dBm, schematic, with the drain supply given.
