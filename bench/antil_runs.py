@@ -10,6 +10,7 @@ sys.path.insert(0, ROOT)
 
 from bench.cosim import check_log, run_watched
 from measure.frequency import free_running
+from measure.fundamental import settling_db
 from measure.netlist import coils, devices, top_instance
 from measure.rawfile import read_raw, vector
 from measure.waveform import MeasureError
@@ -30,6 +31,13 @@ KICK_SETTLED = 6e-9
 TANK_FLOOR_V = 0.3
 STEP = "10p"
 FINE_STEP = "5p"
+
+# the output stage's bias nodes charge from VSS when it is enabled, the mid node through its diode and the
+# assisting bias through its pass device, both weakest at the slow process
+SETTLED = {"ss": 240e-9}
+SETTLED_OTHERWISE = 160e-9
+SETTLE_CYCLES = 40
+SETTLE_EARLIER = 40e-9
 
 
 def expand(path):
@@ -146,6 +154,20 @@ class Bench:
         self.simulate(name, {"code": code, "osc": 1, "inj": 1, "pa": 1, "ps": 0},
                       self.carrier(carrier_hz), control)
         return read_raw(os.path.join(self.folder, f"{name}.raw"))
+
+
+def settled_time():
+    """Time after the enables rise from which an output reading counts as settled at this run's process."""
+    try:
+        process = os.environ["SIGNOFF_PROCESS"]
+    except KeyError as error:
+        raise MeasureError(f"not run by signoff: {error} is unset") from error
+    return SETTLED.get(process, SETTLED_OTHERWISE)
+
+
+def settling(time, out, frequency, end):
+    """How far the output power over the last SETTLE_CYCLES before end lies from that SETTLE_EARLIER before, in dB."""
+    return abs(settling_db(time, out, frequency, SETTLE_CYCLES, end, SETTLE_EARLIER))
 
 
 def interpolated_position(f_high, f_low, target_hz):

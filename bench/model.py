@@ -11,18 +11,17 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 import numpy as np
 
-from bench.antil_runs import ROOT, TANK_FLOOR_V, Bench, nearest_code
+from bench.antil_runs import ROOT, SETTLE_CYCLES, SETTLE_EARLIER, TANK_FLOOR_V, Bench, nearest_code, settled_time, settling
 from bench.trim import BITS, bit_shares, fitted_curvature, summed_table, worst_deviation
 from measure.fundamental import dbm, phasor
 from measure.lock import WINDOW_CYCLES, is_locked
 from measure.model_fit import LOAD_OHM, Fit, amplitude_line, current_line, lock_from_phases, parameters_text, wrapped
 from measure.rawfile import read_raw, vector
-from measure.waveform import MeasureError, mean_over
+from measure.waveform import MeasureError, mean_over, worst
 
 FIT_CODE = 63
 CHECKS = (21, 42)
 DRAIN_STEPS = (0.8, 0.85, 0.9)
-MODEL_VDR = 0.85
 DEFAULT_FC = 1.88e9
 DEFAULT_PIN_DBM = -6.0
 DELTA_HZ = 15e6
@@ -32,9 +31,10 @@ PHASE_SPREAD_LIMIT_RAD = 0.01
 # a tank nearer the carrier than this needs a long run to tell lock from free running
 LEAST_DISTANCE_HZ = 3e6
 
-# start-up and lock before the first segment's windows, as in the pa bench
+# lock before the first segment's windows, as in the pa bench
 FIRST_SETTLE = 20e-9
-# the output settles within 4 ns of a drain step, the tank phase with about 5 ns after a carrier step
+# the output settles within 4 ns of a drain step, the tank phase with about 5 ns after a carrier step;
+# each drain segment also holds the settling check's two windows after its step
 DRAIN_SETTLE = 5e-9
 CARRIER_SETTLE = 15e-9
 # phase limit the windows must allow, well above the integrator's phase error
@@ -73,17 +73,23 @@ class Segment:
         self.start, self.stop, self.measured = start, stop, measured
 
 
-def schedule(fc, f_free):
-    """Segments of the locked run: the three drain supplies at fc, then 0.9 V at fc + delta."""
+def schedule(fc, f_free, settled):
+    """Segments of the locked run: the three drain supplies at fc, the first ending no earlier than `settled`,
+    then 0.9 V at fc + delta."""
     segments = []
     time = 0.0
     plan = [(f"vdr_{vdr:.2f}", vdr, fc) for vdr in DRAIN_STEPS] + [("step", DRAIN_STEPS[-1], fc + DELTA_HZ)]
     for index, (label, vdr, carrier) in enumerate(plan):
         measured = windows(abs(f_free - carrier), carrier) * WINDOW_CYCLES / carrier
-        settle = FIRST_SETTLE if index == 0 else DRAIN_SETTLE if carrier == plan[index - 1][2] else CARRIER_SETTLE
+        if index == 0:
+            end = max(settled, FIRST_SETTLE + measured)
+        elif carrier == plan[index - 1][2]:
+            end = time + DRAIN_SETTLE + max(measured, SETTLE_EARLIER + SETTLE_CYCLES / carrier)
+        else:
+            end = time + CARRIER_SETTLE + measured
         # whole 10 ps, so the run's breakpoints fall on the segment ends
-        stop = math.ceil((time + settle + measured) * 1e11 - 1e-6) / 1e11
-        segments.append(Segment(label, vdr, carrier, time, stop, stop - time - settle))
+        stop = math.ceil(end * 1e11 - 1e-6) / 1e11
+        segments.append(Segment(label, vdr, carrier, time, stop, measured))
         time = stop
     return segments
 
@@ -136,6 +142,8 @@ def measure_segment(bench, segment, plots, f_free, volts):
         "tank_phase_rad": cmath.phase(settled_tank / settled_rfin),
         "out_phase_rad": cmath.phase(out_phasor / tank_phasor),
     }
+    if segment.label != "step":
+        result["settle_db"] = settling(time, signals["out"], carrier, segment.stop)
     result["pdc_w"] = result["p_vdd_w"] + result["p_vpd_w"] + result["p_vdr_w"]
     result["pae_pct"] = 100 * (result["pout_w"] - 1e-3 * 10 ** (bench.pin_dbm / 10)) / result["pdc_w"]
     return result
@@ -170,8 +178,8 @@ def committed_parameters(corner):
     return {name: float(value) for name, value in re.findall(r"\.(\w+)\(([^)]+)\)", open(path).read())}
 
 
-def run_model(folder, fc, pin_dbm=DEFAULT_PIN_DBM):
-    """The calibration logic around the fitted model in Icarus: code, output power and phase spread."""
+def run_model(folder, fc, vdr, pin_dbm=DEFAULT_PIN_DBM):
+    """The calibration logic around the fitted model in Icarus at one drain supply: code, output power and phase spread."""
     binary = os.path.join(folder, "model_tb.vvp")
     compiled = subprocess.run(["iverilog", "-g2012", "-I", folder, "-o", binary,
                                os.path.join(ROOT, "bench", "model_tb.sv"), os.path.join(ROOT, "rtl", "antil_cal.sv"),
@@ -179,7 +187,7 @@ def run_model(folder, fc, pin_dbm=DEFAULT_PIN_DBM):
                               capture_output=True, text=True, timeout=120)
     if compiled.returncode != 0:
         raise MeasureError(f"the model bench did not compile: {compiled.stdout[-500:]}{compiled.stderr[-500:]}")
-    result = subprocess.run(["vvp", "-n", binary, f"+carrier_hz={fc:.9g}", f"+vdr={MODEL_VDR}",
+    result = subprocess.run(["vvp", "-n", binary, f"+carrier_hz={fc:.9g}", f"+vdr={vdr:.6g}",
                              f"+rfin_dbm={pin_dbm:.6g}"],
                             capture_output=True, text=True, timeout=600)
     if result.returncode != 0:
@@ -224,7 +232,7 @@ def main():
     print(f"f_free_ghz = {f_free / 1e9:.6g}")
 
     # locked run over the drain steps and the carrier step
-    segments = schedule(fc, f_free)
+    segments = schedule(fc, f_free, settled_time())
     bench.fixture = drain_fixture(bench.folder, corner_fixture, "fixture_steps", drain_source(segments))
     step_time = segments[-2].stop
     emf = math.sqrt(0.4 * 10 ** (bench.pin_dbm / 10))
@@ -244,8 +252,12 @@ def main():
     if unlocked:
         raise MeasureError(f"no lock in {', '.join(unlocked)}, so no figure is printed")
 
-    low, middle, high = (results[f"vdr_{vdr:.2f}"] for vdr in DRAIN_STEPS)
+    low, high = (results[f"vdr_{vdr:.2f}"] for vdr in (DRAIN_STEPS[0], DRAIN_STEPS[-1]))
     stepped = results["step"]
+    settled = {vdr: results[f"vdr_{vdr:.2f}"]["settle_db"] for vdr in DRAIN_STEPS}
+    for vdr, value in settled.items():
+        print(f"settle_db_{round(vdr * 100):d} = {value:.4g}")
+    print(f"settle_db = {worst(settled)[1]:.4g}")
     for vdr in DRAIN_STEPS:
         result = results[f"vdr_{vdr:.2f}"]
         tag = f"{round(vdr * 100):d}"
@@ -303,17 +315,22 @@ def main():
               f"lock range by {100 * (committed['LOCK_HZ'] / parameters['LOCK_HZ'] - 1):+.3g}%, "
               f"output amplitude by {100 * (committed['AMPLITUDE_SLOPE'] / parameters['AMPLITUDE_SLOPE'] - 1):+.3g}%")
 
-    # the model around the calibration logic
-    model_code, model_pout, spread = run_model(bench.folder, fc, bench.pin_dbm)
-    transistor_pout = dbm(middle["pout_w"])
-    print(f"model_code = {model_code}")
+    # the model around the calibration logic, at each drain supply of the locked run
+    errors = {}
+    for vdr in DRAIN_STEPS:
+        tag = f"{round(vdr * 100):d}"
+        model_code, model_pout, spread = run_model(bench.folder, fc, vdr, bench.pin_dbm)
+        transistor_pout = dbm(results[f"vdr_{vdr:.2f}"]["pout_w"])
+        print(f"model_code_{tag} = {model_code}")
+        print(f"model_phase_spread_rad_{tag} = {spread:.4g}")
+        print(f"model_pout_dbm_{tag} = {model_pout:.4g}")
+        print(f"transistor_pout_dbm_{tag} = {transistor_pout:.4g}")
+        errors[vdr] = abs(model_pout - transistor_pout)
     print(f"transistor_code = {code}")
-    print(f"model_phase_spread_rad = {spread:.4g}")
-    print(f"model_pout_dbm = {model_pout:.4g}")
-    print(f"transistor_pout_dbm = {transistor_pout:.4g}")
     print(f"ngspice_runs = {bench.runs}")
-    print(f"pout_error_db = {abs(model_pout - transistor_pout):.4g}")
-
+    vdr, error = worst(errors)
+    print(f"worst agreement at {vdr:.2f} V")
+    print(f"pout_error_db = {error:.4g}")
 
 if __name__ == "__main__":
     main()

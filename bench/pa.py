@@ -1,6 +1,5 @@
 """Output power, PAE, stress and DC power of the whole IP, locked at the carrier."""
 
-import math
 import os
 import sys
 
@@ -8,16 +7,14 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 import numpy as np
 
-from bench.antil_runs import TANK_FLOOR_V, Bench, search_code
+from bench.antil_runs import TANK_FLOOR_V, Bench, search_code, settled_time, settling
 from measure.frequency import amplitude
 from measure.fundamental import dbm, fundamental_power_w, ripple_pct, total_power_w
-from measure.lock import LOCK_DRIFT_RAD, WINDOW_CYCLES, is_locked
+from measure.lock import is_locked
 from measure.rawfile import vector
 from measure.switching import channel_loss_w, closing_voltage, conduction_deg, peak_difference, resistor_loss_w
 from measure.waveform import MeasureError, extremes, headroom, mean_over, worst
 
-STOP = 40e-9
-LONGEST = 120e-9
 MEASURED = 10e-9
 LOCK_FROM = 20e-9
 HV_MODELS = {"sg13_hv_nmos"}
@@ -26,22 +23,11 @@ OUTPUT_DEVICES = ("switch_p", "switch_n", "assist_p", "assist_n")
 # a switch gate above this level counts as conducting
 CONDUCTION_LEVEL_V = 0.7
 
-# phase limit the span must allow, well above the integrator's phase error
-WANTED_LIMIT_RAD = 0.05
-
-
-def run_length(f_free, fc):
-    """Long enough that a tank running free at f_free would drift past the wanted limit."""
-    distance = abs(f_free - fc)
-    span = 3 * min(WANTED_LIMIT_RAD, LOCK_DRIFT_RAD) / (2 * math.pi * max(distance, 1.0))
-    # whole 0.1 ns, so the transient ends exactly where the windows are read
-    return math.ceil(min(LONGEST, max(STOP, LOCK_FROM + WINDOW_CYCLES / fc + span)) * 1e10 - 1e-6) / 1e10
-
 
 def main():
     bench = Bench()
     code, f_free = search_code(bench, bench.fc)
-    stop = run_length(f_free, bench.fc)
+    stop = settled_time()
     saves = ["v(xdut.tp)", "v(xdut.tn)", "v(rfin)", "v(out)", "i(vvdd)", "i(vvpd)", "i(vvdr)",
              "v(vdd)", "v(vpd)", "v(vdr)", "v(xdut.xen.sense)"]
     switches = bench.devices("xpa", HV_MODELS)
@@ -68,6 +54,7 @@ def main():
     if not lock.locked:
         raise MeasureError("the driver did not lock, so no output figure is printed")
 
+    print(f"settle_db = {settling(time, vector(plots, 'out'), bench.fc, stop):.4g}")
     start = stop - MEASURED
     p_out = fundamental_power_w(time, vector(plots, "out"), bench.fc, 50.0, round(MEASURED * bench.fc), stop)
     supplies = {name: -mean_over(time, vector(plots, f"i({source})"), start, stop) * volts

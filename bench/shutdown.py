@@ -7,20 +7,13 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 import numpy as np
 
-from bench.antil_runs import ROOT, TANK_FLOOR_V, Bench, expand, search_code
-from bench.pa import HV_MODELS, LOCK_FROM, OUTPUT_DEVICES, run_length
+from bench.antil_runs import ROOT, TANK_FLOOR_V, Bench, expand, search_code, settled_time, settling
+from bench.pa import HV_MODELS, LOCK_FROM, OUTPUT_DEVICES
 from bench.rest import gate_settle
-from measure.fundamental import settling_db
 from measure.lock import is_locked
 from measure.rawfile import read_raw, vector
 from measure.switching import peak_difference
 from measure.waveform import MeasureError, worst
-
-# the output stage's bias nodes charge from VSS when it is enabled, and at fast_cold the output
-# has settled within 0.05 dB by 120 ns
-SETTLED = 160e-9
-SETTLE_CYCLES = 40
-SETTLE_EARLIER = 40e-9
 
 # the logic holds its outputs low for two reference cycles (77 ns) after RST_N rises, so a
 # reset pulse gives at least this long before OSC_EN returns
@@ -60,7 +53,7 @@ def fixture(folder, name, code, falling, event):
 def main():
     bench = Bench()
     code, f_free = search_code(bench, bench.fc)
-    event = max(run_length(f_free, bench.fc), SETTLED)
+    event = settled_time()
     stop = event + WATCH
     found = {name.split(".xm_")[-1]: terminals for name, terminals in bench.devices("xpa", HV_MODELS)}
     if not set(OUTPUT_DEVICES) <= set(found):
@@ -73,7 +66,7 @@ def main():
     print(f"event_ns = {event * 1e9:.4g}")
 
     peaks = {"vds": {}, "vdg": {}}
-    settling = {}
+    settled = {}
     for name, falling in CASES.items():
         def run(run_name, max_step):
             bench.fixture = fixture(bench.folder, run_name, code, falling, event)
@@ -91,8 +84,8 @@ def main():
         print(f"{name}_locked = {int(lock.locked)}")
         if not lock.locked:
             raise MeasureError(f"{name}: the driver was not locked before the event")
-        settling[name] = abs(settling_db(time, vector(plots, "out"), bench.fc, SETTLE_CYCLES, event, SETTLE_EARLIER))
-        print(f"{name}_settle_db = {settling[name]:.4g}")
+        settled[name] = settling(time, vector(plots, "out"), bench.fc, event)
+        print(f"{name}_settle_db = {settled[name]:.4g}")
 
         def level(node):
             return np.zeros(time.size) if node == "0" else vector(plots, node)
@@ -103,7 +96,7 @@ def main():
         print(f"{name}_vdg_peak_v = {peaks['vdg'][name]:.4g}")
         print(f"{name}_gate_settle_ns = {gate_settle(time, gates, event) * 1e9:.4g}")
 
-    print(f"settle_db = {worst(settling)[1]:.4g}")
+    print(f"settle_db = {worst(settled)[1]:.4g}")
     for figure, cases in peaks.items():
         case, value = worst(cases)
         print(f"{figure}_peak_v = {value:.4g}")

@@ -6,7 +6,7 @@ against the specification added R1 to R3. The first cut was then reviewed agains
 measurements (C1 to C11), and the changed plan by reading and arithmetic (A1 to A8). A third round read the
 landed design's netlists, benches and layout script with scratch runs at fast_cold, and tried the IP as an
 integrator would around the model and the logic (S1 to S9), and read the plan for the supply states (P4) and for the resonant gate drive (G1, G2, G4). The exits from transmission
-were checked later (E1). The
+and the settling of the output were checked later (E1, E2). The
 figures in their failing cases come from the review's scratch runs on the schematic, and those in their fixes from
 single-bench `signoff sim` runs on the schematic with the driver core extracted, recorded in the failures document,
 unless a row names another run. Each finding has a failing case, a fix and the test or run that covers it. The last column says whether that test or run exists in the
@@ -355,6 +355,12 @@ project yet.
      - blocker
      - The lv park goes to VSS, and the run signal disables the output stage.
      - shutdown_vds, shutdown_vdg.
+     - Yes.
+   * - E2
+     - The pa and model benches read output power while the bias nodes still charged; the model lay 1.28 dB below settled transistors at slow_hot.
+     - major
+     - Read after 240 ns (slow process) or 160 ns.
+     - pa_settled, model_settled.
      - Yes.
    * - G1
      - A smaller final inverter hands the switch timing to the gate tank: with 7 nH coils, a 40/112 um final

@@ -3,11 +3,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from bench.antil_runs import Bench, bracketed_code, interpolated_code, nearest_code, search_code
+from bench.antil_runs import Bench, bracketed_code, interpolated_code, nearest_code, search_code, settled_time, settling
 from bench.lock import first_detuning
-from bench.pa import run_length
 from measure.waveform import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -87,17 +87,28 @@ def test_search_that_does_not_enclose_the_target_fails():
         search_code(TableBench(table), 1.88e9)
 
 
-def test_pa_run_grows_as_the_tank_nears_the_carrier():
-    assert run_length(1.884e9, 1.88e9) == pytest.approx(40e-9)
-    near = run_length(1.8803e9, 1.88e9)
-    assert 40e-9 < near < 120e-9
-    assert run_length(1.8800001e9, 1.88e9) == pytest.approx(120e-9)
-    assert run_length(1.8797e9, 1.88e9) == pytest.approx(near, rel=1e-9)
-    # the deck is written with six digits, and the windows must end inside it
-    for f_free in (1.8803e9, 1.8806e9, 1.8811e9, 1.8799e9):
-        length = run_length(f_free, 1.88e9)
-        assert float(f"{length:.6g}") >= length
+def test_settled_time_follows_the_process(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ss")
+    assert settled_time() == pytest.approx(240e-9)
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ff")
+    assert settled_time() == pytest.approx(160e-9)
+    monkeypatch.delenv("SIGNOFF_PROCESS")
+    with pytest.raises(MeasureError):
+        settled_time()
 
+
+def test_settling_reads_a_late_rise_and_fall_alike():
+    frequency = 1.88e9
+    time = np.linspace(0.0, 200e-9, 200001)
+    wave = np.sin(2 * np.pi * frequency * time)
+    # 10% more amplitude over the last 30 ns is 0.83 dB, whichever way the windows differ
+    grown = wave * np.where(time > 170e-9, 1.1, 1.0)
+    shrunk = wave * np.where(time > 170e-9, 1 / 1.1, 1.0)
+    assert settling(time, grown, frequency, 200e-9) == pytest.approx(0.828, abs=0.005)
+    assert settling(time, shrunk, frequency, 200e-9) == pytest.approx(0.828, abs=0.005)
+    assert settling(time, wave, frequency, 200e-9) == pytest.approx(0.0, abs=0.005)
+    with pytest.raises(MeasureError):
+        settling(time, wave, frequency, 50e-9)
 
 def test_lock_placement_shrinks_below_minus_6_dbm():
     assert first_detuning(-6) == pytest.approx(36e6)

@@ -5,7 +5,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bench.model import DELTA_HZ, cut, drain_fixture, drain_source, parse_model_output, run_model, schedule
+from bench.antil_runs import SETTLE_CYCLES, SETTLE_EARLIER
+from bench.model import (CARRIER_SETTLE, DELTA_HZ, DRAIN_SETTLE, cut, drain_fixture, drain_source, parse_model_output,
+                         run_model, schedule)
 from measure.model_fit import (Fit, adler_phase, amplitude_line, current_line, lock_from_phases, parameters_text,
                                peak_from_power, wrapped)
 from measure.waveform import MeasureError
@@ -174,7 +176,7 @@ def test_parameter_include_refuses_nan_and_nothing():
 # bench helpers
 
 def test_segments_follow_each_other_and_step_the_carrier_last():
-    segments = schedule(FC, FC + 2e6)
+    segments = schedule(FC, FC + 2e6, 160e-9)
     assert [segment.vdr for segment in segments] == [0.8, 0.85, 0.9, 0.9]
     assert [segment.carrier_hz for segment in segments] == [FC, FC, FC, FC + DELTA_HZ]
     for before, after in zip(segments, segments[1:]):
@@ -184,21 +186,27 @@ def test_segments_follow_each_other_and_step_the_carrier_last():
         assert segment.stop - segment.measured > segment.start
 
 
-def test_carrier_step_settles_longer_than_a_drain_step():
-    segments = schedule(FC, FC + 2e6)
-    drain_settle = segments[1].stop - segments[1].start - segments[1].measured
-    carrier_settle = segments[3].stop - segments[3].start - segments[3].measured
-    assert carrier_settle > drain_settle > 0
+def test_first_segment_ends_settled():
+    assert schedule(FC, FC + 2e6, 160e-9)[0].stop == pytest.approx(160e-9)
+    assert schedule(FC, FC + 2e6, 240e-9)[0].stop == pytest.approx(240e-9)
+
+
+def test_drain_segments_hold_the_settling_windows_after_their_step():
+    segments = schedule(FC, FC + 2e6, 160e-9)
+    for segment in segments[1:3]:
+        assert segment.stop - segment.start >= DRAIN_SETTLE + SETTLE_EARLIER + SETTLE_CYCLES / FC
+    carrier = segments[3]
+    assert carrier.stop - carrier.start >= CARRIER_SETTLE + carrier.measured
 
 
 def test_segments_grow_when_the_tank_runs_near_the_carrier():
-    near = schedule(FC, FC + 0.5e6)
-    far = schedule(FC, FC + 3e6)
+    near = schedule(FC, FC + 0.5e6, 160e-9)
+    far = schedule(FC, FC + 3e6, 160e-9)
     assert near[0].measured > far[0].measured
 
 
 def test_drain_source_steps_between_segments():
-    source = drain_source(schedule(FC, FC + 2e6))
+    source = drain_source(schedule(FC, FC + 2e6, 160e-9))
     values = source[source.index("(") + 1:-1].split()
     assert source.startswith("vvdr vdr_board 0 pwl(")
     assert [float(value) for value in values[1::2]] == [0.8, 0.8, 0.85, 0.85, 0.9]
@@ -261,9 +269,12 @@ def case_folder(tmp_path, name):
 
 
 def test_model_bench_calibrates_and_reports_the_fitted_power(tmp_path):
-    code, pout, spread = run_model(case_folder(tmp_path, "model_locked"), FC)
+    code, pout, spread = run_model(case_folder(tmp_path, "model_locked"), FC, 0.85)
     # amplitude 4.0 x (0.85 - 0.1) = 3 V peak into 50 ohm
     assert pout == pytest.approx(10 * math.log10(9 / 100 / 1e-3), abs=1e-3)
+    # and 4.0 x (0.9 - 0.1) = 3.2 V at 0.9 V
+    assert run_model(case_folder(tmp_path, "model_locked"), FC, 0.9)[1] == pytest.approx(
+        10 * math.log10(3.2**2 / 100 / 1e-3), abs=1e-3)
     assert spread < 1e-3
     shares = [0.0025 * 2.2 * 2**bit for bit in range(6)]
     tuning = []
@@ -276,9 +287,9 @@ def test_model_bench_calibrates_and_reports_the_fitted_power(tmp_path):
 
 def test_model_bench_fails_when_the_model_slips(tmp_path):
     with pytest.raises(MeasureError):
-        run_model(case_folder(tmp_path, "model_slipping"), FC)
+        run_model(case_folder(tmp_path, "model_slipping"), FC, 0.85)
 
 
 def test_model_bench_fails_without_parameters(tmp_path):
     with pytest.raises(MeasureError):
-        run_model(str(tmp_path), FC)
+        run_model(str(tmp_path), FC, 0.85)
