@@ -41,7 +41,7 @@ that the row names, and the datasheet gives every corner.
 | Free-running frequency, bank out | at least 1.95 GHz | 2.133 GHz | 2.058 GHz, slow_hot, 8 samples | met |
 | Idle output | at most -30 dBm | -50.5 dBm | -49.7 dBm, fast_cold | met |
 | Centre error | at most 12 MHz at slow_cold | | 6.59 MHz, worst of 8 samples | met |
-| Start-up from rest | at most 200 ns at slow_cold | | 14.56 ns | met |
+| Start-up from the bias point with OSC_EN already high | at most 200 ns at slow_cold | | 14.56 ns | met |
 | Whole IP locks after calibration | locked | locked | locked at every corner | met |
 | Model against transistors, output power at 0.85 V drain | within 1 dB | 0.055 dB | 0.076 dB, slow_hot | met |
 | Logic bench failures around the model | none | | 0 over four parameter sets | met |

@@ -8,7 +8,7 @@ includes the blocks through the netlist that signoff supplies and the top level 
 | Bench | Kind | Rows | What it runs |
 |---|---|---|---|
 | tuning | deck and post script | tuning_low, tuning_high, idle, lv_stress_tuning | whole IP in calibration state, codes 0 and 63, 20 ns each |
-| startup | deck and post script | startup | driver, pre-driver and their loads from rest, a seeded white tank current sized from .noise, 120 ns; also the swing of the first lv stage and of the self-biased hv stage |
+| startup | deck and post script | startup | driver, pre-driver and their loads from the bias point with OSC_EN already high, a seeded white tank current sized from .noise, 120 ns; also the swing of the first lv stage and of the self-biased hv stage |
 | pa | command | pout, pae, pae_stretch, stress_vds, stress_vdg, dc_power, ripple, ripple_full_drain, detector_margin, gate_stress, pa_settled, pa_settled_full_drain | code search for fc (codes 0 and 63, then the two codes around the interpolated one until two adjacent codes enclose fc), then one run locked with the output enabled, 240 ns at the slow process and 160 ns otherwise |
 | lock | command | lock_range, lock_range_stretch, lv_stress_lock | code search, then one run a side at 36 MHz from the free-running frequency (20.7 MHz at -12 dBm), stepping 3 MHz inwards only when a run slips, 90 ns each |
 | rest | command | rest_current, off_vdd, off_vpd, off_vdr, off_gate, calibration_vdr, dead_gate, dead_vdr, vdd_absent_gate, vdd_absent_gate_level, vdd_absent_vdr, vdd_absent_vpd, vpd_absent_vdr | whole IP at 0.9 V drain with every supply through the package model and the pins through 1 kohm, one transient a state: off (30 ns), calibration (30 ns), IBIAS absent with PA_EN high, OSC_EN falling at 25 ns with PA_EN high, VDD falling over 10 ns from 25 ns while transmitting (145 to 155 ns each), VPD absent (30 ns), and VDD swept from 0 to 0.7 V by .dc with VPD and VDR up, then 30 ns at the sweep's worst point |

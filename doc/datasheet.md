@@ -115,8 +115,8 @@ operating point at fast_cold, so that corner is not given.
 ### Calibration times and special cases
 
 The longest calibration is a WARM start on the full window whose recount lands 9 or more counts from TARGET, so
-the logic falls back to the full search: 2356 reference cycles, 90.7 us from the release of RST_N to DONE. A full
-search takes 1834 cycles (70.5 us). These figures and the cases below come from the logic bench in the whole CI run
+the logic falls back to the full search: 2356 reference cycles (90.7 us) to DONE, counted as in the sequence table
+of the calibration logic below. A full search takes 1834 cycles (70.5 us). These figures and the cases below come from the logic bench in the whole CI run
 on commit 4dd9932, which runs the calibration logic around the real-number model in Icarus with each corner's
 parameters.
 
@@ -139,8 +139,9 @@ side at -6 dBm, 76 to 81 MHz in all, and 43 to 50 MHz in all at -12 dBm. The loc
 1. The supplies and IBIAS come up with RST_N low. Every output of the logic is low, so the oscillator, prescaler,
    injection and output stage are off and B is 0.
 2. RST_N is released. The logic enables the oscillator and prescaler, waits 6 reference cycles for the tank to
-   start (14.6 ns from rest at slow_cold), and searches the bank code against TARGET with injection and the output
-   stage off. The pre-driver keeps switching, so the tank sees the same load as while transmitting.
+   start (14.6 ns at slow_cold from the bias point with OSC_EN already high), and searches the bank code against
+   TARGET with injection and the output stage off. The pre-driver keeps switching, so the tank sees the same load
+   as while transmitting.
 3. DONE rises. PS_EN falls and INJ_EN and PA_EN rise together. The carrier must be present at RFIN by then. The
    driver pulls into lock within a few tens of nanoseconds, and OUT carries the carrier.
 4. The radio sets the output power with VDR. Output power rises by about 1 dB from 0.8 to 0.9 V (plots below).
@@ -192,7 +193,8 @@ quantisation, so 8 counts still pass.
 | WARM, full window | 529 | 20.3 us |
 | WARM, short window | 16 | 0.62 us |
 
-The cycle counts are from the unit bench of the logic in Icarus (tests/antil_cal_tb.sv). The logic is
+The cycle counts run from the synchronised release, two reference cycles after RST_N rises, to DONE, and come
+from the unit bench of the logic in Icarus (tests/antil_cal_tb.sv). The logic is
 synthesised and routed on sg13g2_stdcell by flow/run_flow.sh, with PSCLK constrained at 150 MHz and CLK_REF at
 26 MHz. The routed block is shown below (metal layers and placement boundary).
 
