@@ -32,10 +32,10 @@ TANK_FLOOR_V = 0.3
 STEP = "10p"
 FINE_STEP = "5p"
 
-# the output stage's bias nodes charge from VSS when it is enabled, the mid node through its diode and the
-# assisting bias through its pass device, both weakest at the slow process
-SETTLED = {"ss": 240e-9}
-SETTLED_OTHERWISE = 160e-9
+# the output stage's bias nodes charge from VSS when it is enabled, and the mid node's diode is weakest at the
+# slow process
+SETTLED = {"ss": 160e-9}
+SETTLED_OTHERWISE = 120e-9
 SETTLE_CYCLES = 40
 SETTLE_EARLIER = 40e-9
 

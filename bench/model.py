@@ -332,5 +332,6 @@ def main():
     print(f"worst agreement at {vdr:.2f} V")
     print(f"pout_error_db = {error:.4g}")
 
+
 if __name__ == "__main__":
     main()

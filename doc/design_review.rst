@@ -359,7 +359,7 @@ project yet.
    * - E2
      - The pa and model benches read output power while the bias nodes still charged; the model lay 1.28 dB below settled transistors at slow_hot.
      - major
-     - Read after 240 ns (slow process) or 160 ns.
+     - Read after 160 ns (slow process) or 120 ns.
      - pa_settled, model_settled.
      - Yes.
    * - G1

@@ -9,7 +9,7 @@ xc_couple_n drive_n gn cap_cmim w=90u l=90u
 xm_feed feed enable_hv_b vpd vpd sg13_hv_pmos w=4u l=0.45u ng=1
 xr_feed feed gate_mid vss rppd w=0.5u l=10u b=0        ; 3.1 kohm, 0.35 to 0.6 mA
 xm_diode gate_mid gate_mid vss vss sg13_hv_nmos w=3u l=0.45u ng=1   ; follows the hv threshold
-xc_mid gate_mid vss cap_cmim w=52u l=52u            ; 4 pF for the gates' common mode at 2 f0, charged in about 10 ns
+xc_mid gate_mid vss cap_cmim w=26u l=26u            ; 1 pF, small against the 24 pF of couplings, so their step at enable lands the node near its bias
 
 * pulled to vss whenever the output stage is disabled
 xm_mid_off gate_mid enable_hv_b vss vss sg13_hv_nmos w=4u l=0.45u ng=1

@@ -14,7 +14,7 @@ xr_bias_n assist_n bias vss rppd w=1u l=4u b=0
 * assisting bias, vss while disabled
 * The bias is VDD, not a divided level, because the drains swing only to about 2 VDR and the assisting gates need all of it.
 * It is passed from VDD by the hv enable, so it falls with either supply.
-xm_bias_pass vdd enable_hv bias vss sg13_hv_nmos w=10u l=0.45u ng=3
+xm_bias_pass vdd enable_hv bias vss sg13_hv_nmos w=40u l=0.45u ng=10    ; it follows near cutoff, so it is wide to charge the 20 pF of assisting gates in about 40 ns
 xm_bias_off bias enable_hv_b vss vss sg13_hv_nmos w=10u l=0.45u ng=3
 xr_bias_rest bias vss vss rppd w=0.5u l=96u b=0       ; 50 kohm holds it at VSS with VPD absent
 

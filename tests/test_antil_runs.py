@@ -89,9 +89,9 @@ def test_search_that_does_not_enclose_the_target_fails():
 
 def test_settled_time_follows_the_process(monkeypatch):
     monkeypatch.setenv("SIGNOFF_PROCESS", "ss")
-    assert settled_time() == pytest.approx(240e-9)
-    monkeypatch.setenv("SIGNOFF_PROCESS", "ff")
     assert settled_time() == pytest.approx(160e-9)
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ff")
+    assert settled_time() == pytest.approx(120e-9)
     monkeypatch.delenv("SIGNOFF_PROCESS")
     with pytest.raises(MeasureError):
         settled_time()

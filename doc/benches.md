@@ -9,10 +9,10 @@ includes the blocks through the netlist that signoff supplies and the top level 
 |---|---|---|---|
 | tuning | deck and post script | tuning_low, tuning_high, idle, lv_stress_tuning | whole IP in calibration state, codes 0 and 63, 20 ns each |
 | startup | deck and post script | startup | driver, pre-driver and their loads from the bias point with OSC_EN already high, a seeded white tank current sized from .noise, 120 ns; also the swing of the first lv stage and of the self-biased hv stage |
-| pa | command | pout, pae, pae_stretch, stress_vds, stress_vdg, dc_power, ripple, ripple_full_drain, detector_margin, gate_stress, pa_settled, pa_settled_full_drain | code search for fc (codes 0 and 63, then the two codes around the interpolated one until two adjacent codes enclose fc), then one run locked with the output enabled, 240 ns at the slow process and 160 ns otherwise |
+| pa | command | pout, pae, pae_stretch, stress_vds, stress_vdg, dc_power, ripple, ripple_full_drain, detector_margin, gate_stress, pa_settled, pa_settled_full_drain | code search for fc (codes 0 and 63, then the two codes around the interpolated one until two adjacent codes enclose fc), then one run locked with the output enabled, 160 ns at the slow process and 120 ns otherwise |
 | lock | command | lock_range, lock_range_stretch, lv_stress_lock | code search, then one run a side at 36 MHz from the free-running frequency (20.7 MHz at -12 dBm), stepping 3 MHz inwards only when a run slips, 90 ns each |
 | rest | command | rest_current, off_vdd, off_vpd, off_vdr, off_gate, calibration_vdr, dead_gate, dead_vdr, vdd_absent_gate, vdd_absent_gate_level, vdd_absent_vdr, vdd_absent_vpd, vpd_absent_vdr | whole IP at 0.9 V drain with every supply through the package model and the pins through 1 kohm, one transient a state: off (30 ns), calibration (30 ns), IBIAS absent with PA_EN high, OSC_EN falling at 25 ns with PA_EN high, VDD falling over 10 ns from 25 ns while transmitting (145 to 155 ns each), VPD absent (30 ns), and VDD swept from 0 to 0.7 V by .dc with VPD and VDR up, then 30 ns at the sweep's worst point |
-| shutdown | command | shutdown_vds, shutdown_vdg, shutdown_settled | code search as in the pa bench, then two locked runs with every logic pin from a kit buffer: a reset (the bank, OSC_EN, INJ_EN and PA_EN fall together) and OSC_EN falling alone, each at the pa bench's settled time after the enables rise (160 ns at fast_cold), watched for 60 ns after the edge |
+| shutdown | command | shutdown_vds, shutdown_vdg, shutdown_settled | code search as in the pa bench, then two locked runs with every logic pin from a kit buffer: a reset (the bank, OSC_EN, INJ_EN and PA_EN fall together) and OSC_EN falling alone, each at the pa bench's settled time after the enables rise (120 ns at fast_cold), watched for 60 ns after the edge |
 | core_tank | deck | core_f_high (configuration antil_core) | the extracted core alone with its coils and both pre-driver chains as load, code 0 |
 | trim | command | centre_error, failed_channels | code 0, each bit alone and codes 63, 15, 21, 31 and 42 in one ngspice session of 16 ns each, every code after its own operating point, then the logic's full-window search over the 301 channels in Icarus on the summed table |
 | model | command | model_agreement, model_settled | code 0, each bit alone and codes 63, 21 and 42 in one ngspice session of 16 ns each, then the code nearest the carrier in the summed table alone (its neighbour on the other side of the carrier when it runs within 3 MHz of it), then one locked run with the output enabled in which the drain supply steps from 0.8 to 0.85 and 0.9 V once the output has settled and the carrier then steps by 15 MHz (about 320 to 400 ns), then the calibration logic around the fitted real-number model in Icarus at each of the three drain supplies |
@@ -30,13 +30,12 @@ node while that ring switched one side of the output stage. The pa bench prints 
 fundamental of the chip-side rail over its mean, and the detector's margin as the least distance of its sense
 node below VDD/2 while locked; the lock bench prints the same margin over its locked runs.
 
-The output stage's bias nodes start from VSS when the detector first enables it: the gate coils' mid node
-charges through its diode and the assisting bias through its pass device, both weakest at the slow process,
-where the output power keeps rising for about 200 ns. The pa bench therefore reads its figures at the end of a
-locked run of 240 ns at the slow process and 160 ns otherwise, and prints settle_db, how far the output power over
-the last 40 carrier cycles lies from that over the 40 cycles ending 40 ns earlier. pa_settled and
-pa_settled_full_drain hold it within 0.05 dB at every pa point, and model_settled does the same for each drain
-segment of the model bench.
+The output stage's bias nodes start from VSS when the detector first enables it. The step of the couplings lands
+the gate coils' mid node near its bias, and the rest of the way it charges through its diode, slowest at the slow
+process. The pa bench therefore reads its figures at the end of a locked run of 160 ns at the slow process and
+120 ns otherwise, and prints settle_db, how far the output power over the last 40 carrier cycles lies from that
+over the 40 cycles ending 40 ns earlier. pa_settled and pa_settled_full_drain hold it within 0.05 dB at every pa
+point, and model_settled does the same for each drain segment of the model bench.
 
 Over the last 10 ns of its locked run the pa bench also prints the switch gates' lowest and highest level, the
 part of the cycle either switch gate spends above 0.7 V (conduction_deg), and the mean drain voltage at the gate's
@@ -76,7 +75,7 @@ The model bench fits the parameters of the real-number model at each corner and 
 power with the transistors'. The tuning parameters come from the same summed table as in the trim bench, fitted
 at code 63 and checked at codes 21 and 42. The locked run is cut into four segments, and each segment must prove
 lock on its own windows, so a segment that slips gives no figure and the bench fails. The first segment starts
-the IP and ends at the settled time of the pa bench (240 ns at the slow process, 160 ns otherwise). The output
+the IP and ends at the settled time of the pa bench (160 ns at the slow process, 120 ns otherwise). The output
 amplitude settles within 4 ns of a drain step, so the two drain steps wait 5 ns, and each drain segment then lasts
 long enough for the settling check's two windows. After the carrier step the tank phase settles with a time
 constant of about 5 ns, so that segment waits 15 ns and its phase is read over the last lock window only. Each

@@ -280,8 +280,9 @@ Each switch gate is resonated by a 5.5 nH coil (Q 15) to a mid node that both ga
 gate's charging current at the carrier, so the final inverter supplies only the harmonics and the losses, through a
 12 pF cap_cmim into the gate. The gate's DC level is the mid node's, set by a 3 um sg13_hv diode fed from VPD through
 3.1 kohm (0.35 to 0.6 mA). At rest and whenever the hv enable is low, the mid node and with it both gates are pulled
-to VSS, and the diode's feed is switched off. The mid node carries the gates' common mode at twice the carrier and is
-decoupled by 4 pF. The two gate coils are lumped models outside the drawn blocks, like the chokes and the balun. As
+to VSS, and the diode's feed is switched off. The mid node carries the gates' common mode at twice the carrier. It is
+decoupled by only 1 pF, small against the 24 pF of the couplings, so the step of the couplings when the stage is
+enabled lands it near its bias, and the output settles within 160 ns at slow_hot. The two gate coils are lumped models outside the drawn blocks, like the chokes and the balun. As
 square spirals of four turns, 8 um wide at 2 um spacing, they would be about 225 um across each by the modified
 Wheeler expression (Mohan and others, Simple Accurate Expressions for Planar Spiral Inductances, section II), so
 about 0.1 mm2 for the pair before keep-out. The balun's arms grow from 3.2 to 4.23 nH at the same time.

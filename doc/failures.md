@@ -195,7 +195,8 @@ recorded attempts.
 | The pins measurement's first tests let a factor of 2 in a capacitance pass. | pytest's default absolute tolerance of 1e-12 is larger than a capacitance in farads. | The tests compare in fF and ps. |
 | From a clone whose folder name has a capital letter, the system bench ran with no logic and still printed its figures (function_typical 0). | ngspice lowercases the d_cosim model's arguments, so the compiled logic's absolute path named no file. | The compiled logic is copied into the run folder under a lower-case relative name, and the bench fails on the co-simulator's log of an unopened input, no ports or mismatched port counts. |
 | `make model-parameters` with a garbled sign-off output overwrote all four committed parameter files. | The copy wrote each file as it read it. | Every input is read and checked before any file is written, with tests on garbled and missing inputs. |
-| The real-number model lay 1.28 dB below the settled transistors at slow_hot and 0.8 V (11.50 against 12.78 dBm at 1.88 GHz), and the recorded output power and PAE were read before the output settled: 11.83 dBm and 19.26% at slow_hot against 12.84 dBm and 22.23% settled, and 20.83% at fast_cold against 19.77% (1.85 GHz). Settled figures from `signoff sim` of the pa and model benches at every corner on the working tree of the fix, driver core extracted. | The output stage's bias nodes charge from VSS when the detector first enables it, the gate coils' mid node through its diode and the assisting bias through its pass device. At slow_hot the output keeps rising for about 200 ns, and at fast_cold it falls by 0.06 dB over 100 ns. The pa bench read the last 10 ns of a 40 ns run and the model bench its first drain segment 20 ns after the enables rose, and model_agreement compared the model with that same early segment at 0.85 V, where it showed 0.076 dB. | The pa bench reads at 240 ns at the slow process and 160 ns otherwise, and the model bench's first segment ends there while each drain segment holds the settling check's two windows. pa_settled, pa_settled_full_drain and model_settled hold the output within 0.05 dB of its level 40 ns earlier, and model_agreement takes the worst of 0.8, 0.85 and 0.9 V. |
+| The real-number model lay 1.28 dB below the settled transistors at slow_hot and 0.8 V (11.50 against 12.78 dBm at 1.88 GHz), and the recorded output power and PAE were read before the output settled: 11.83 dBm and 19.26% at slow_hot against 12.84 dBm and 22.23% settled, and 20.83% at fast_cold against 19.77% (1.85 GHz). Settled figures from `signoff sim` of the pa and model benches at every corner on the working tree of the fix, driver core extracted. | The output stage's bias nodes charge from VSS when the detector first enables it, the gate coils' mid node through its diode and the assisting bias through its pass device. At slow_hot the output keeps rising for about 200 ns, and at fast_cold it falls by 0.06 dB over 100 ns. The pa bench read the last 10 ns of a 40 ns run and the model bench its first drain segment 20 ns after the enables rose, and model_agreement compared the model with that same early segment at 0.85 V, where it showed 0.076 dB. | The pa bench reads at the settled time (see the next row), and the model bench's first segment ends there while each drain segment holds the settling check's two windows. pa_settled, pa_settled_full_drain and model_settled hold the output within 0.05 dB of its level 40 ns earlier, and model_agreement takes the worst of 0.8, 0.85 and 0.9 V. |
+| With readings at 240 ns at the slow process and 160 ns otherwise, the whole CI run on commit 5091d54 took 251 CPU minutes against the plan's 200, 45 of them in the pa bench and 28 in the model bench. | The mid node's diode, about 2 kohm small-signal at slow_hot, recharged the 4 pF mid capacitor and the 24 pF of couplings with a time constant near 80 ns, and the 10 um pass device of the assisting bias, working near cutoff, charged the 20 pF of assisting gates in about 40 ns. | The mid-node capacitor is 1 pF, so the couplings' step when the stage is enabled lands the node near its bias, and the pass device is 40 um. At 1.91 GHz and 0.8 V the output then settles within 0.05 dB of its level 40 ns earlier by 140 ns at slow_hot (12.74 dBm, 21.82% against 12.70 dBm, 21.65% before), by 100 ns at typical and by 120 ns at fast_cold (19.28% against 19.33%), and the benches read at 160 ns at the slow process and 120 ns otherwise (pa bench in copies of the project at commit 5091d54 with only these changes). |
 | A drain step of 20 ps in the pa runs halved their time but moved slow_hot at 0.8 V and 1.85 GHz from 12.84 to 12.80 dBm and from 22.23 to 22.01% (240 ns runs). | The hv edges and the drain waveform need the 10 ps step. | The runs keep 10 ps. |
 
 ## Prescaler and logic
