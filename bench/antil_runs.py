@@ -31,6 +31,8 @@ KICK_SETTLED = 6e-9
 TANK_FLOOR_V = 0.3
 STEP = "10p"
 FINE_STEP = "5p"
+# the output stage turns on 2 to 4 ns into a transmitting run, where a 10 ps step can stall at fast_cold
+TURN_ON = (1e-9, 8e-9)
 
 # the output stage's bias nodes charge from VSS when it is enabled, and the mid node's diode is weakest at the
 # slow process
@@ -152,8 +154,16 @@ class Bench:
         limit = "" if max_step is None else f" 0 {max_step}"
         control = ["save " + " ".join(saves), f"tran {STEP} {stop:.6g}{limit}", f"write {name}.raw"]
         self.simulate(name, {"code": code, "osc": 1, "inj": 1, "pa": 1, "ps": 0},
-                      self.carrier(carrier_hz), control)
+                      self.carrier(carrier_hz) + turn_on_steps(), control)
         return read_raw(os.path.join(self.folder, f"{name}.raw"))
+
+
+def turn_on_steps():
+    """A source with a corner every FINE_STEP through the turn-on, so that ngspice steps no wider there."""
+    step = float(FINE_STEP.removesuffix("p")) * 1e-12
+    start, stop = TURN_ON
+    corners = " ".join(f"{start + index * step:.6g} 0" for index in range(round((stop - start) / step) + 1))
+    return [f"vturnon turnon 0 pwl(0 0 {corners})", "rturnon turnon 0 1k"]
 
 
 def settled_time():

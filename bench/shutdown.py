@@ -7,7 +7,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 import numpy as np
 
-from bench.antil_runs import ROOT, TANK_FLOOR_V, Bench, expand, search_code, settled_time, settling
+from bench.antil_runs import ROOT, TANK_FLOOR_V, Bench, expand, search_code, settled_time, settling, turn_on_steps
 from bench.pa import HV_MODELS, LOCK_FROM, OUTPUT_DEVICES
 from bench.rest import gate_settle
 from measure.lock import is_locked
@@ -72,7 +72,7 @@ def main():
             bench.fixture = fixture(bench.folder, run_name, code, falling, event)
             limit = "" if max_step is None else f" 0 {max_step}"
             control = ["save " + " ".join(saves), f"tran 10p {stop:.6g}{limit}", f"write {run_name}.raw"]
-            bench.simulate(run_name, {"code": code}, bench.carrier(bench.fc), control)
+            bench.simulate(run_name, {"code": code}, bench.carrier(bench.fc) + turn_on_steps(), control)
             return read_raw(os.path.join(bench.folder, f"{run_name}.raw"))
 
         plots = bench.retried(f"shutdown_{name}", run, None)

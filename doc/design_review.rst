@@ -56,9 +56,9 @@ project yet.
      - A bank fault of bit 4 drawn with 8 units is invisible at slow_cold, where the search still lands.
      - major
      - Plant bit 4 copied from bit 5 (32 units), which opens a gap of unreachable codes across the band.
-     - the planted fault on centre_error and on failed_channels.
-     - Yes. The patch changes the schematic and the layout script alike. On the nominal sample at slow_cold the
-       patched copy gives 71.6 MHz and 281 failed channels (trim bench, extracted core).
+     - the planted fault on centre_error_nominal, the nominal die at slow_cold.
+     - Yes. The patch changes the schematic and the layout script alike. On the nominal die at slow_cold the
+       patched copy gives 54.2 MHz and 196 failed channels (trim bench on commit c2ea600, extracted core).
    * - D6
      - An off bank switch with its terminals at VDD and an injection device with its source near 0.15 V exceed
        1.5 V at 1.32 V.

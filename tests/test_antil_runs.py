@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bench.antil_runs import Bench, bracketed_code, interpolated_code, nearest_code, search_code, settled_time, settling
+from bench.antil_runs import (Bench, bracketed_code, interpolated_code, nearest_code, search_code, settled_time, settling,
+                              turn_on_steps)
 from bench.lock import first_detuning
 from measure.waveform import MeasureError
 
@@ -167,3 +168,13 @@ def test_a_run_with_its_own_step_limit_runs_again_at_the_fine_step(tmp_path):
 
     assert bench.retried("rest_osc_falls", run, "50p") == {"time": [0.0, 1e-9]}
     assert steps == [("rest_osc_falls", "50p"), ("rest_osc_falls_fine", "5p")]
+
+
+def test_turn_on_steps_put_a_corner_every_five_picoseconds():
+    source, load = turn_on_steps()
+    assert source.startswith("vturnon turnon 0 pwl(0 0 1e-09 0 1.005e-09 0 ")
+    assert source.endswith(" 7.995e-09 0 8e-09 0)")
+    times = [float(word) for word in source[source.index("(") + 1:-1].split()[::2]]
+    steps = np.diff(times[1:])
+    assert steps == pytest.approx(np.full(steps.size, 5e-12), abs=1e-16)
+    assert load == "rturnon turnon 0 1k"
