@@ -32,7 +32,7 @@ TANK_FLOOR_V = 0.3
 STEP = "10p"
 FINE_STEP = "5p"
 # the output stage turns on 2 to 4 ns into a transmitting run, where a 10 ps step can stall at fast_cold
-TURN_ON = (1e-9, 8e-9)
+TURN_ON = (2e-9, 4e-9)
 
 # the output stage's bias nodes charge from VSS when it is enabled, and the mid node's diode is weakest at the
 # slow process

@@ -172,8 +172,8 @@ def test_a_run_with_its_own_step_limit_runs_again_at_the_fine_step(tmp_path):
 
 def test_turn_on_steps_put_a_corner_every_five_picoseconds():
     source, load = turn_on_steps()
-    assert source.startswith("vturnon turnon 0 pwl(0 0 1e-09 0 1.005e-09 0 ")
-    assert source.endswith(" 7.995e-09 0 8e-09 0)")
+    assert source.startswith("vturnon turnon 0 pwl(0 0 2e-09 0 2.005e-09 0 ")
+    assert source.endswith(" 3.995e-09 0 4e-09 0)")
     times = [float(word) for word in source[source.index("(") + 1:-1].split()[::2]]
     steps = np.diff(times[1:])
     assert steps == pytest.approx(np.full(steps.size, 5e-12), abs=1e-16)

@@ -57,7 +57,7 @@ reset, so 60 ns of watching stays inside the reset. It runs at one band edge, be
 and the output stage's bias nodes and not the carrier.
 
 The output stage turns on 2 to 4 ns into every transmitting run, and at fast_cold a 10 ps step stalled there on a
-drain node. The pa, lock and shutdown runs therefore carry a source with a corner every 5 ps from 1 to 8 ns, so that
+drain node. The pa, lock and shutdown runs therefore carry a source with a corner every 5 ps from 2 to 4 ns, so that
 ngspice steps no wider through the turn-on, and the rest of the run keeps 10 ps. A run whose ngspice still stops
 with a time step too small runs once more with a 5 ps step limit. This applies to the
 pa, lock and shutdown runs and to each case of the rest bench, and the bench prints that it happened.

@@ -197,7 +197,7 @@ recorded attempts.
 | `make model-parameters` with a garbled sign-off output overwrote all four committed parameter files. | The copy wrote each file as it read it. | Every input is read and checked before any file is written, with tests on garbled and missing inputs. |
 | The real-number model lay 1.28 dB below the settled transistors at slow_hot and 0.8 V (11.50 against 12.78 dBm at 1.88 GHz), and the recorded output power and PAE were read before the output settled: 11.83 dBm and 19.26% at slow_hot against 12.84 dBm and 22.23% settled, and 20.83% at fast_cold against 19.77% (1.85 GHz). Settled figures from `signoff sim` of the pa and model benches at every corner on the working tree of the fix, driver core extracted. | The output stage's bias nodes charge from VSS when the detector first enables it, the gate coils' mid node through its diode and the assisting bias through its pass device. At slow_hot the output keeps rising for about 200 ns, and at fast_cold it falls by 0.06 dB over 100 ns. The pa bench read the last 10 ns of a 40 ns run and the model bench its first drain segment 20 ns after the enables rose, and model_agreement compared the model with that same early segment at 0.85 V, where it showed 0.076 dB. | The pa bench reads at the settled time (see the next row), and the model bench's first segment ends there while each drain segment holds the settling check's two windows. pa_settled, pa_settled_full_drain and model_settled hold the output within 0.05 dB of its level 40 ns earlier, and model_agreement takes the worst of 0.8, 0.85 and 0.9 V. |
 | With readings at 240 ns at the slow process and 160 ns otherwise, the whole CI run on commit 5091d54 took 251 CPU minutes against the plan's 200, 45 of them in the pa bench and 28 in the model bench. | The mid node's diode, about 2 kohm small-signal at slow_hot, recharged the 4 pF mid capacitor and the 24 pF of couplings with a time constant near 80 ns, and the 10 um pass device of the assisting bias, working near cutoff, charged the 20 pF of assisting gates in about 40 ns. | The mid-node capacitor is 1 pF, so the couplings' step when the stage is enabled lands the node near its bias, and the pass device is 40 um. At 1.91 GHz and 0.8 V the output then settles within 0.05 dB of its level 40 ns earlier by 140 ns at slow_hot (12.74 dBm, 21.82% against 12.70 dBm, 21.65% before), by 100 ns at typical and by 120 ns at fast_cold (19.28% against 19.33%), and the benches read at 160 ns at the slow process and 120 ns otherwise (pa bench in copies of the project at commit 5091d54 with only these changes). |
-| In the whole CI run on commit c2ea600, six transmitting runs at fast_cold (one pa, three lock and both shutdown runs) stalled 2.8 ns in on a drain node and ran again whole with a 5 ps step limit, about 14 CPU minutes in all. Gear integration at 10 ps stalled as well, and moved slow_hot at 1.91 GHz from 12.75 to 12.71 dBm and from 21.81 to 21.63%. | The output stage's turn-on, as before. | A source with a corner every 5 ps from 1 to 8 ns holds ngspice to 5 ps through the turn-on. The pa run at fast_cold, 0.9 V and 1.85 GHz then ran through at once (15.73 dBm, 23.33%, against 15.74 dBm and 23.39% from the whole 5 ps run), and slow_hot at 1.91 GHz gave the same figures as without it. |
+| In the whole CI run on commit c2ea600, six transmitting runs at fast_cold (one pa, three lock and both shutdown runs) stalled 2.8 ns in on a drain node and ran again whole with a 5 ps step limit, about 14 CPU minutes in all. Gear integration at 10 ps stalled as well, and moved slow_hot at 1.91 GHz from 12.75 to 12.71 dBm and from 21.81 to 21.63%. | The output stage's turn-on, as before. | A source with a corner every 5 ps through the turn-on holds ngspice to 5 ps there. From 1 to 8 ns the pa run at fast_cold, 0.9 V and 1.85 GHz ran through at once (15.73 dBm, 23.33%, against 15.74 dBm and 23.39% from the whole 5 ps run) and slow_hot at 1.91 GHz gave the same figures as without it, but ngspice cuts its step after every corner, so the whole CI run on commit 88ddfbb took 222 CPU minutes with no stall, the lock bench 7 minutes more than before. The corners now run from 2 to 4 ns, where every stall lay, and the four stalling fast_cold runs (pa, shutdown, lock at -6 and -12 dBm) ran through with it. |
 | The planted bank fault reran the trim bench's eight mismatch samples, 18 CPU minutes in the whole CI run on commit c2ea600. | A fault reruns every point of the row that it fails, and centre_error runs eight samples. | The fault fails centre_error_nominal, the same figure on the nominal die at slow_cold, which adds one trim run to the sign-off. The patched copy reads 54.2 MHz there against 12 MHz (trim bench on commit c2ea600 with the patch applied). |
 | A drain step of 20 ps in the pa runs halved their time but moved slow_hot at 0.8 V and 1.85 GHz from 12.84 to 12.80 dBm and from 22.23 to 22.01% (240 ns runs). | The hv edges and the drain waveform need the 10 ps step. | The runs keep 10 ps. |
 
