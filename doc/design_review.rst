@@ -368,14 +368,14 @@ project yet.
        0.15 to 1.79 V at slow_hot and conducted for 234 degrees, and the switch closed on 1.16 V.
      - major
      - A 12 pF coupling MIM between each final inverter and its switch gate, and a mid node for both gate coils
-       biased by a 3 um diode from VPD (near 1.1 V) and pulled to VSS with its feed off whenever the hv enable,
+       biased by a 3 um diode from VPD (near 1.2 V) and pulled to VSS with its feed off whenever the hv enable,
        which the fail-safe enable and the activity detector gate, is low. Conduction and the drain voltage at
        closing are printed at every pa point.
      - The pa bench's gate_peak_v, gate_trough_v, conduction_deg and closing_v at every corner and both band
        edges, and every supply-state row of the rest bench.
-     - Yes. In the whole CI run on commit 4dd9932 (schematic, driver core extracted) the gate runs from 0.18 to 1.79 V at slow_hot (263 degrees,
-       closing on 1.44 V) and from -0.15 to 2.34 V at fast_cold (211 degrees, 1.57 V), and every rest row is met.
-       The closing voltage stays 1.4 to 1.8 V, so the timing target is printed but not reached.
+     - Yes. In the whole CI run on commit 607b1b3 (schematic, driver core extracted) the gate runs from 0.35 to 1.81 V at slow_hot (272 degrees,
+       closing on 1.60 V) and from -0.12 to 2.34 V at fast_cold (213 degrees, 1.62 V), and every rest row is met.
+       The closing voltage stays 1.6 to 1.8 V, so the timing target is printed but not reached.
    * - G2
      - Long conduction would put a Class-E drain over the stress rows: at fast_cold with 0.9 V the scratch point
        conducted 211 degrees, and once zero-voltage switching forms a drain whose mean must fit into a 41%
@@ -385,8 +385,8 @@ project yet.
        is pursued.
      - stress_vds, stress_vdg and gate_stress at fast_cold with 0.9 V at both band edges on every design point,
        with conduction_deg printed.
-     - Partly. The rows run at both band edges and are met (2.51, 3.08 and 2.67 V in the whole CI run on commit 4dd9932, schematic with the driver core extracted), but the
-       on-time at fast_cold is 211 degrees (59%): the diode follows the hv threshold by only about 0.07 V from
+     - Partly. The rows run at both band edges and are met (2.54, 3.05 and 2.71 V in the whole CI run on commit 607b1b3, schematic with the driver core extracted), but the
+       on-time at fast_cold is 213 degrees (59%): the diode follows the hv threshold by only about 0.07 V from
        slow_hot to fast_cold, and every lower DC level tried cost output power at slow_hot (failures document).
        Zero-voltage switching was not pursued, which is why the drain still peaks at 2.5 V.
    * - G4
@@ -398,6 +398,6 @@ project yet.
        sweeps the gate coil, the switch width and the load (35 to 100 ohm).
      - The loss_ figures of the pa bench at every corner, the power budget of the datasheet, and the pa sweep
        document.
-     - Yes. At slow_hot and 1.91 GHz the switch channels take 21.3 of 48.0 mW and the load 16.2 mW, and the sum
-       accounts for 90 to 95% of VDR at slow_hot, typical and fast_cold (whole CI run on commit 4dd9932, schematic with the driver core extracted). In the
+     - Yes. At slow_hot and 1.91 GHz the switch channels take 19.5 of 53.9 mW and the load 19.3 mW, and the sum
+       accounts for 91 to 94% of VDR at slow_hot, typical and fast_cold (whole CI run on commit 607b1b3, schematic with the driver core extracted). In the
        sweep, run on commit f3f2e5a, 70 ohm gained 0.37 points at slow_hot but lost 2.46 at fast_cold, so 50 ohm stays.

@@ -4,10 +4,10 @@ xc_couple_p drive_p gp cap_cmim w=90u l=90u        ; 12 pF, about ten times the 
 xc_couple_n drive_n gn cap_cmim w=90u l=90u
 
 * mid-node bias
-* The gate coils tie both switch gates to this node, so it sets their dc level. A diode run at
-* 120 to 200 uA/um puts it near 1.1 V, where slow_hot still reaches 1.8 V on the gate peak.
+* The gate coils tie both switch gates to this node, so it sets their dc level. A diode run near
+* 40 uA/um puts it near 1.2 V, where slow_hot still reaches 1.8 V on the gate peak.
 xm_feed feed enable_hv_b vpd vpd sg13_hv_pmos w=4u l=0.45u ng=1
-xr_feed feed gate_mid vss rppd w=0.5u l=10u b=0        ; 3.1 kohm, 0.35 to 0.6 mA
+xr_feed feed gate_mid vss rppd w=0.5u l=10u b=0        ; about 6 kohm, 0.12 mA at slow_hot
 xm_diode gate_mid gate_mid vss vss sg13_hv_nmos w=3u l=0.45u ng=1   ; follows the hv threshold
 xc_mid gate_mid vss cap_cmim w=26u l=26u            ; 1 pF, small against the 24 pF of couplings, so their step at enable lands the node near its bias
 

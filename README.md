@@ -20,7 +20,7 @@ RFIN -50R-> antil_core -- tp/tn --> predriver x2 --drive--> gate_bias --gp/gn-->
 
 ## Results
 
-The figures come from one whole `.ci/run` on commit 4dd9932 in a fresh clone. The driver core is simulated from its
+The figures come from one whole `.ci/run` on commit 607b1b3 in a fresh clone. The driver core is simulated from its
 extracted layout and the other blocks from their schematics, so every transistor row below is on the extracted core,
 and every supply reaches the IP through a package model. The model row compares the real-number model with those
 transistors, and the logic rows come from Icarus and the routed logic. Typical is tt, 1.2 V, 27 C, 2.5 V
@@ -29,45 +29,47 @@ that the row names, and the datasheet gives every corner.
 
 | Row | Specification | Typical | Worst case | Status |
 |---|---|---|---|---|
-| Output power | at least 13 dBm | 14.10 dBm | 11.83 dBm, slow_hot, 1.85 GHz | unmet, pending |
-| PAE | at least 25% | 23.57% | 19.26%, slow_hot, 1.85 GHz | unmet, pending |
-| DC power at 0.9 V drain | at most 150 mW at typical | 124.7 mW | | met |
-| Peak drain-source, drain-gate at 0.9 V | at most 3.3 V at fast_cold | | 2.51 V, 3.08 V | met |
-| Peak drain-source, drain-gate after a reset or OSC_EN falling while transmitting, at 0.9 V (project rows) | at most 3.3 V at fast_cold | | 2.35 V, 2.62 V | met |
-| Peak gate-source of the output devices at 0.9 V (project row) | at most 3.3 V at fast_cold | | 2.67 V | met |
+| Output power | at least 13 dBm | 14.33 dBm | 12.75 dBm, slow_hot, 1.91 GHz | unmet, pending |
+| PAE | at least 25% | 23.69% | 19.27%, fast_cold, 1.91 GHz | unmet, pending |
+| DC power at 0.9 V drain | at most 150 mW at typical | 128.8 mW | | met |
+| Peak drain-source, drain-gate at 0.9 V | at most 3.3 V at fast_cold | | 2.54 V, 3.05 V | met |
+| Peak drain-source, drain-gate after a reset or OSC_EN falling while transmitting, at 0.9 V (project rows) | at most 3.3 V at fast_cold | | 2.34 V, 2.61 V | met |
+| Peak gate-source of the output devices at 0.9 V (project row) | at most 3.3 V at fast_cold | | 2.71 V | met |
 | Lock range, proven lower bound | at least 60 MHz | 68.72 MHz | 68.72 MHz | met |
 | Lock range at -12 dBm, proven lower bound | stretch, at least 30 MHz | 38.16 MHz | 38.16 MHz | met |
 | Free-running frequency, whole bank in | at most 1.81 GHz | 1.673 GHz | 1.753 GHz, fast_cold, 8 samples | met |
 | Free-running frequency, bank out | at least 1.95 GHz | 2.133 GHz | 2.058 GHz, slow_hot, 8 samples | met |
 | Idle output | at most -30 dBm | -50.5 dBm | -49.7 dBm, fast_cold | met |
-| Centre error | at most 12 MHz at slow_cold | | 6.59 MHz, worst of 8 samples | met |
+| Centre error | at most 12 MHz at slow_cold | | 6.58 MHz, worst of 8 samples, 6.37 MHz nominal | met |
 | Start-up from the bias point with OSC_EN already high | at most 200 ns at slow_cold | | 14.56 ns | met |
 | Whole IP locks after calibration | locked | locked | locked at every corner | met |
-| Model against transistors, output power at 0.85 V drain | within 1 dB | 0.055 dB | 0.076 dB, slow_hot | met |
+| Model against transistors, output power at 0.8, 0.85 and 0.9 V drain | within 1 dB | 0.005 dB | 0.007 dB, slow_hot | met |
+| Output settled where it is read, change over 40 ns (project rows) | at most 0.05 dB | 0.012 dB | 0.031 dB, model bench, slow_hot | met |
 | Logic bench failures around the model | none | | 0 over four parameter sets | met |
 | Unknown outputs after reset | none | 0 | | met |
 | Routed logic, worst setup and hold slack, 5% derate | at least 0 ns | | 3.15 ns, 0.103 ns | met |
 | Routed logic, routing and design-rule violations | none | | 0 | met |
-| lv device stress, every lv device of the IP (project row) | at most 1.5 V at fast_cold | | 1.495 V in calibration, 1.401 V locked | met |
-| Supply ripple at f0 (project row) | at most 5% of each rail | 1.53% | 2.01%, fast_cold, 1.85 GHz | met |
+| lv device stress, every lv device of the IP (project row) | at most 1.5 V at fast_cold | | 1.494 V in calibration, 1.401 V locked | met |
+| Supply ripple at f0 (project row) | at most 5% of each rail | 1.56% | 1.98%, fast_cold, 1.85 GHz | met |
 | Activity detector margin while locked (project row) | at least 0.2 V | 0.53 V | 0.47 V, slow_hot | met |
 | Off: VDD, VPD, VDR current (project rows) | at most 200, 20, 20 uA | | 24.8 uA, under 1 nA, under 1 nA, fast_cold | met |
 | Calibration: VDR current (project row) | at most 20 uA | | under 1 nA | met |
-| Dead driver: gates at VSS, then VDR current (project rows) | at most 100 ns, 1 mA | | 23.2 ns, 7.6 uA | met |
-| VDD absent: gates at VSS, then VDR and VPD current (project rows) | at most 100 ns, 1 mA, 100 uA | | 12.0 ns, 2.5 uA, 5.8 uA | met |
+| Dead driver: gates at VSS, then VDR current (project rows) | at most 100 ns, 1 mA | | 21.9 ns, 5.8 uA | met |
+| VDD absent: gates at VSS, then VDR and VPD current (project rows) | at most 100 ns, 1 mA, 100 uA | | 10.3 ns, 2.9 uA, 29.7 uA | met |
 | VPD absent: VDR current (project row) | at most 1 mA | | under 10 nA | met |
-| Drain current at rest (project row) | at most 1 mA | | 7.6 uA, slow_hot, OSC_EN falling with PA_EN high | met |
+| Drain current at rest (project row) | at most 1 mA | | 5.8 uA, slow_hot, OSC_EN falling with PA_EN high | met |
 
 The lock range is the sum of the two edges that one locked run a side proves, each less the detector's bound, so
 it shows where the runs were placed (36 MHz a side, 20.7 MHz at -12 dBm) and not the edge of lock. `make
 lock-edges` brackets the edges themselves within 1 MHz, 76 to 81 MHz in all at -6 dBm and 43 to 50 MHz at -12 dBm
 (doc/lock_edges.md, run on commit b600388, schematic with the driver core extracted). The output path in the
-product drives the switch gates resonantly, the fourth recorded attempt on output power and PAE. It raised the worst
-case from 10.90 dBm and 14.31% to 11.83 dBm and 19.26% (slow_hot) and meets pae at slow_cold, but pout at
-slow_hot and pae at slow_hot, typical and fast_cold stay open, with the analysis in doc/failures.md and
+product drives the switch gates resonantly, the fourth recorded attempt on output power and PAE. Read once the
+output has settled, it meets pae at slow_cold, but pout at slow_hot and pae at slow_hot, typical and fast_cold
+stay open, with the analysis in doc/failures.md and
 doc/pa_sweep.md. The supply-state rows
 are the project's own (the specification has none): the IP is safe to power in any order, with every enable low,
-with a dead driver and with VDD or VPD absent. signoff/pending lists each open item. The datasheet
+with a dead driver and with VDD or VPD absent, and a reset or OSC_EN falling while transmitting turns the output
+pair off inside its stress limits. signoff/pending lists each open item. The datasheet
 (doc/datasheet.md) gives every row at every corner with its margin, the integration data, the real-number model
 and the operating sequence.
 

@@ -15,7 +15,7 @@ includes the blocks through the netlist that signoff supplies and the top level 
 | shutdown | command | shutdown_vds, shutdown_vdg, shutdown_settled | code search as in the pa bench, then two locked runs with every logic pin from a kit buffer: a reset (the bank, OSC_EN, INJ_EN and PA_EN fall together) and OSC_EN falling alone, each at the pa bench's settled time after the enables rise (120 ns at fast_cold), watched for 60 ns after the edge |
 | core_tank | deck | core_f_high (configuration antil_core) | the extracted core alone with its coils and both pre-driver chains as load, code 0 |
 | trim | command | centre_error, failed_channels | code 0, each bit alone and codes 63, 15, 21, 31 and 42 in one ngspice session of 16 ns each, every code after its own operating point, then the logic's full-window search over the 301 channels in Icarus on the summed table |
-| model | command | model_agreement, model_settled | code 0, each bit alone and codes 63, 21 and 42 in one ngspice session of 16 ns each, then the code nearest the carrier in the summed table alone (its neighbour on the other side of the carrier when it runs within 3 MHz of it), then one locked run with the output enabled in which the drain supply steps from 0.8 to 0.85 and 0.9 V once the output has settled and the carrier then steps by 15 MHz (about 320 to 400 ns), then the calibration logic around the fitted real-number model in Icarus at each of the three drain supplies |
+| model | command | model_agreement, model_settled | code 0, each bit alone and codes 63, 21 and 42 in one ngspice session of 16 ns each, then the code nearest the carrier in the summed table alone (its neighbour on the other side of the carrier when it runs within 3 MHz of it), then one locked run with the output enabled in which the drain supply steps from 0.8 to 0.85 and 0.9 V once the output has settled and the carrier then steps by 15 MHz (320 ns at the slow process, 280 ns otherwise), then the calibration logic around the fitted real-number model in Icarus at each of the three drain supplies |
 | system | command | function_typical, function | bisection of the stored code in free-running runs, then one co-simulation of the logic through d_cosim from a warm start on the short window to lock, 0.78 us |
 | logic | command | logic_bench, logic_reset | the logic around the real-number model in Icarus, once for each corner's parameter set: the full-window search on every channel with lock after DONE, warm starts on the short and the full window, RECAL, PSCLK stuck low and high, carriers beyond both ends of the tuning range, and the reset case at typical |
 | flow | command | logic_setup_slack, logic_hold_slack, logic_violations | ORFS on ihp-sg13g2, then OpenSTA at the slow and fast library corners with 5% derate |
@@ -126,39 +126,48 @@ and a carrier nearer an end code is served by it.
 
 ## Times
 
-whole CI: 168 CPU minutes, 35 minutes wall on 8 cores
+whole CI: 372 CPU minutes, 59 minutes wall on 8 cores
 
-That line is the user plus system time of one whole `.ci/run` on commit a5b18be in a fresh clone with an empty
-HOME, measured with `/usr/bin/time` (9966 s user, 105 s system, 34 min 32 s wall), with nothing else simulating on
-the machine. The run before it, on commit 4dd9932 with the same circuit (since then the benches only share their retry
-and worst-of functions), took 143 CPU minutes (8480 s
-user, 83 s system, 27 min 56 s wall) and printed the same figures for every pa, lock and rest run, so the two
-differ by the machine's speed at the time and not by the work. The plan's CI budget is about 180 CPU minutes and
-never more than 200. On a 2-core machine of the same speed the run would take about 75 to 90 minutes of wall
-time by the sum of the run times below, inside CI's 120. The table gives the wall time of each bench's runs in the run on commit 4dd9932, from the
-first to the last file written in each run folder. Every run uses one ngspice thread, so a run's wall time is at least
-its CPU time. The [[bench]] minutes in signoff/antil.toml are the time-outs of one run, each at least three times
-the slowest run here, because a 2-core machine or a loaded one runs slower.
+That line is the user plus system time of one whole `.ci/run` on commit 607b1b3 in a fresh clone with an empty
+HOME, measured with `/usr/bin/time` (22178 s user, 148 s system, 58 min 47 s wall), with nothing else simulating on
+the machine. It is well over the plan's budget of about 180 CPU minutes and never more than 200, and signoff/pending
+holds that as the project row ci-time. Most of the excess is the machine: the benches whose work has not changed ran
+2.1 to 2.6 times slower than in the run on commit 4dd9932 (logic 7.1 against 2.9 minutes, tuning 33.2 against
+12.9, startup 5.4 against 2.2, system 92.3 against 38.6, flow 3.3 against 1.6), and that run took 143 CPU
+minutes. Scaled by 2.5, the run on commit 607b1b3 would take about 150 CPU minutes at that run's speed; this is an
+estimate by scaling, not a measurement. The rest of the growth since then is the longer settled pa and model runs
+and the shutdown bench. On a 2-core machine as slow as this one the run would take about 190 minutes of wall time,
+over CI's 120; at the speed of the run on commit 4dd9932, about 75 minutes.
+
+The table gives the wall time of each bench's runs in the run on commit 607b1b3, from the first to the last file
+written in each run folder. Every run uses one ngspice thread, so a run's wall time is at least its CPU time. The
+[[bench]] minutes in signoff/antil.toml are the time-outs of one run, each at least three times the slowest run here
+or in the run before it on commit bd2d6ab (same benches, same machine), because a 2-core machine or a loaded one runs
+slower.
 
 | Bench | Runs | Sum of run times | Slowest run |
 |---|---|---|---|
-| system | 4 | 38.6 min | 12.3 min, fast_cold |
-| trim | 8 samples | 15.3 min | 2.0 min, slow_cold sample 6 |
-| bank bit 4 fault, trim | 8 samples | 14.9 min | 1.9 min |
-| lock | 8 | 18.1 min | 2.9 min, fast_cold at -12 dBm |
-| pa | 12 | 12.9 min | 1.5 min, fast_cold at 1.85 GHz and 0.8 V, run twice after a stalled turn-on |
-| tuning | 36 | 12.9 min | 0.4 min, fast_cold |
-| model | 4 | 10.2 min | 2.8 min, fast_cold |
-| rest | 2 | 8.1 min | 4.6 min, fast_cold, two cases run twice after a stalled turn-on |
-| logic | 1, four parameter sets in sequence | 2.9 min | |
-| logic compare fault, logic | 1, four parameter sets in sequence | 2.5 min | |
-| startup | 1 | 2.2 min | slow_cold |
-| flow | 1 | 1.6 min, up to 4 threads | |
-| tail ratio fault, startup | 1 | 1.3 min | slow_cold |
-| antil_core configuration | DRC, LVS, extraction and core_tank | about 0.5 min | |
+| system | 4 | 92.3 min | 29.6 min, fast_cold |
+| pa | 12 | 53.4 min | 5.7 min, slow_cold at 1.91 GHz |
+| lock | 8 | 46.8 min | 6.4 min, fast_cold at -6 dBm |
+| trim | 8 samples and the nominal die | 40.4 min | 4.8 min, slow_cold sample 7 |
+| model | 4 | 40.1 min | 10.4 min, slow_cold (13.2 min in the run on commit bd2d6ab) |
+| tuning | 36 | 33.2 min | 1.2 min, fast_cold sample 5 |
+| rest | 2 | 22.9 min | 15.4 min, fast_cold, 10.8 min of it the VDD-falling case |
+| shutdown | 1, two cases | 9.5 min | 10.2 min in the run on commit bd2d6ab |
+| logic | 1, four parameter sets in sequence | 7.1 min | |
+| logic compare fault, logic | 1, four parameter sets in sequence | 6.3 min | |
+| startup | 1 | 5.4 min | slow_cold |
+| bank bit 4 fault, trim | the nominal die | 4.8 min | |
+| tail ratio fault, startup | 1 | 3.5 min | slow_cold |
+| flow | 1 | 3.3 min, up to 4 threads | |
+| antil_core configuration | DRC, LVS, extraction and core_tank | about 0.7 min | |
 
-The whole CI took 171 CPU minutes on commit 93cc92b, before the resonant gate drive, and 143 and 168 in the two
-runs after it, so a change of that size between runs can come from the machine alone.
+The pa runs read the output at 160 ns after the enables rise at the slow process and 120 ns otherwise, against 40
+ns before the settled readings, and the model bench's locked run holds the settling check's two windows at each drain
+supply. The whole CI took 143 and 168 CPU minutes for the same work on commits 4dd9932 and a5b18be, 251 on commit
+5091d54 with readings at 240 and 160 ns, and 222 on commit 88ddfbb with the readings as now, each on a machine of
+its day, so a change of that size between runs can come from the machine alone.
 
 The rest bench grew from 0.9 to 11.5 minutes with its seven states a corner, Gear integration and the 50 ps step
 limit. The whole CI grew from 123 to 171 CPU minutes with it, the package model and the decoupling in every

@@ -61,18 +61,18 @@ current down to 0.57 and 0.64 V.
 The rest bench holds each state of the table below at fast_cold and slow_hot with 0.9 V on the drain supply,
 every supply through the package and every logic pin through 1 kohm, and reads the currents as means over the
 last 20 ns of each run. VDD's current leaves out IBIAS and the logic pins. The figures come from the whole CI run
-on commit 4dd9932 (schematic, driver core extracted), and each state's row in the table of characteristics below
+on commit 607b1b3 (schematic, driver core extracted), and each state's row in the table of characteristics below
 gives its limit.
 
 | State | Entered by | VDD | VPD | VDR | Switch gates |
 |---|---|---|---|---|---|
 | off | every enable low | 24.8 uA, 16.4 uA | under 1 nA | under 1 nA | at VSS |
 | calibration | OSC_EN and PS_EN high, PA_EN low | 6.87 mA, 4.95 mA | 5.45 mA, 2.57 mA | under 1 nA | at VSS |
-| dead driver, IBIAS absent | OSC_EN, INJ_EN and PA_EN high with no bias current | 2.69 mA, 0.44 mA | 4.38 mA, 2.17 mA | 0.15 uA, under 1 nA | at VSS 23.2 ns and 0 ns after the start |
-| dead driver, OSC_EN low | OSC_EN falling while transmitting, PA_EN high | 24.9 uA, 16.6 uA | 19 nA, 1.0 uA | 0.55 uA, 7.6 uA | at VSS 11.6 and 16.2 ns after OSC_EN falls |
-| VDD absent, falling | VDD falling in 10 ns while transmitting | none | 1.0 uA, 4.9 uA | 0.14 uA, 2.5 uA | at VSS 3.6 and 12.0 ns after VDD passes 0.7 V |
-| VDD absent, rising | VDD swept from 0 to 0.7 V with VPD, VDR and the enables up, then held at the sweep's worst point | 3.38 mA, 2.06 mA | 5.8 uA, 1.2 uA | under 1 nA | at VSS |
-| VPD absent | VPD at 0 V, transmitting | 5.49 mA, 4.47 mA | none | under 10 nA | at VSS |
+| dead driver, IBIAS absent | OSC_EN, INJ_EN and PA_EN high with no bias current | 2.67 mA, 442 uA | 4.37 mA, 2.17 mA | 0.13 uA, under 1 nA | at VSS 21.9 and 0 ns after the start |
+| dead driver, OSC_EN low | OSC_EN falling while transmitting, PA_EN high | 25.1 uA, 16.5 uA | 18 nA, 0.24 uA | 0.4 uA, 5.8 uA | at VSS 6.89 and 6.72 ns after OSC_EN falls |
+| VDD absent, falling | VDD falling in 10 ns while transmitting | none | 1 uA, 4.9 uA | 0.13 uA, 2.9 uA | at VSS 2.67 and 10.3 ns after VDD passes 0.7 V |
+| VDD absent, rising | VDD swept from 0 to 0.7 V with VPD, VDR and the enables up, then held at the sweep's worst point | 3.41 mA, 2.02 mA | 5.8 uA, 29.7 uA | under 1 nA | at VSS |
+| VPD absent | VPD at 0 V, transmitting | 5.48 mA, 4.46 mA | none | under 10 nA, under 10 nA | at VSS |
 
 Each cell gives fast_cold first and slow_hot second. The worst point of the VDD sweep lies at its end, 0.7 V, at
 both corners. With IBIAS absent the bench's start-up kick rings the tank for a few nanoseconds, which enables the
@@ -83,20 +83,20 @@ enable holds the switch gates at VSS.
 ### Supply current and DC power while transmitting
 
 The model bench measures the supply currents while locked at each corner at 0.8 and 0.9 V on the drain supply,
-with the carrier at the code nearest 1.88 GHz and -6 dBm (whole CI run on commit 4dd9932, schematic with the
+with the carrier at the code nearest 1.88 GHz and -6 dBm (whole CI run on commit 607b1b3, schematic with the
 driver core extracted). VDD carries the core and the lv stages and VPD the hv pre-driver, each given as the mean
 of its two runs, and the DC power is the sum of the three supplies.
 
 | Corner | VDR | VDD | VPD | VDR current | DC power | Output power | PAE |
 |---|---|---|---|---|---|---|---|
-| typical | 0.8 V | 9.0 mW | 42.0 mW | 69.8 mA | 106.8 mW | 13.95 dBm | 23.0% |
-| typical | 0.9 V | 9.0 mW | 42.0 mW | 83.5 mA | 126.3 mW | 15.26 dBm | 26.4% |
-| slow_cold | 0.8 V | 7.2 mW | 27.3 mW | 69.8 mA | 90.3 mW | 13.59 dBm | 25.1% |
-| slow_cold | 0.9 V | 7.2 mW | 27.3 mW | 83.2 mA | 109.4 mW | 15.09 dBm | 29.3% |
-| slow_hot | 0.8 V | 7.2 mW | 23.8 mW | 56.4 mA | 76.1 mW | 11.50 dBm | 18.2% |
-| slow_hot | 0.9 V | 7.2 mW | 23.8 mW | 69.0 mA | 93.1 mW | 13.30 dBm | 22.7% |
-| fast_cold | 0.8 V | 10.9 mW | 64.6 mW | 76.1 mA | 136.3 mW | 14.69 dBm | 21.4% |
-| fast_cold | 0.9 V | 10.9 mW | 64.6 mW | 93.6 mA | 160.0 mW | 15.72 dBm | 23.2% |
+| typical | 0.8 V | 8.7 mW | 42.8 mW | 78.0 mA | 113.9 mW | 14.31 dBm | 23.5% |
+| typical | 0.9 V | 8.7 mW | 42.8 mW | 85.6 mA | 128.5 mW | 15.33 dBm | 26.4% |
+| slow_cold | 0.8 V | 7.0 mW | 27.9 mW | 77.6 mA | 96.9 mW | 14.32 dBm | 27.7% |
+| slow_cold | 0.9 V | 7.0 mW | 27.9 mW | 85.5 mA | 111.8 mW | 15.28 dBm | 29.9% |
+| slow_hot | 0.8 V | 6.9 mW | 24.3 mW | 67.6 mA | 85.3 mW | 12.82 dBm | 22.1% |
+| slow_hot | 0.9 V | 6.9 mW | 24.3 mW | 73.7 mA | 97.6 mW | 13.74 dBm | 24.0% |
+| fast_cold | 0.8 V | 10.7 mW | 65.2 mW | 89.0 mA | 147.1 mW | 14.61 dBm | 19.5% |
+| fast_cold | 0.9 V | 10.7 mW | 65.2 mW | 93.9 mA | 160.4 mW | 15.72 dBm | 23.1% |
 
 The dc_power row limits typical at 0.9 V. fast_cold with 0.9 V draws the most, 160 mW, 65 mW of it through the
 hv pre-driver at 2.75 V.
@@ -117,7 +117,7 @@ operating point at fast_cold, so that corner is not given.
 The longest calibration is a WARM start on the full window whose recount lands 9 or more counts from TARGET, so
 the logic falls back to the full search: 2356 reference cycles (90.7 us) to DONE, counted as in the sequence table
 of the calibration logic below. A full search takes 1834 cycles (70.5 us). These figures and the cases below come from the logic bench in the whole CI run
-on commit 4dd9932, which runs the calibration logic around the real-number model in Icarus with each corner's
+on commit 607b1b3, which runs the calibration logic around the real-number model in Icarus with each corner's
 parameters.
 
 | Case | What happens |
@@ -159,9 +159,9 @@ Transmission may end in any way the logic allows, by a reset, by RECAL, or by OS
 high. When OSC_EN falls, each pre-driver parks with its final inverter at VSS, and the fail-safe run signal turns
 the hv enable off within a few nanoseconds, ahead of the detector. The shutdown bench drops the enables while
 locked and transmitting at fast_cold with 0.9 V and 1.85 GHz: after a reset and after OSC_EN falling alone, the
-drains peak at 2.35 V drain-source and 2.62 V drain-gate, the transmitting figures, and the switch gates reach VSS
-8.5 and 8.8 ns after the edge (`signoff sim` of the shutdown bench on the fix before it was committed,
-schematic with the driver core extracted).
+drains peak at 2.34 V drain-source and 2.61 V drain-gate, the transmitting figures, and the switch gates reach VSS
+1.3 ns after the edge in both cases (shutdown bench in the whole CI run on commit 607b1b3, schematic with the driver
+core extracted).
 
 ## Calibration logic
 
@@ -241,7 +241,7 @@ A testbench hands the parameters as `antil_model #(`include "typical.svh") model
 (bench/model.py) fits them at each corner on the transistors, and model/parameters/ holds copies for the four
 corners, made by `make model-parameters` from its runs and the lock edges. The tool writes nothing unless every
 input reads, and it fails on a corner whose lock edge failed rather than fit an exponent without it. The copies in
-model/parameters come from a `signoff sim` run of the model bench at the four corners on the supply-state design
+model/parameters come from a `signoff sim` run of the model bench at the four corners on the tree of commit c2ea600
 and from doc/lock_edges.csv, and LOCK_EXPONENT lies between 0.72 (slow_cold) and 0.81 (slow_hot), so the lock
 range shrinks more slowly than the carrier's amplitude. The model reads no file.
 
@@ -258,19 +258,20 @@ An input that changes takes effect at the end of the model's current step, the n
 wakes on any input change. The model has no start-up transient (its oscillator runs as soon as OSC_EN is high) and
 no amplitude dynamics. Its output power holds at -6 dBm, and its supply figures hold only while transmitting.
 
-The model bench fitted these parameters in the whole CI run on commit 4dd9932, on the transistors with the driver
-core extracted. Output power is compared at 0.85 V drain, between the two fitted points. The model's calibration
+The model bench fitted these parameters in the whole CI run on commit 607b1b3, on the transistors with the driver
+core extracted, from settled output. Output power is compared at 0.8, 0.85 and 0.9 V drain, and the model meets
+the fitted points at 0.8 and 0.9 V by construction. The model's calibration
 ends one code away from the transistor run's code at three corners, because the bench takes the code nearest the
 carrier in the summed table and the logic rounds on the count, and the output power hardly depends on the code.
 
-| Corner | LOCK_HZ | Transistors, 0.85 V | Model, 0.85 V | Difference |
+| Corner | LOCK_HZ | Transistors, 0.8 / 0.85 / 0.9 V | Model, 0.8 / 0.85 / 0.9 V | Largest difference |
 |---|---|---|---|---|
-| typical | 34.6 MHz | 14.69 dBm, code 30 | 14.63 dBm, code 29 | 0.055 dB |
-| slow_cold | 31.3 MHz | 14.45 dBm, code 19 | 14.38 dBm, code 20 | 0.070 dB |
-| slow_hot | 32.8 MHz | 12.52 dBm, code 20 | 12.45 dBm, code 20 | 0.076 dB |
-| fast_cold | 35.1 MHz | 15.23 dBm, code 42 | 15.22 dBm, code 41 | 0.011 dB |
+| typical | 34.5 MHz | 14.31 / 14.84 / 15.33 dBm, code 30 | 14.31 / 14.84 / 15.33 dBm, code 29 | 0.005 dB |
+| slow_cold | 31.2 MHz | 14.32 / 14.82 / 15.28 dBm, code 19 | 14.32 / 14.81 / 15.28 dBm, code 20 | 0.003 dB |
+| slow_hot | 32.7 MHz | 12.82 / 13.30 / 13.74 dBm, code 20 | 12.82 / 13.29 / 13.74 dBm, code 20 | 0.007 dB |
+| fast_cold | 35.0 MHz | 14.61 / 15.19 / 15.72 dBm, code 42 | 14.61 / 15.18 / 15.72 dBm, code 41 | 0.005 dB |
 
-F_CODE0 is the code 0 column of the bank table below. The fitted LOCK_HZ lies within 3.4 MHz of the edges that
+F_CODE0 is the code 0 column of the bank table below. The fitted LOCK_HZ lies within 3.2 MHz of the edges that
 the lock bench proves at -6 dBm (34.3 to 34.4 MHz a side), and 2 to 9 MHz below the edges that doc/lock_edges.md
 brackets (37 to 44 MHz a side). The copies in model/parameters lie within 1e-5 MHz of these fits.
 
@@ -279,7 +280,7 @@ brackets (37 to 44 MHz a side). The copies in model/parameters lie within 1e-5 M
 Each switch gate is resonated by a 5.5 nH coil (Q 15) to a mid node that both gates share. The coil carries the
 gate's charging current at the carrier, so the final inverter supplies only the harmonics and the losses, through a
 12 pF cap_cmim into the gate. The gate's DC level is the mid node's, set by a 3 um sg13_hv diode fed from VPD through
-3.1 kohm (0.35 to 0.6 mA). At rest and whenever the hv enable is low, the mid node and with it both gates are pulled
+about 6 kohm of rppd (0.12 mA at slow_hot). At rest and whenever the hv enable is low, the mid node and with it both gates are pulled
 to VSS, and the diode's feed is switched off. The mid node carries the gates' common mode at twice the carrier. It is
 decoupled by only 1 pF, small against the 24 pF of the couplings, so the step of the couplings when the stage is
 enabled lands it near its bias, and the output settles within 160 ns at slow_hot. The two gate coils are lumped models outside the drawn blocks, like the chokes and the balun. As
@@ -288,34 +289,34 @@ Wheeler expression (Mohan and others, Simple Accurate Expressions for Planar Spi
 about 0.1 mm2 for the pair before keep-out. The balun's arms grow from 3.2 to 4.23 nH at the same time.
 
 The pa bench prints the switch gate's waveform and where the drain power goes over the last 10 ns of its locked
-run. The figures below come from the whole CI run on commit 4dd9932 (driver core extracted, other blocks
+run. The figures below come from the whole CI run on commit 607b1b3 (driver core extracted, other blocks
 schematic) at 0.8 V drain and -6 dBm, at the band edge named. Conduction is the part of the cycle spent above
 0.7 V, and the closing voltage is the drain's mean at the gate's rising crossings of 0.7 V.
 
 | Corner, carrier | Gate trough | Gate peak | Conduction | Drain at closing |
 |---|---|---|---|---|
-| slow_hot, 1.91 GHz | 0.18 V | 1.79 V | 263 degrees | 1.44 V |
-| typical, 1.91 GHz | -0.02 V | 2.06 V | 228 degrees | 1.59 V |
-| fast_cold, 1.85 GHz | -0.15 V | 2.34 V | 211 degrees | 1.57 V |
-| fast_cold, 1.85 GHz, 0.9 V drain | -0.14 V | 2.33 V | 211 degrees | 1.73 V |
+| slow_hot, 1.91 GHz | 0.35 V | 1.81 V | 272 degrees | 1.60 V |
+| typical, 1.91 GHz | 0.07 V | 2.09 V | 233 degrees | 1.70 V |
+| fast_cold, 1.85 GHz | -0.12 V | 2.34 V | 213 degrees | 1.62 V |
+| fast_cold, 1.85 GHz, 0.9 V drain | -0.11 V | 2.34 V | 213 degrees | 1.79 V |
 
-The switches close with their drains 1.4 to 1.8 V above VSS, so the stage does not switch at zero voltage, and the
-drains peak at 2.5 V at fast_cold with 0.9 V, under the stress rows. The on-time at fast_cold is 59% of the cycle.
+The switches close with their drains 1.6 to 1.8 V above VSS, so the stage does not switch at zero voltage, and the
+drains peak at 2.54 V at fast_cold with 0.9 V, under the stress rows. The on-time at fast_cold is 59% of the cycle.
 
 | Power, mW | slow_hot, 1.91 GHz | typical, 1.91 GHz | fast_cold, 1.85 GHz |
 |---|---|---|---|
-| VDD | 7.1 | 8.9 | 10.8 |
-| VPD | 23.9 | 42.5 | 64.0 |
-| VDR | 48.0 | 58.9 | 65.8 |
-| driven switches, both channels | 21.3 | 14.8 | 11.5 |
-| assisting pair, both channels | 3.1 | 3.9 | 6.7 |
-| drain chokes | 3.2 | 5.1 | 6.6 |
-| balun coils | 2.1 | 3.2 | 3.7 |
-| load, every frequency | 16.2 | 27.2 | 30.5 |
-| sum of the five above, share of VDR | 45.8, 95% | 54.3, 92% | 59.1, 90% |
-| gate coils, fed from VPD | 0.6 | 1.2 | 2.0 |
-| output power at f0 | 15.8 (12.00 dBm) | 26.1 (14.17 dBm) | 29.5 (14.70 dBm) |
-| drain efficiency, PAE | 33.0%, 19.7% | 44.3%, 23.5% | 44.9%, 20.8% |
+| VDD | 6.9 | 8.8 | 10.6 |
+| VPD | 24.4 | 43.0 | 64.6 |
+| VDR | 53.9 | 62.6 | 70.7 |
+| driven switches, both channels | 19.5 | 15.0 | 12.1 |
+| assisting pair, both channels | 5.6 | 5.6 | 11.1 |
+| drain chokes | 3.9 | 5.5 | 7.2 |
+| balun coils | 2.5 | 3.4 | 3.7 |
+| load, every frequency | 19.3 | 27.7 | 30.1 |
+| sum of the five above, share of VDR | 50.7, 94% | 57.2, 91% | 64.2, 91% |
+| gate coils, fed from VPD | 0.5 | 1.2 | 2.0 |
+| output power at f0 | 18.8 (12.75 dBm) | 26.9 (14.29 dBm) | 29.0 (14.62 dBm) |
+| drain efficiency, PAE | 35.0%, 21.8% | 42.9%, 23.2% | 41.0%, 19.7% |
 
 The switch channels take most of the drain power at slow_hot, where the gate peaks lowest, and the hv pre-driver
 takes most of the overhead at fast_cold, where VPD is 2.75 V. The share of VDR left out of the sum goes to the
@@ -324,46 +325,46 @@ by one.
 
 ## Characteristics
 
-Every figure below comes from one whole `.ci/run` on commit 4dd9932 in a fresh clone, at 0.8 V drain and -6 dBm
+Every figure below comes from one whole `.ci/run` on commit 607b1b3 in a fresh clone, at 0.8 V drain and -6 dBm
 unless stated. The driver core is its extracted layout and the other blocks are schematics. The logic rows come
 from Icarus and from the routed logic, and model_agreement from the model against the transistors. Rows of the
 specification that are missed are marked, and each stands in signoff/pending.
 
 <!-- rows: begin -->
-The table below is generated by doc/rows.py from the sign-off output of the whole CI run of .ci/run on commit 4dd9932 in a fresh clone (antil, antil_core), whose verdicts were antil OPEN, antil_core PASS.
+The table below is generated by doc/rows.py from the sign-off output of the whole CI run of .ci/run on commit 607b1b3 in a fresh clone (antil, antil_core), whose verdicts were antil OPEN, antil_core PASS.
 
 | Row | Corner and point | Limit | Figure | Margin | Status | Run |
 |---|---|---|---|---|---|---|
-| pout | typical, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 13 dBm | 14.1 | 1.1 | met | pa, extracted antil_core, other blocks schematic |
-| pout | typical, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 13 dBm | 14.17 | 1.17 | met | pa, extracted antil_core, other blocks schematic |
-| pout | slow_cold, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 13 dBm | 13.81 | 0.81 | met | pa, extracted antil_core, other blocks schematic |
-| pout | slow_cold, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 13 dBm | 13.76 | 0.76 | met | pa, extracted antil_core, other blocks schematic |
-| pout | slow_hot, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 13 dBm | 11.83 | -1.17 | unmet, pending | pa, extracted antil_core, other blocks schematic |
-| pout | slow_hot, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 13 dBm | 12 | -1 | unmet, pending | pa, extracted antil_core, other blocks schematic |
-| pout | fast_cold, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 13 dBm | 14.7 | 1.7 | met | pa, extracted antil_core, other blocks schematic |
-| pout | fast_cold, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 13 dBm | 14.71 | 1.71 | met | pa, extracted antil_core, other blocks schematic |
-| pae | typical, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 25% | 23.57 | -1.43 | unmet, pending | pa, extracted antil_core, other blocks schematic |
-| pae | typical, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 25% | 23.47 | -1.53 | unmet, pending | pa, extracted antil_core, other blocks schematic |
-| pae | slow_cold, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 25% | 25.94 | 0.94 | met | pa, extracted antil_core, other blocks schematic |
-| pae | slow_cold, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 25% | 25.62 | 0.62 | met | pa, extracted antil_core, other blocks schematic |
-| pae | slow_hot, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 25% | 19.26 | -5.74 | unmet, pending | pa, extracted antil_core, other blocks schematic |
-| pae | slow_hot, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 25% | 19.72 | -5.28 | unmet, pending | pa, extracted antil_core, other blocks schematic |
-| pae | fast_cold, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 25% | 20.83 | -4.17 | unmet, pending | pa, extracted antil_core, other blocks schematic |
-| pae | fast_cold, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 25% | 20.99 | -4.01 | unmet, pending | pa, extracted antil_core, other blocks schematic |
-| pae_stretch | typical, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 32% | 23.57 | -8.43 | stretch, unmet | pa, extracted antil_core, other blocks schematic |
-| pae_stretch | typical, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 32% | 23.47 | -8.53 | stretch, unmet | pa, extracted antil_core, other blocks schematic |
-| pae_stretch | slow_cold, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 32% | 25.94 | -6.06 | stretch, unmet | pa, extracted antil_core, other blocks schematic |
-| pae_stretch | slow_cold, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 32% | 25.62 | -6.38 | stretch, unmet | pa, extracted antil_core, other blocks schematic |
-| pae_stretch | slow_hot, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 32% | 19.26 | -12.74 | stretch, unmet | pa, extracted antil_core, other blocks schematic |
-| pae_stretch | slow_hot, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 32% | 19.72 | -12.28 | stretch, unmet | pa, extracted antil_core, other blocks schematic |
-| pae_stretch | fast_cold, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 32% | 20.83 | -11.17 | stretch, unmet | pa, extracted antil_core, other blocks schematic |
-| pae_stretch | fast_cold, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 32% | 20.99 | -11.01 | stretch, unmet | pa, extracted antil_core, other blocks schematic |
-| stress_vds | fast_cold, fc 1.85 GHz, pin -6 dBm, vdr 0.9 V | at most 3.3 V | 2.508 | 0.792 | met | pa, extracted antil_core, other blocks schematic |
-| stress_vds | fast_cold, fc 1.91 GHz, pin -6 dBm, vdr 0.9 V | at most 3.3 V | 2.465 | 0.835 | met | pa, extracted antil_core, other blocks schematic |
-| stress_vdg | fast_cold, fc 1.85 GHz, pin -6 dBm, vdr 0.9 V | at most 3.3 V | 3.084 | 0.216 | met | pa, extracted antil_core, other blocks schematic |
-| stress_vdg | fast_cold, fc 1.91 GHz, pin -6 dBm, vdr 0.9 V | at most 3.3 V | 3.048 | 0.252 | met | pa, extracted antil_core, other blocks schematic |
-| dc_power | typical, fc 1.85 GHz, pin -6 dBm, vdr 0.9 V | at most 150 mW | 122.3 | 27.7 | met | pa, extracted antil_core, other blocks schematic |
-| dc_power | typical, fc 1.91 GHz, pin -6 dBm, vdr 0.9 V | at most 150 mW | 124.7 | 25.3 | met | pa, extracted antil_core, other blocks schematic |
+| pout | typical, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 13 dBm | 14.33 | 1.33 | met | pa, extracted antil_core, other blocks schematic |
+| pout | typical, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 13 dBm | 14.29 | 1.29 | met | pa, extracted antil_core, other blocks schematic |
+| pout | slow_cold, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 13 dBm | 14.35 | 1.35 | met | pa, extracted antil_core, other blocks schematic |
+| pout | slow_cold, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 13 dBm | 14.29 | 1.29 | met | pa, extracted antil_core, other blocks schematic |
+| pout | slow_hot, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 13 dBm | 12.88 | -0.12 | unmet, pending | pa, extracted antil_core, other blocks schematic |
+| pout | slow_hot, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 13 dBm | 12.75 | -0.25 | unmet, pending | pa, extracted antil_core, other blocks schematic |
+| pout | fast_cold, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 13 dBm | 14.62 | 1.62 | met | pa, extracted antil_core, other blocks schematic |
+| pout | fast_cold, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 13 dBm | 14.6 | 1.6 | met | pa, extracted antil_core, other blocks schematic |
+| pae | typical, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 25% | 23.69 | -1.31 | unmet, pending | pa, extracted antil_core, other blocks schematic |
+| pae | typical, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 25% | 23.24 | -1.76 | unmet, pending | pa, extracted antil_core, other blocks schematic |
+| pae | slow_cold, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 25% | 27.88 | 2.88 | met | pa, extracted antil_core, other blocks schematic |
+| pae | slow_cold, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 25% | 27.42 | 2.42 | met | pa, extracted antil_core, other blocks schematic |
+| pae | slow_hot, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 25% | 22.42 | -2.58 | unmet, pending | pa, extracted antil_core, other blocks schematic |
+| pae | slow_hot, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 25% | 21.81 | -3.19 | unmet, pending | pa, extracted antil_core, other blocks schematic |
+| pae | fast_cold, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 25% | 19.68 | -5.32 | unmet, pending | pa, extracted antil_core, other blocks schematic |
+| pae | fast_cold, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 25% | 19.27 | -5.73 | unmet, pending | pa, extracted antil_core, other blocks schematic |
+| pae_stretch | typical, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 32% | 23.69 | -8.31 | stretch, unmet | pa, extracted antil_core, other blocks schematic |
+| pae_stretch | typical, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 32% | 23.24 | -8.76 | stretch, unmet | pa, extracted antil_core, other blocks schematic |
+| pae_stretch | slow_cold, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 32% | 27.88 | -4.12 | stretch, unmet | pa, extracted antil_core, other blocks schematic |
+| pae_stretch | slow_cold, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 32% | 27.42 | -4.58 | stretch, unmet | pa, extracted antil_core, other blocks schematic |
+| pae_stretch | slow_hot, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 32% | 22.42 | -9.58 | stretch, unmet | pa, extracted antil_core, other blocks schematic |
+| pae_stretch | slow_hot, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 32% | 21.81 | -10.19 | stretch, unmet | pa, extracted antil_core, other blocks schematic |
+| pae_stretch | fast_cold, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 32% | 19.68 | -12.32 | stretch, unmet | pa, extracted antil_core, other blocks schematic |
+| pae_stretch | fast_cold, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 32% | 19.27 | -12.73 | stretch, unmet | pa, extracted antil_core, other blocks schematic |
+| stress_vds | fast_cold, fc 1.85 GHz, pin -6 dBm, vdr 0.9 V | at most 3.3 V | 2.541 | 0.759 | met | pa, extracted antil_core, other blocks schematic |
+| stress_vds | fast_cold, fc 1.91 GHz, pin -6 dBm, vdr 0.9 V | at most 3.3 V | 2.495 | 0.805 | met | pa, extracted antil_core, other blocks schematic |
+| stress_vdg | fast_cold, fc 1.85 GHz, pin -6 dBm, vdr 0.9 V | at most 3.3 V | 3.05 | 0.25 | met | pa, extracted antil_core, other blocks schematic |
+| stress_vdg | fast_cold, fc 1.91 GHz, pin -6 dBm, vdr 0.9 V | at most 3.3 V | 3.014 | 0.286 | met | pa, extracted antil_core, other blocks schematic |
+| dc_power | typical, fc 1.85 GHz, pin -6 dBm, vdr 0.9 V | at most 150 mW | 127.8 | 22.2 | met | pa, extracted antil_core, other blocks schematic |
+| dc_power | typical, fc 1.91 GHz, pin -6 dBm, vdr 0.9 V | at most 150 mW | 128.8 | 21.2 | met | pa, extracted antil_core, other blocks schematic |
 | lock_range | typical, fc 1.88 GHz, pin -6 dBm | at least 60 MHz | 68.72 | 8.72 | met | lock, extracted antil_core, other blocks schematic |
 | lock_range | slow_cold, fc 1.88 GHz, pin -6 dBm | at least 60 MHz | 68.73 | 8.73 | met | lock, extracted antil_core, other blocks schematic |
 | lock_range | slow_hot, fc 1.88 GHz, pin -6 dBm | at least 60 MHz | 68.73 | 8.73 | met | lock, extracted antil_core, other blocks schematic |
@@ -372,119 +373,134 @@ The table below is generated by doc/rows.py from the sign-off output of the whol
 | lock_range_stretch | slow_cold, fc 1.88 GHz, pin -12 dBm | at least 30 MHz | 38.16 | 8.16 | stretch, met | lock, extracted antil_core, other blocks schematic |
 | lock_range_stretch | slow_hot, fc 1.88 GHz, pin -12 dBm | at least 30 MHz | 38.17 | 8.17 | stretch, met | lock, extracted antil_core, other blocks schematic |
 | lock_range_stretch | fast_cold, fc 1.88 GHz, pin -12 dBm | at least 30 MHz | 38.16 | 8.16 | stretch, met | lock, extracted antil_core, other blocks schematic |
-| tuning_low | typical, sample 1 | at most 1.81 GHz | 1.67294 | 0.13706 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | typical, sample 2 | at most 1.81 GHz | 1.67288 | 0.13712 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | typical, sample 3 | at most 1.81 GHz | 1.67241 | 0.13759 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | typical, sample 4 | at most 1.81 GHz | 1.67276 | 0.13724 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | typical, sample 5 | at most 1.81 GHz | 1.67295 | 0.13705 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | typical, sample 6 | at most 1.81 GHz | 1.67283 | 0.13717 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | typical, sample 7 | at most 1.81 GHz | 1.67275 | 0.13725 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | typical, sample 8 | at most 1.81 GHz | 1.67288 | 0.13712 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | slow_cold, sample 1 | at most 1.81 GHz | 1.60228 | 0.20772 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | slow_cold, sample 2 | at most 1.81 GHz | 1.60214 | 0.20786 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | slow_cold, sample 3 | at most 1.81 GHz | 1.60173 | 0.20827 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | slow_cold, sample 4 | at most 1.81 GHz | 1.60223 | 0.20777 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | slow_cold, sample 5 | at most 1.81 GHz | 1.60217 | 0.20783 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | slow_cold, sample 6 | at most 1.81 GHz | 1.60224 | 0.20776 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | slow_cold, sample 7 | at most 1.81 GHz | 1.60188 | 0.20812 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | slow_cold, sample 8 | at most 1.81 GHz | 1.60219 | 0.20781 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | slow_hot, sample 1 | at most 1.81 GHz | 1.60077 | 0.20923 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | slow_hot, sample 2 | at most 1.81 GHz | 1.60063 | 0.20937 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | slow_hot, sample 3 | at most 1.81 GHz | 1.60019 | 0.20981 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | slow_hot, sample 4 | at most 1.81 GHz | 1.60072 | 0.20928 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | slow_hot, sample 5 | at most 1.81 GHz | 1.60064 | 0.20936 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | slow_hot, sample 6 | at most 1.81 GHz | 1.60071 | 0.20929 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | slow_hot, sample 7 | at most 1.81 GHz | 1.60037 | 0.20963 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | slow_hot, sample 8 | at most 1.81 GHz | 1.60066 | 0.20934 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | fast_cold, sample 1 | at most 1.81 GHz | 1.75246 | 0.05754 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | fast_cold, sample 2 | at most 1.81 GHz | 1.75266 | 0.05734 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | fast_cold, sample 3 | at most 1.81 GHz | 1.75201 | 0.05799 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | fast_cold, sample 4 | at most 1.81 GHz | 1.75212 | 0.05788 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | fast_cold, sample 5 | at most 1.81 GHz | 1.75269 | 0.05731 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | fast_cold, sample 6 | at most 1.81 GHz | 1.75226 | 0.05774 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | fast_cold, sample 7 | at most 1.81 GHz | 1.75267 | 0.05733 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_low | fast_cold, sample 8 | at most 1.81 GHz | 1.7525 | 0.0575 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | typical, sample 1 | at least 1.95 GHz | 2.13319 | 0.18319 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | typical, sample 2 | at least 1.95 GHz | 2.13378 | 0.18378 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | typical, sample 3 | at least 1.95 GHz | 2.13251 | 0.18251 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | typical, sample 4 | at least 1.95 GHz | 2.13234 | 0.18234 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | typical, sample 5 | at least 1.95 GHz | 2.13344 | 0.18344 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | typical, sample 6 | at least 1.95 GHz | 2.13278 | 0.18278 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | typical, sample 7 | at least 1.95 GHz | 2.13398 | 0.18398 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | typical, sample 8 | at least 1.95 GHz | 2.13306 | 0.18306 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | slow_cold, sample 1 | at least 1.95 GHz | 2.06206 | 0.11206 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | slow_cold, sample 2 | at least 1.95 GHz | 2.06248 | 0.11248 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | slow_cold, sample 3 | at least 1.95 GHz | 2.06135 | 0.11135 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | slow_cold, sample 4 | at least 1.95 GHz | 2.06088 | 0.11088 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | slow_cold, sample 5 | at least 1.95 GHz | 2.06228 | 0.11228 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | slow_cold, sample 6 | at least 1.95 GHz | 2.06159 | 0.11159 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | slow_cold, sample 7 | at least 1.95 GHz | 2.06271 | 0.11271 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | slow_cold, sample 8 | at least 1.95 GHz | 2.06164 | 0.11164 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | slow_hot, sample 1 | at least 1.95 GHz | 2.05851 | 0.10851 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | slow_hot, sample 2 | at least 1.95 GHz | 2.05891 | 0.10891 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | slow_hot, sample 3 | at least 1.95 GHz | 2.05788 | 0.10788 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | slow_hot, sample 4 | at least 1.95 GHz | 2.05769 | 0.10769 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | slow_hot, sample 5 | at least 1.95 GHz | 2.05857 | 0.10857 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | slow_hot, sample 6 | at least 1.95 GHz | 2.05818 | 0.10818 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | slow_hot, sample 7 | at least 1.95 GHz | 2.05909 | 0.10909 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | slow_hot, sample 8 | at least 1.95 GHz | 2.05821 | 0.10821 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | fast_cold, sample 1 | at least 1.95 GHz | 2.21524 | 0.26524 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | fast_cold, sample 2 | at least 1.95 GHz | 2.21592 | 0.26592 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | fast_cold, sample 3 | at least 1.95 GHz | 2.21452 | 0.26452 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | fast_cold, sample 4 | at least 1.95 GHz | 2.21438 | 0.26438 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | fast_cold, sample 5 | at least 1.95 GHz | 2.21559 | 0.26559 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | fast_cold, sample 6 | at least 1.95 GHz | 2.21477 | 0.26477 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | fast_cold, sample 7 | at least 1.95 GHz | 2.21616 | 0.26616 | met | tuning, extracted antil_core, other blocks schematic |
-| tuning_high | fast_cold, sample 8 | at least 1.95 GHz | 2.21523 | 0.26523 | met | tuning, extracted antil_core, other blocks schematic |
-| idle | typical | at most -30 dBm | -50.5133 | 20.5133 | met | tuning, extracted antil_core, other blocks schematic |
-| idle | slow_cold | at most -30 dBm | -53.9049 | 23.9049 | met | tuning, extracted antil_core, other blocks schematic |
-| idle | slow_hot | at most -30 dBm | -51.7822 | 21.7822 | met | tuning, extracted antil_core, other blocks schematic |
-| idle | fast_cold | at most -30 dBm | -49.6553 | 19.6553 | met | tuning, extracted antil_core, other blocks schematic |
-| centre_error | slow_cold, sample 1 | at most 12 MHz | 6.16 | 5.84 | met | trim, extracted antil_core, other blocks schematic |
-| centre_error | slow_cold, sample 2 | at most 12 MHz | 5.838 | 6.162 | met | trim, extracted antil_core, other blocks schematic |
-| centre_error | slow_cold, sample 3 | at most 12 MHz | 6.038 | 5.962 | met | trim, extracted antil_core, other blocks schematic |
-| centre_error | slow_cold, sample 4 | at most 12 MHz | 6.593 | 5.407 | met | trim, extracted antil_core, other blocks schematic |
-| centre_error | slow_cold, sample 5 | at most 12 MHz | 6.214 | 5.786 | met | trim, extracted antil_core, other blocks schematic |
-| centre_error | slow_cold, sample 6 | at most 12 MHz | 6.455 | 5.545 | met | trim, extracted antil_core, other blocks schematic |
-| centre_error | slow_cold, sample 7 | at most 12 MHz | 6.457 | 5.543 | met | trim, extracted antil_core, other blocks schematic |
-| centre_error | slow_cold, sample 8 | at most 12 MHz | 6.119 | 5.881 | met | trim, extracted antil_core, other blocks schematic |
+| tuning_low | typical, sample 1 | at most 1.81 GHz | 1.67293 | 0.13707 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | typical, sample 2 | at most 1.81 GHz | 1.67287 | 0.13713 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | typical, sample 3 | at most 1.81 GHz | 1.6724 | 0.1376 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | typical, sample 4 | at most 1.81 GHz | 1.67275 | 0.13725 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | typical, sample 5 | at most 1.81 GHz | 1.67294 | 0.13706 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | typical, sample 6 | at most 1.81 GHz | 1.67282 | 0.13718 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | typical, sample 7 | at most 1.81 GHz | 1.67274 | 0.13726 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | typical, sample 8 | at most 1.81 GHz | 1.67287 | 0.13713 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | slow_cold, sample 1 | at most 1.81 GHz | 1.60227 | 0.20773 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | slow_cold, sample 2 | at most 1.81 GHz | 1.60213 | 0.20787 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | slow_cold, sample 3 | at most 1.81 GHz | 1.60172 | 0.20828 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | slow_cold, sample 4 | at most 1.81 GHz | 1.60222 | 0.20778 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | slow_cold, sample 5 | at most 1.81 GHz | 1.60216 | 0.20784 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | slow_cold, sample 6 | at most 1.81 GHz | 1.60223 | 0.20777 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | slow_cold, sample 7 | at most 1.81 GHz | 1.60187 | 0.20813 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | slow_cold, sample 8 | at most 1.81 GHz | 1.60218 | 0.20782 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | slow_hot, sample 1 | at most 1.81 GHz | 1.60076 | 0.20924 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | slow_hot, sample 2 | at most 1.81 GHz | 1.60062 | 0.20938 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | slow_hot, sample 3 | at most 1.81 GHz | 1.60018 | 0.20982 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | slow_hot, sample 4 | at most 1.81 GHz | 1.60071 | 0.20929 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | slow_hot, sample 5 | at most 1.81 GHz | 1.60063 | 0.20937 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | slow_hot, sample 6 | at most 1.81 GHz | 1.6007 | 0.2093 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | slow_hot, sample 7 | at most 1.81 GHz | 1.60035 | 0.20965 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | slow_hot, sample 8 | at most 1.81 GHz | 1.60065 | 0.20935 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | fast_cold, sample 1 | at most 1.81 GHz | 1.75244 | 0.05756 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | fast_cold, sample 2 | at most 1.81 GHz | 1.75265 | 0.05735 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | fast_cold, sample 3 | at most 1.81 GHz | 1.752 | 0.058 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | fast_cold, sample 4 | at most 1.81 GHz | 1.7521 | 0.0579 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | fast_cold, sample 5 | at most 1.81 GHz | 1.75267 | 0.05733 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | fast_cold, sample 6 | at most 1.81 GHz | 1.75225 | 0.05775 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | fast_cold, sample 7 | at most 1.81 GHz | 1.75266 | 0.05734 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_low | fast_cold, sample 8 | at most 1.81 GHz | 1.75249 | 0.05751 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | typical, sample 1 | at least 1.95 GHz | 2.13317 | 0.18317 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | typical, sample 2 | at least 1.95 GHz | 2.13376 | 0.18376 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | typical, sample 3 | at least 1.95 GHz | 2.13248 | 0.18248 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | typical, sample 4 | at least 1.95 GHz | 2.13232 | 0.18232 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | typical, sample 5 | at least 1.95 GHz | 2.13341 | 0.18341 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | typical, sample 6 | at least 1.95 GHz | 2.13276 | 0.18276 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | typical, sample 7 | at least 1.95 GHz | 2.13396 | 0.18396 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | typical, sample 8 | at least 1.95 GHz | 2.13303 | 0.18303 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | slow_cold, sample 1 | at least 1.95 GHz | 2.06203 | 0.11203 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | slow_cold, sample 2 | at least 1.95 GHz | 2.06246 | 0.11246 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | slow_cold, sample 3 | at least 1.95 GHz | 2.06133 | 0.11133 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | slow_cold, sample 4 | at least 1.95 GHz | 2.06085 | 0.11085 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | slow_cold, sample 5 | at least 1.95 GHz | 2.06225 | 0.11225 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | slow_cold, sample 6 | at least 1.95 GHz | 2.06157 | 0.11157 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | slow_cold, sample 7 | at least 1.95 GHz | 2.06269 | 0.11269 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | slow_cold, sample 8 | at least 1.95 GHz | 2.06162 | 0.11162 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | slow_hot, sample 1 | at least 1.95 GHz | 2.05849 | 0.10849 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | slow_hot, sample 2 | at least 1.95 GHz | 2.05889 | 0.10889 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | slow_hot, sample 3 | at least 1.95 GHz | 2.05785 | 0.10785 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | slow_hot, sample 4 | at least 1.95 GHz | 2.05767 | 0.10767 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | slow_hot, sample 5 | at least 1.95 GHz | 2.05855 | 0.10855 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | slow_hot, sample 6 | at least 1.95 GHz | 2.05816 | 0.10816 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | slow_hot, sample 7 | at least 1.95 GHz | 2.05906 | 0.10906 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | slow_hot, sample 8 | at least 1.95 GHz | 2.05818 | 0.10818 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | fast_cold, sample 1 | at least 1.95 GHz | 2.21522 | 0.26522 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | fast_cold, sample 2 | at least 1.95 GHz | 2.2159 | 0.2659 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | fast_cold, sample 3 | at least 1.95 GHz | 2.21449 | 0.26449 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | fast_cold, sample 4 | at least 1.95 GHz | 2.21436 | 0.26436 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | fast_cold, sample 5 | at least 1.95 GHz | 2.21556 | 0.26556 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | fast_cold, sample 6 | at least 1.95 GHz | 2.21474 | 0.26474 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | fast_cold, sample 7 | at least 1.95 GHz | 2.21614 | 0.26614 | met | tuning, extracted antil_core, other blocks schematic |
+| tuning_high | fast_cold, sample 8 | at least 1.95 GHz | 2.21521 | 0.26521 | met | tuning, extracted antil_core, other blocks schematic |
+| idle | typical | at most -30 dBm | -50.5234 | 20.5234 | met | tuning, extracted antil_core, other blocks schematic |
+| idle | slow_cold | at most -30 dBm | -53.9007 | 23.9007 | met | tuning, extracted antil_core, other blocks schematic |
+| idle | slow_hot | at most -30 dBm | -51.7863 | 21.7863 | met | tuning, extracted antil_core, other blocks schematic |
+| idle | fast_cold | at most -30 dBm | -49.6652 | 19.6652 | met | tuning, extracted antil_core, other blocks schematic |
+| centre_error | slow_cold, sample 1 | at most 12 MHz | 6.145 | 5.855 | met | trim, extracted antil_core, other blocks schematic |
+| centre_error | slow_cold, sample 2 | at most 12 MHz | 6.131 | 5.869 | met | trim, extracted antil_core, other blocks schematic |
+| centre_error | slow_cold, sample 3 | at most 12 MHz | 5.922 | 6.078 | met | trim, extracted antil_core, other blocks schematic |
+| centre_error | slow_cold, sample 4 | at most 12 MHz | 6.578 | 5.422 | met | trim, extracted antil_core, other blocks schematic |
+| centre_error | slow_cold, sample 5 | at most 12 MHz | 6.238 | 5.762 | met | trim, extracted antil_core, other blocks schematic |
+| centre_error | slow_cold, sample 6 | at most 12 MHz | 5.646 | 6.354 | met | trim, extracted antil_core, other blocks schematic |
+| centre_error | slow_cold, sample 7 | at most 12 MHz | 6.04 | 5.96 | met | trim, extracted antil_core, other blocks schematic |
+| centre_error | slow_cold, sample 8 | at most 12 MHz | 6.135 | 5.865 | met | trim, extracted antil_core, other blocks schematic |
 | startup | slow_cold | at most 200 ns | 14.56 | 185.44 | met | startup, extracted antil_core, other blocks schematic |
 | function_typical | typical, fc 1.88 GHz, pin -6 dBm | at least 1 | 1 | 0 | met | system, extracted antil_core, other blocks schematic |
 | function | typical, fc 1.88 GHz, pin -6 dBm | at least 1 | 1 | 0 | met | system, extracted antil_core, other blocks schematic |
 | function | slow_cold, fc 1.88 GHz, pin -6 dBm | at least 1 | 1 | 0 | met | system, extracted antil_core, other blocks schematic |
 | function | slow_hot, fc 1.88 GHz, pin -6 dBm | at least 1 | 1 | 0 | met | system, extracted antil_core, other blocks schematic |
 | function | fast_cold, fc 1.88 GHz, pin -6 dBm | at least 1 | 1 | 0 | met | system, extracted antil_core, other blocks schematic |
-| model_agreement | typical | at most 1 dB | 0.05527 | 0.94473 | met | model, model against transistors |
-| model_agreement | slow_cold | at most 1 dB | 0.06956 | 0.93044 | met | model, model against transistors |
-| model_agreement | slow_hot | at most 1 dB | 0.07615 | 0.92385 | met | model, model against transistors |
-| model_agreement | fast_cold | at most 1 dB | 0.0106 | 0.9894 | met | model, model against transistors |
+| model_agreement | typical | at most 1 dB | 0.004929 | 0.995071 | met | model, model against transistors |
+| model_agreement | slow_cold | at most 1 dB | 0.003375 | 0.996625 | met | model, model against transistors |
+| model_agreement | slow_hot | at most 1 dB | 0.006541 | 0.993459 | met | model, model against transistors |
+| model_agreement | fast_cold | at most 1 dB | 0.004778 | 0.995222 | met | model, model against transistors |
 | logic_bench | typical, no transistor corner | at most 0 | 0 | 0 | met | logic, RTL in Icarus |
 | logic_reset | typical, no transistor corner | at most 0 | 0 | 0 | met | logic, RTL in Icarus |
 | logic_setup_slack | typical, no transistor corner | at least 0 ns | 3.15242 | 3.15242 | met | flow, routed logic, OpenROAD flow |
 | logic_hold_slack | typical, no transistor corner | at least 0 ns | 0.103095 | 0.103095 | met | flow, routed logic, OpenROAD flow |
 | logic_violations | typical, no transistor corner | at most 0 | 0 | 0 | met | flow, routed logic, OpenROAD flow |
-| startup_amplitude | slow_cold | at least 0.3 V | 0.7334 | 0.4334 | met | startup, extracted antil_core, other blocks schematic |
-| ripple | typical, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at most 5% | 1.528 | 3.472 | met | pa, extracted antil_core, other blocks schematic |
-| ripple | typical, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at most 5% | 1.412 | 3.588 | met | pa, extracted antil_core, other blocks schematic |
-| ripple | slow_cold, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at most 5% | 1.259 | 3.741 | met | pa, extracted antil_core, other blocks schematic |
-| ripple | slow_cold, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at most 5% | 1.166 | 3.834 | met | pa, extracted antil_core, other blocks schematic |
-| ripple | slow_hot, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at most 5% | 0.8928 | 4.1072 | met | pa, extracted antil_core, other blocks schematic |
-| ripple | slow_hot, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at most 5% | 0.827 | 4.173 | met | pa, extracted antil_core, other blocks schematic |
-| ripple | fast_cold, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at most 5% | 2.006 | 2.994 | met | pa, extracted antil_core, other blocks schematic |
-| ripple | fast_cold, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at most 5% | 1.832 | 3.168 | met | pa, extracted antil_core, other blocks schematic |
-| ripple_full_drain | fast_cold, fc 1.85 GHz, pin -6 dBm, vdr 0.9 V | at most 5% | 2.002 | 2.998 | met | pa, extracted antil_core, other blocks schematic |
-| ripple_full_drain | fast_cold, fc 1.91 GHz, pin -6 dBm, vdr 0.9 V | at most 5% | 1.825 | 3.175 | met | pa, extracted antil_core, other blocks schematic |
-| detector_margin | typical, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 0.2 V | 0.5315 | 0.3315 | met | pa, extracted antil_core, other blocks schematic |
-| detector_margin | typical, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 0.2 V | 0.5282 | 0.3282 | met | pa, extracted antil_core, other blocks schematic |
-| detector_margin | slow_cold, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 0.2 V | 0.4905 | 0.2905 | met | pa, extracted antil_core, other blocks schematic |
+| startup_amplitude | slow_cold | at least 0.3 V | 0.7335 | 0.4335 | met | startup, extracted antil_core, other blocks schematic |
+| ripple | typical, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at most 5% | 1.559 | 3.441 | met | pa, extracted antil_core, other blocks schematic |
+| ripple | typical, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at most 5% | 1.42 | 3.58 | met | pa, extracted antil_core, other blocks schematic |
+| ripple | slow_cold, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at most 5% | 1.302 | 3.698 | met | pa, extracted antil_core, other blocks schematic |
+| ripple | slow_cold, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at most 5% | 1.196 | 3.804 | met | pa, extracted antil_core, other blocks schematic |
+| ripple | slow_hot, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at most 5% | 0.9964 | 4.0036 | met | pa, extracted antil_core, other blocks schematic |
+| ripple | slow_hot, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at most 5% | 0.8843 | 4.1157 | met | pa, extracted antil_core, other blocks schematic |
+| ripple | fast_cold, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at most 5% | 1.974 | 3.026 | met | pa, extracted antil_core, other blocks schematic |
+| ripple | fast_cold, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at most 5% | 1.808 | 3.192 | met | pa, extracted antil_core, other blocks schematic |
+| ripple_full_drain | fast_cold, fc 1.85 GHz, pin -6 dBm, vdr 0.9 V | at most 5% | 1.983 | 3.017 | met | pa, extracted antil_core, other blocks schematic |
+| ripple_full_drain | fast_cold, fc 1.91 GHz, pin -6 dBm, vdr 0.9 V | at most 5% | 1.815 | 3.185 | met | pa, extracted antil_core, other blocks schematic |
+| detector_margin | typical, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 0.2 V | 0.5312 | 0.3312 | met | pa, extracted antil_core, other blocks schematic |
+| detector_margin | typical, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 0.2 V | 0.528 | 0.328 | met | pa, extracted antil_core, other blocks schematic |
+| detector_margin | slow_cold, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 0.2 V | 0.4904 | 0.2904 | met | pa, extracted antil_core, other blocks schematic |
 | detector_margin | slow_cold, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 0.2 V | 0.4889 | 0.2889 | met | pa, extracted antil_core, other blocks schematic |
 | detector_margin | slow_hot, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 0.2 V | 0.4737 | 0.2737 | met | pa, extracted antil_core, other blocks schematic |
 | detector_margin | slow_hot, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 0.2 V | 0.4714 | 0.2714 | met | pa, extracted antil_core, other blocks schematic |
 | detector_margin | fast_cold, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at least 0.2 V | 0.5599 | 0.3599 | met | pa, extracted antil_core, other blocks schematic |
 | detector_margin | fast_cold, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at least 0.2 V | 0.5562 | 0.3562 | met | pa, extracted antil_core, other blocks schematic |
-| gate_stress | fast_cold, fc 1.85 GHz, pin -6 dBm, vdr 0.9 V | at most 3.3 V | 2.672 | 0.628 | met | pa, extracted antil_core, other blocks schematic |
-| gate_stress | fast_cold, fc 1.91 GHz, pin -6 dBm, vdr 0.9 V | at most 3.3 V | 2.595 | 0.705 | met | pa, extracted antil_core, other blocks schematic |
-| lv_stress_tuning | fast_cold | at most 1.5 V | 1.49487 | 0.00513 | met | tuning, extracted antil_core, other blocks schematic |
+| gate_stress | fast_cold, fc 1.85 GHz, pin -6 dBm, vdr 0.9 V | at most 3.3 V | 2.711 | 0.589 | met | pa, extracted antil_core, other blocks schematic |
+| gate_stress | fast_cold, fc 1.91 GHz, pin -6 dBm, vdr 0.9 V | at most 3.3 V | 2.684 | 0.616 | met | pa, extracted antil_core, other blocks schematic |
+| pa_settled | typical, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at most 0.05 dB | 0.007416 | 0.042584 | met | pa, extracted antil_core, other blocks schematic |
+| pa_settled | typical, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at most 0.05 dB | 0.006652 | 0.043348 | met | pa, extracted antil_core, other blocks schematic |
+| pa_settled | slow_cold, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at most 0.05 dB | 0.0008038 | 0.0491962 | met | pa, extracted antil_core, other blocks schematic |
+| pa_settled | slow_cold, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at most 0.05 dB | 0.0002549 | 0.0497451 | met | pa, extracted antil_core, other blocks schematic |
+| pa_settled | slow_hot, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at most 0.05 dB | 0.006413 | 0.043587 | met | pa, extracted antil_core, other blocks schematic |
+| pa_settled | slow_hot, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at most 0.05 dB | 0.002127 | 0.047873 | met | pa, extracted antil_core, other blocks schematic |
+| pa_settled | fast_cold, fc 1.85 GHz, pin -6 dBm, vdr 0.8 V | at most 0.05 dB | 0.005839 | 0.044161 | met | pa, extracted antil_core, other blocks schematic |
+| pa_settled | fast_cold, fc 1.91 GHz, pin -6 dBm, vdr 0.8 V | at most 0.05 dB | 0.005688 | 0.044312 | met | pa, extracted antil_core, other blocks schematic |
+| pa_settled_full_drain | typical, fc 1.85 GHz, pin -6 dBm, vdr 0.9 V | at most 0.05 dB | 0.01209 | 0.03791 | met | pa, extracted antil_core, other blocks schematic |
+| pa_settled_full_drain | typical, fc 1.91 GHz, pin -6 dBm, vdr 0.9 V | at most 0.05 dB | 0.01149 | 0.03851 | met | pa, extracted antil_core, other blocks schematic |
+| pa_settled_full_drain | fast_cold, fc 1.85 GHz, pin -6 dBm, vdr 0.9 V | at most 0.05 dB | 0.002858 | 0.047142 | met | pa, extracted antil_core, other blocks schematic |
+| pa_settled_full_drain | fast_cold, fc 1.91 GHz, pin -6 dBm, vdr 0.9 V | at most 0.05 dB | 0.00303 | 0.04697 | met | pa, extracted antil_core, other blocks schematic |
+| shutdown_vds | fast_cold, fc 1.85 GHz, pin -6 dBm, vdr 0.9 V | at most 3.3 V | 2.34 | 0.96 | met | shutdown, extracted antil_core, other blocks schematic |
+| shutdown_vdg | fast_cold, fc 1.85 GHz, pin -6 dBm, vdr 0.9 V | at most 3.3 V | 2.61 | 0.69 | met | shutdown, extracted antil_core, other blocks schematic |
+| shutdown_settled | fast_cold, fc 1.85 GHz, pin -6 dBm, vdr 0.9 V | at most 0.05 dB | 0.002874 | 0.047126 | met | shutdown, extracted antil_core, other blocks schematic |
+| lv_stress_tuning | fast_cold | at most 1.5 V | 1.49412 | 0.00588 | met | tuning, extracted antil_core, other blocks schematic |
 | lv_stress_lock | fast_cold, fc 1.88 GHz, pin -6 dBm | at most 1.5 V | 1.401 | 0.099 | met | lock, extracted antil_core, other blocks schematic |
 | failed_channels | slow_cold, sample 1 | at most 0 | 0 | 0 | met | trim, extracted antil_core, other blocks schematic |
 | failed_channels | slow_cold, sample 2 | at most 0 | 0 | 0 | met | trim, extracted antil_core, other blocks schematic |
@@ -494,35 +510,40 @@ The table below is generated by doc/rows.py from the sign-off output of the whol
 | failed_channels | slow_cold, sample 6 | at most 0 | 0 | 0 | met | trim, extracted antil_core, other blocks schematic |
 | failed_channels | slow_cold, sample 7 | at most 0 | 0 | 0 | met | trim, extracted antil_core, other blocks schematic |
 | failed_channels | slow_cold, sample 8 | at most 0 | 0 | 0 | met | trim, extracted antil_core, other blocks schematic |
-| rest_current | fast_cold, vdr 0.9 V | at most 1 mA | 0.0005483 | 0.999452 | met | rest, extracted antil_core, other blocks schematic |
-| rest_current | slow_hot, vdr 0.9 V | at most 1 mA | 0.007599 | 0.992401 | met | rest, extracted antil_core, other blocks schematic |
+| centre_error_nominal | slow_cold | at most 12 MHz | 6.371 | 5.629 | met | trim, extracted antil_core, other blocks schematic |
+| model_settled | typical | at most 0.05 dB | 0.007082 | 0.042918 | met | model, model against transistors |
+| model_settled | slow_cold | at most 0.05 dB | 0.01722 | 0.03278 | met | model, model against transistors |
+| model_settled | slow_hot | at most 0.05 dB | 0.03076 | 0.01924 | met | model, model against transistors |
+| model_settled | fast_cold | at most 0.05 dB | 0.01427 | 0.03573 | met | model, model against transistors |
+| rest_current | fast_cold, vdr 0.9 V | at most 1 mA | 0.0003991 | 0.999601 | met | rest, extracted antil_core, other blocks schematic |
+| rest_current | slow_hot, vdr 0.9 V | at most 1 mA | 0.005848 | 0.994152 | met | rest, extracted antil_core, other blocks schematic |
 | off_vdd | fast_cold, vdr 0.9 V | at most 200 uA | 24.78 | 175.22 | met | rest, extracted antil_core, other blocks schematic |
 | off_vdd | slow_hot, vdr 0.9 V | at most 200 uA | 16.35 | 183.65 | met | rest, extracted antil_core, other blocks schematic |
-| off_vpd | fast_cold, vdr 0.9 V | at most 20 uA | 0.0002144 | 19.9998 | met | rest, extracted antil_core, other blocks schematic |
-| off_vpd | slow_hot, vdr 0.9 V | at most 20 uA | 0.0007165 | 19.9993 | met | rest, extracted antil_core, other blocks schematic |
+| off_vpd | fast_cold, vdr 0.9 V | at most 20 uA | 0.0002071 | 19.9998 | met | rest, extracted antil_core, other blocks schematic |
+| off_vpd | slow_hot, vdr 0.9 V | at most 20 uA | 0.0007215 | 19.9993 | met | rest, extracted antil_core, other blocks schematic |
 | off_vdr | fast_cold, vdr 0.9 V | at most 20 uA | 1.052e-05 | 20 | met | rest, extracted antil_core, other blocks schematic |
 | off_vdr | slow_hot, vdr 0.9 V | at most 20 uA | 0.0007189 | 19.9993 | met | rest, extracted antil_core, other blocks schematic |
-| off_gate | fast_cold, vdr 0.9 V | at most 0.1 V | 4.349e-10 | 0.1 | met | rest, extracted antil_core, other blocks schematic |
-| off_gate | slow_hot, vdr 0.9 V | at most 0.1 V | 2.833e-09 | 0.1 | met | rest, extracted antil_core, other blocks schematic |
-| calibration_vdr | fast_cold, vdr 0.9 V | at most 20 uA | 0.0007475 | 19.9993 | met | rest, extracted antil_core, other blocks schematic |
-| calibration_vdr | slow_hot, vdr 0.9 V | at most 20 uA | -0.000458 | 20.0005 | met | rest, extracted antil_core, other blocks schematic |
-| dead_gate | fast_cold, vdr 0.9 V | at most 100 ns | 23.18 | 76.82 | met | rest, extracted antil_core, other blocks schematic |
-| dead_gate | slow_hot, vdr 0.9 V | at most 100 ns | 16.17 | 83.83 | met | rest, extracted antil_core, other blocks schematic |
-| dead_vdr | fast_cold, vdr 0.9 V | at most 1 mA | 0.0005483 | 0.999452 | met | rest, extracted antil_core, other blocks schematic |
-| dead_vdr | slow_hot, vdr 0.9 V | at most 1 mA | 0.007599 | 0.992401 | met | rest, extracted antil_core, other blocks schematic |
-| vdd_absent_gate | fast_cold, vdr 0.9 V | at most 100 ns | 3.583 | 96.417 | met | rest, extracted antil_core, other blocks schematic |
-| vdd_absent_gate | slow_hot, vdr 0.9 V | at most 100 ns | 12.02 | 87.98 | met | rest, extracted antil_core, other blocks schematic |
-| vdd_absent_gate_level | fast_cold, vdr 0.9 V | at most 0.1 V | 1.334e-05 | 0.0999867 | met | rest, extracted antil_core, other blocks schematic |
-| vdd_absent_gate_level | slow_hot, vdr 0.9 V | at most 0.1 V | 5.61e-07 | 0.0999994 | met | rest, extracted antil_core, other blocks schematic |
-| vdd_absent_vdr | fast_cold, vdr 0.9 V | at most 1 mA | 0.0001372 | 0.999863 | met | rest, extracted antil_core, other blocks schematic |
-| vdd_absent_vdr | slow_hot, vdr 0.9 V | at most 1 mA | 0.002501 | 0.997499 | met | rest, extracted antil_core, other blocks schematic |
+| off_gate | fast_cold, vdr 0.9 V | at most 0.1 V | 4.391e-10 | 0.1 | met | rest, extracted antil_core, other blocks schematic |
+| off_gate | slow_hot, vdr 0.9 V | at most 0.1 V | 2.834e-09 | 0.1 | met | rest, extracted antil_core, other blocks schematic |
+| calibration_vdr | fast_cold, vdr 0.9 V | at most 20 uA | 0.0009755 | 19.999 | met | rest, extracted antil_core, other blocks schematic |
+| calibration_vdr | slow_hot, vdr 0.9 V | at most 20 uA | -0.0007218 | 20.0007 | met | rest, extracted antil_core, other blocks schematic |
+| dead_gate | fast_cold, vdr 0.9 V | at most 100 ns | 21.9 | 78.1 | met | rest, extracted antil_core, other blocks schematic |
+| dead_gate | slow_hot, vdr 0.9 V | at most 100 ns | 6.724 | 93.276 | met | rest, extracted antil_core, other blocks schematic |
+| dead_vdr | fast_cold, vdr 0.9 V | at most 1 mA | 0.0003991 | 0.999601 | met | rest, extracted antil_core, other blocks schematic |
+| dead_vdr | slow_hot, vdr 0.9 V | at most 1 mA | 0.005848 | 0.994152 | met | rest, extracted antil_core, other blocks schematic |
+| vdd_absent_gate | fast_cold, vdr 0.9 V | at most 100 ns | 2.671 | 97.329 | met | rest, extracted antil_core, other blocks schematic |
+| vdd_absent_gate | slow_hot, vdr 0.9 V | at most 100 ns | 10.31 | 89.69 | met | rest, extracted antil_core, other blocks schematic |
+| vdd_absent_gate_level | fast_cold, vdr 0.9 V | at most 0.1 V | 1.248e-05 | 0.0999875 | met | rest, extracted antil_core, other blocks schematic |
+| vdd_absent_gate_level | slow_hot, vdr 0.9 V | at most 0.1 V | 4.978e-07 | 0.0999995 | met | rest, extracted antil_core, other blocks schematic |
+| vdd_absent_vdr | fast_cold, vdr 0.9 V | at most 1 mA | 0.0001338 | 0.999866 | met | rest, extracted antil_core, other blocks schematic |
+| vdd_absent_vdr | slow_hot, vdr 0.9 V | at most 1 mA | 0.002946 | 0.997054 | met | rest, extracted antil_core, other blocks schematic |
 | vdd_absent_vpd | fast_cold, vdr 0.9 V | at most 100 uA | 5.848 | 94.152 | met | rest, extracted antil_core, other blocks schematic |
-| vdd_absent_vpd | slow_hot, vdr 0.9 V | at most 100 uA | 4.928 | 95.072 | met | rest, extracted antil_core, other blocks schematic |
-| vpd_absent_vdr | fast_cold, vdr 0.9 V | at most 1 mA | -3.993e-06 | 1 | met | rest, extracted antil_core, other blocks schematic |
-| vpd_absent_vdr | slow_hot, vdr 0.9 V | at most 1 mA | 4.34e-07 | 1 | met | rest, extracted antil_core, other blocks schematic |
-| core_f_high | typical | at least 1.95 GHz | 2.13255 | 0.18255 | met | core_tank, extracted antil_core |
-| core_f_high | slow_hot | at least 1.95 GHz | 2.05829 | 0.10829 | met | core_tank, extracted antil_core |
-| core_f_high | fast_cold | at least 1.95 GHz | 2.21486 | 0.26486 | met | core_tank, extracted antil_core |
+| vdd_absent_vpd | slow_hot, vdr 0.9 V | at most 100 uA | 29.69 | 70.31 | met | rest, extracted antil_core, other blocks schematic |
+| vpd_absent_vdr | fast_cold, vdr 0.9 V | at most 1 mA | -8.465e-06 | 1.00001 | met | rest, extracted antil_core, other blocks schematic |
+| vpd_absent_vdr | slow_hot, vdr 0.9 V | at most 1 mA | 3.252e-07 | 1 | met | rest, extracted antil_core, other blocks schematic |
+| core_f_high | typical | at least 1.95 GHz | 2.13253 | 0.18253 | met | core_tank, extracted antil_core |
+| core_f_high | slow_hot | at least 1.95 GHz | 2.05826 | 0.10826 | met | core_tank, extracted antil_core |
+| core_f_high | fast_cold | at least 1.95 GHz | 2.21483 | 0.26483 | met | core_tank, extracted antil_core |
 <!-- rows: end -->
 
 The lock range is the sum of the edges that one locked run a side proves, each less the detector's bound (about
@@ -534,22 +555,22 @@ themselves lie further out, 37 to 44 MHz a side at -6 dBm (Integration, above).
 The lv stress figure is the largest voltage between any two terminals of any lv device of the IP (core,
 pre-driver, activity detector, enables and prescaler), bulk included, over the whole run. Both pairs of the core sit
 in isolated p-wells, so the drain-to-bulk voltage of the cross-coupled pair does not set it. In calibration at
-fast_cold the prescaler's first stage sets it, 1.495 V, and 1.4965 V in the worst mismatch sample.
+fast_cold the prescaler's first stage sets it, 1.494 V, and 1.4996 V in the worst mismatch sample.
 
 After the tank starts at slow_cold the first lv stage of the pre-driver swings 91% of VDD and the self-biased hv
-stage 100% of VPD (startup bench). At slow_hot and 1.91 GHz the switch gates swing from 0.18 to 1.79 V over the
-last 10 ns of the pa run, and at fast_cold with 0.9 V from -0.14 to 2.33 V (Gate drive, above, and the plot
+stage 100% of VPD (startup bench). At slow_hot and 1.91 GHz the switch gates swing from 0.35 to 1.81 V over the
+last 10 ns of the pa run, and at fast_cold with 0.9 V from -0.11 to 2.34 V (Gate drive, above, and the plot
 below).
 
 With PA_EN low, with the tank stopped, or without VDD the switch gates are held at VSS, and the drain supply draws
 under 10 uA in every such state at fast_cold and slow_hot (Integration, above). While transmitting, each rail's
-ripple at f0 stays under 2.1% (fast_cold, drain node) and the activity detector's sense node stays at least
+ripple at f0 stays under 2.0% (fast_cold, drain node) and the activity detector's sense node stays at least
 0.47 V below its threshold (slow_hot). No noise figure of the driver is given.
 
 ## Plots
 
 The tuning, power, lock and waveform plots are drawn by the script beside each in doc/plots from the sign-off
-output of the whole CI run on commit 4dd9932. The layouts are drawn by plot_layout.py from the GDS that `make
+output of the whole CI run on commit 607b1b3. The layouts are drawn by plot_layout.py from the GDS that `make
 layout` builds and by plot_flow.py from the final GDS of the flow in the whole CI run on commit 93cc92b.
 
 ![Free-running frequency against bank code at the four corners](plots/tuning_corners.png)

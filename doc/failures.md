@@ -95,6 +95,7 @@ bench added and on the working tree of the fix. The event comes 160 ns after the
 |---|---|---|
 | A reset of the logic (OSC_EN, INJ_EN, PA_EN and the bank falling together) while locked and transmitting drove the switches to 3.54 V drain-source and 3.68 V drain-gate, and OSC_EN falling alone to 3.62 and 3.85 V, against 3.3 V. | The lv park pulled the first lv gate to VDD, so stage3 fell and, through the 2.5 pF coupling, the hv stage's output rose. Both final inverters then went to VPD while the hv enable was still high. The common-mode step through the 12 pF couplings lifted both gates and the mid node to about 2.2 V, both switches conducted and the chokes charged, and when the enable fell the switches opened on that current. | The lv park pulls the first lv gate to VSS, so stage3 rises and both final inverters stay at VSS. Both cases then peak at 2.35 and 2.62 V, the transmitting figures. |
 | With the park changed alone, OSC_EN falling with PA_EN high left the output stage enabled for 28 ns at fast_cold and 45 ns at slow_hot, until the detector released. The gates crept back toward the mid node's bias (0.6 V at fast_cold), the assisting pair kept the drains ringing between 0.3 and 1.6 V, and the gates reached 0.1 V only about 75 ns after the event at slow_hot. | The hv enable fell only once the activity detector released, about 30 ns after the taps stopped. | A 4 um hv pmos pulls the enable's input toward disabled while the fail-safe run signal is low, which follows OSC_EN within about 3 ns. The gates then reach VSS 8.8 ns after OSC_EN falls at fast_cold and 16.5 ns at slow_hot. |
+| With the run signal pulling on the enable, VPD drew 29.7 uA at slow_hot with VDD held at 0.7 V and the enables up (rest bench, VDD absent and rising, whole CI runs from commit 0d7cc52 on), against 1.2 uA before and the project row's 100 uA. | Not taken apart. The 4 um pmos on the enable's input is the only change to that path, and at 0.7 V the enable's nmos stack, gated by VDD, PA_EN and the detector, can be partly on against it. | Recorded. The row stays met. |
 | The stress rows and the rest bench passed with the fault in place, and the shutdown bench's first cut, whose event came 51 ns after the enables rose, read only 3.12 V for OSC_EN falling. | The stress rows read the pa bench's steady run and turn-on, and the rest bench reads currents and gate levels, not drain peaks. The output stage's bias nodes charge from VSS when it is enabled and take about 120 ns to settle at fast_cold, and the fault grows with the mid node's level. | The shutdown rows hold the drain peaks from the event on, with the event after 160 ns and a row that holds the output settled within 0.05 dB before it. |
 
 ## Recorded points on pout and pae
@@ -199,6 +200,7 @@ recorded attempts.
 | With readings at 240 ns at the slow process and 160 ns otherwise, the whole CI run on commit 5091d54 took 251 CPU minutes against the plan's 200, 45 of them in the pa bench and 28 in the model bench. | The mid node's diode, about 2 kohm small-signal at slow_hot, recharged the 4 pF mid capacitor and the 24 pF of couplings with a time constant near 80 ns, and the 10 um pass device of the assisting bias, working near cutoff, charged the 20 pF of assisting gates in about 40 ns. | The mid-node capacitor is 1 pF, so the couplings' step when the stage is enabled lands the node near its bias, and the pass device is 40 um. At 1.91 GHz and 0.8 V the output then settles within 0.05 dB of its level 40 ns earlier by 140 ns at slow_hot (12.74 dBm, 21.82% against 12.70 dBm, 21.65% before), by 100 ns at typical and by 120 ns at fast_cold (19.28% against 19.33%), and the benches read at 160 ns at the slow process and 120 ns otherwise (pa bench in copies of the project at commit 5091d54 with only these changes). |
 | In the whole CI run on commit c2ea600, six transmitting runs at fast_cold (one pa, three lock and both shutdown runs) stalled 2.8 ns in on a drain node and ran again whole with a 5 ps step limit, about 14 CPU minutes in all. Gear integration at 10 ps stalled as well, and moved slow_hot at 1.91 GHz from 12.75 to 12.71 dBm and from 21.81 to 21.63%. | The output stage's turn-on, as before. | A source with a corner every 5 ps through the turn-on holds ngspice to 5 ps there. From 1 to 8 ns the pa run at fast_cold, 0.9 V and 1.85 GHz ran through at once (15.73 dBm, 23.33%, against 15.74 dBm and 23.39% from the whole 5 ps run) and slow_hot at 1.91 GHz gave the same figures as without it, but ngspice cuts its step after every corner, so the whole CI run on commit 88ddfbb took 222 CPU minutes with no stall, the lock bench 7 minutes more than before. The corners now run from 2 to 4 ns, where every stall lay, and the four stalling fast_cold runs (pa, shutdown, lock at -6 and -12 dBm) ran through with it. |
 | The planted bank fault reran the trim bench's eight mismatch samples, 18 CPU minutes in the whole CI run on commit c2ea600. | A fault reruns every point of the row that it fails, and centre_error runs eight samples. | The fault fails centre_error_nominal, the same figure on the nominal die at slow_cold, which adds one trim run to the sign-off. The patched copy reads 54.2 MHz there against 12 MHz (trim bench on commit c2ea600 with the patch applied). |
+| The whole CI run on commit bd2d6ab stopped the model bench at slow_cold after its 13-minute time-out, 4 ns before the end of its 320 ns locked run, so model_agreement and model_settled gave no value there (415 CPU minutes, 65.5 minutes on 8 cores). | The settled readings had lengthened the model bench's locked run, and the machine ran the benches whose work has not changed about 2.5 times slower than the run on commit 4dd9932, on whose run times the time-outs had been set. | Every bench's time-out is at least three times its slowest run in that run and the next: startup 20, pa 20, shutdown 35, trim 20, model 40, system 95, logic 25 and rest 50 minutes. In the run on commit 607b1b3 the model bench took 10.4 minutes at slow_cold and every row but pout and pae was met. |
 | A drain step of 20 ps in the pa runs halved their time but moved slow_hot at 0.8 V and 1.85 GHz from 12.84 to 12.80 dBm and from 22.23 to 22.01% (240 ns runs). | The hv edges and the drain waveform need the 10 ps step. | The runs keep 10 ps. |
 
 ## Prescaler and logic
