@@ -131,10 +131,10 @@ whole CI: 372 CPU minutes, 59 minutes wall on 8 cores
 That line is the user plus system time of one whole `.ci/run` on commit 607b1b3 in a fresh clone with an empty
 HOME, measured with `/usr/bin/time` (22178 s user, 148 s system, 58 min 47 s wall), with nothing else simulating on
 the machine. It is well over the plan's budget of about 180 CPU minutes and never more than 200, and signoff/pending
-holds that as the project row ci-time. Most of the excess is the machine: the benches whose work has not changed ran
-2.1 to 2.6 times slower than in the run on commit 4dd9932 (logic 7.1 against 2.9 minutes, tuning 33.2 against
-12.9, startup 5.4 against 2.2, system 92.3 against 38.6, flow 3.3 against 1.6), and that run took 143 CPU
-minutes. Scaled by 2.5, the run on commit 607b1b3 would take about 150 CPU minutes at that run's speed; this is an
+holds that as the project row ci-time. Most of the excess is the machine: against the run on commit 4dd9932, which took
+143 CPU minutes, the logic and flow benches, whose inputs have not changed, ran 2.4 and 2.1 times slower (7.1
+against 2.9 minutes, 3.3 against 1.6), and the startup, tuning and system benches, whose runs are as long as then,
+2.5, 2.6 and 2.4 times slower (5.4 against 2.2, 33.2 against 12.9, 92.3 against 38.6). Scaled by 2.5, the run on commit 607b1b3 would take about 150 CPU minutes at that run's speed; this is an
 estimate by scaling, not a measurement. The rest of the growth since then is the longer settled pa and model runs
 and the shutdown bench. On a 2-core machine as slow as this one the run would take about 190 minutes of wall time,
 over CI's 120; at the speed of the run on commit 4dd9932, about 75 minutes.

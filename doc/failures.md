@@ -200,7 +200,7 @@ recorded attempts.
 | With readings at 240 ns at the slow process and 160 ns otherwise, the whole CI run on commit 5091d54 took 251 CPU minutes against the plan's 200, 45 of them in the pa bench and 28 in the model bench. | The mid node's diode, about 2 kohm small-signal at slow_hot, recharged the 4 pF mid capacitor and the 24 pF of couplings with a time constant near 80 ns, and the 10 um pass device of the assisting bias, working near cutoff, charged the 20 pF of assisting gates in about 40 ns. | The mid-node capacitor is 1 pF, so the couplings' step when the stage is enabled lands the node near its bias, and the pass device is 40 um. At 1.91 GHz and 0.8 V the output then settles within 0.05 dB of its level 40 ns earlier by 140 ns at slow_hot (12.74 dBm, 21.82% against 12.70 dBm, 21.65% before), by 100 ns at typical and by 120 ns at fast_cold (19.28% against 19.33%), and the benches read at 160 ns at the slow process and 120 ns otherwise (pa bench in copies of the project at commit 5091d54 with only these changes). |
 | In the whole CI run on commit c2ea600, six transmitting runs at fast_cold (one pa, three lock and both shutdown runs) stalled 2.8 ns in on a drain node and ran again whole with a 5 ps step limit, about 14 CPU minutes in all. Gear integration at 10 ps stalled as well, and moved slow_hot at 1.91 GHz from 12.75 to 12.71 dBm and from 21.81 to 21.63%. | The output stage's turn-on, as before. | A source with a corner every 5 ps through the turn-on holds ngspice to 5 ps there. From 1 to 8 ns the pa run at fast_cold, 0.9 V and 1.85 GHz ran through at once (15.73 dBm, 23.33%, against 15.74 dBm and 23.39% from the whole 5 ps run) and slow_hot at 1.91 GHz gave the same figures as without it, but ngspice cuts its step after every corner, so the whole CI run on commit 88ddfbb took 222 CPU minutes with no stall, the lock bench 7 minutes more than before. The corners now run from 2 to 4 ns, where every stall lay, and the four stalling fast_cold runs (pa, shutdown, lock at -6 and -12 dBm) ran through with it. |
 | The planted bank fault reran the trim bench's eight mismatch samples, 18 CPU minutes in the whole CI run on commit c2ea600. | A fault reruns every point of the row that it fails, and centre_error runs eight samples. | The fault fails centre_error_nominal, the same figure on the nominal die at slow_cold, which adds one trim run to the sign-off. The patched copy reads 54.2 MHz there against 12 MHz (trim bench on commit c2ea600 with the patch applied). |
-| The whole CI run on commit bd2d6ab stopped the model bench at slow_cold after its 13-minute time-out, 4 ns before the end of its 320 ns locked run, so model_agreement and model_settled gave no value there (415 CPU minutes, 65.5 minutes on 8 cores). | The settled readings had lengthened the model bench's locked run, and the machine ran the benches whose work has not changed about 2.5 times slower than the run on commit 4dd9932, on whose run times the time-outs had been set. | Every bench's time-out is at least three times its slowest run in that run and the next: startup 20, pa 20, shutdown 35, trim 20, model 40, system 95, logic 25 and rest 50 minutes. In the run on commit 607b1b3 the model bench took 10.4 minutes at slow_cold and every row but pout and pae was met. |
+| The whole CI run on commit bd2d6ab stopped the model bench at slow_cold after its 13-minute time-out, 4 ns before the end of its 320 ns locked run, so model_agreement and model_settled gave no value there (415 CPU minutes, 65.5 minutes on 8 cores). | The settled readings had lengthened the model bench's locked run, and the machine ran the logic, flow, startup, tuning and system benches, whose runs are as long as then, 2.1 to 2.6 times slower than the run on commit 4dd9932, on whose run times the time-outs had been set. | Every bench's time-out is at least three times its slowest run in that run and the next: startup 20, pa 20, shutdown 35, trim 20, model 40, system 95, logic 25 and rest 50 minutes. In the run on commit 607b1b3 the model bench took 10.4 minutes at slow_cold and every row but pout and pae was met. |
 | A drain step of 20 ps in the pa runs halved their time but moved slow_hot at 0.8 V and 1.85 GHz from 12.84 to 12.80 dBm and from 22.23 to 22.01% (240 ns runs). | The hv edges and the drain waveform need the 10 ps step. | The runs keep 10 ps. |
 
 ## Prescaler and logic
