@@ -134,15 +134,19 @@ the machine. It is well over the plan's budget of about 180 CPU minutes and neve
 holds that as the project row ci-time. Most of the excess is the machine: against the run on commit 4dd9932, which took
 143 CPU minutes, the logic and flow benches, whose inputs have not changed, ran 2.4 and 2.1 times slower (7.1
 against 2.9 minutes, 3.3 against 1.6), and the startup, tuning and system benches, whose runs are as long as then,
-2.5, 2.6 and 2.4 times slower (5.4 against 2.2, 33.2 against 12.9, 92.3 against 38.6). Scaled by 2.5, the run on commit 607b1b3 would take about 150 CPU minutes at that run's speed; this is an
-estimate by scaling, not a measurement. The rest of the growth since then is the longer settled pa and model runs
-and the shutdown bench. On a 2-core machine as slow as this one the run would take about 190 minutes of wall time,
-over CI's 120; at the speed of the run on commit 4dd9932, about 75 minutes.
+2.5, 2.6 and 2.4 times slower (5.4 against 2.2, 33.2 against 12.9, 92.3 against 38.6). Scaled by 2.5, the
+run on commit 607b1b3 would take about 150 CPU minutes at that run's speed; this is an estimate by scaling, not a
+measurement. The rest of the growth since the run on commit 4dd9932 is the longer settled pa and
+model runs and the shutdown bench. On a 2-core machine as slow as this one the run would take about 190 minutes of
+wall time, over CI's 120; at the speed of the run on commit 4dd9932, about 75 minutes. A second whole run, on commit
+ef91551, which changed only documents and the rest bench's time-out, took 405 CPU minutes (24132 s user, 170 s
+system, 62 min 26 s wall) on the same machine and printed the same figure for every row.
 
 The table gives the wall time of each bench's runs in the run on commit 607b1b3, from the first to the last file
 written in each run folder. Every run uses one ngspice thread, so a run's wall time is at least its CPU time. The
-[[bench]] minutes in signoff/antil.toml are the time-outs of one run, each at least three times the slowest run here
-or in the run before it on commit bd2d6ab (same benches, same machine), because a 2-core machine or a loaded one runs
+[[bench]] minutes in signoff/antil.toml are the time-outs of one run, each at least three times the slowest run here,
+in the run before it on commit bd2d6ab and in the run after it on commit ef91551 (same benches, same machine; the
+slowest were model 13.2, system 31.4 and rest 16.3 minutes), because a 2-core machine or a loaded one runs
 slower.
 
 | Bench | Runs | Sum of run times | Slowest run |
